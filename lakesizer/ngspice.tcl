@@ -1,0 +1,70 @@
+namespace eval lakesizer::ngspice {
+    variable init {
+        set ngbehavior=hsa
+        set ng_nomodcheck
+        set num_threads=1
+        set numdgt=10
+    }
+}
+
+# Runs one deck in its own folder and returns the log text. The folder gets
+# its own .spiceinit, so the kit's hsa behaviour holds wherever we start from.
+proc lakesizer::ngspice::run {folder name deck} {
+    variable init
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    file mkdir $folder
+    set spiceinit [open [file join $folder .spiceinit] w]
+    foreach line [split [string trim $init] \n] {
+        puts $spiceinit [string trim $line]
+    }
+    close $spiceinit
+    set path [file join $folder $name.sp]
+    set out [open $path w]
+    puts $out $deck
+    close $out
+
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec env SPICE_USERINIT_DIR=[pwd] ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    set text [read_file $log]
+    if {$failed} {
+        error "ngspice failed on $path: [first_error $text $message]"
+    }
+    set problem [first_error $text ""]
+    if {$problem ne ""} {
+        error "ngspice reported an error on $path: $problem"
+    }
+    return $text
+}
+
+proc lakesizer::ngspice::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc lakesizer::ngspice::first_error {text fallback} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|could not find a valid modelname|unable to open} $line]} {
+            return [string trim $line]
+        }
+    }
+    return $fallback
+}
+
+# Values printed as "name = number", last one wins
+proc lakesizer::ngspice::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}

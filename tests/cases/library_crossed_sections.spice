@@ -1,0 +1,4 @@
+* crossed sections
+.lib tt
+.param a=1
+.endl ss

@@ -1,0 +1,2 @@
+* no sections
+.param a=1

@@ -1,0 +1,5 @@
+* open section
+.lib tt
+.endl tt
+.lib ss
+.param a=2

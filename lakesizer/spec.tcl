@@ -165,3 +165,25 @@ proc lakesizer::spec::validate_role {spec cell role settings where} {
         error "$at: key l is $length um, outside $shortest to $longest um for $device"
     }
 }
+
+# Lengths to tabulate: every role length of each device in the set, or the
+# device's shortest length where no role uses it
+proc lakesizer::spec::lengths {spec} {
+    variable lengths
+    set found [dict create]
+    foreach device [dict get $spec devices] {
+        dict set found $device {}
+    }
+    dict for {cell entry} [dict get $spec cells] {
+        dict for {role settings} [dict get $entry roles] {
+            dict lappend found [dict get $settings device] [dict get $settings l]
+        }
+    }
+    dict for {device list} $found {
+        if {[llength $list] == 0} {
+            set list [lindex [dict get $lengths $device] 0]
+        }
+        dict set found $device [lsort -real -unique $list]
+    }
+    return $found
+}

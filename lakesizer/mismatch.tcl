@@ -142,7 +142,8 @@ proc lakesizer::mismatch::measure {corner lengths outdir args} {
             if {![string is double -strict $length] || $length <= 0} {
                 error "length $length of $device is not a positive number"
             }
-            set width [lakesizer::tables::rounded [expr {$area / $length}]]
+            # Long devices keep a width the models bin, so the area grows past area
+            set width [lakesizer::tables::rounded [expr {max($area / $length, 0.5)}]]
             lappend groups [list "$device $length" $device $width $length 1]
         }
     }

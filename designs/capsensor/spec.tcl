@@ -7,9 +7,33 @@ set spec {
     devices {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}
     cells {
         capsensor_comparator {
+            ports {VDD VSS INP INN IBIAS OUT}
+            ibias 1
+            budget {net VDD current 5}
             roles {
-                pair {device pfet_01v8_lvt l 2}
-                mirror {device nfet_01v8_lvt l 4}
+                bias_n     {device nfet_01v8_lvt l 4 gm_id 13.6 ratio 0.5 vds 0.5 units {MNB1 2 MNB2 1}}
+                bias_p     {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.5 vds 0.5 units {MPB1 1}}
+                tail       {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.5 vds 0.5 units {MPT 7}}
+                pair       {device pfet_01v8_lvt l 2 gm_id 15.25 ratio 0.4375 vds 0.2 units {MP1 4 MP2 4}}
+                mirror     {device nfet_01v8_lvt l 11 gm_id 14.6 ratio 0.875 vds 0.5 units {MN1 2 MN2 2}}
+                stage2_n   {device nfet_01v8_lvt l 2 gm_id 18 ratio 0.5 vds 0.5 units {MN3 1}}
+                stage2_p   {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.5 vds 0.5 units {MP3 1}}
+                inverter_n {device nfet_01v8_lvt l 0.5 w 1 units {MN4 1}}
+                inverter_p {device pfet_01v8_lvt l 0.5 w 2 units {MP4 1}}
+            }
+            nets {
+                MNB1 {d IBIAS g IBIAS s VSS b VSS}
+                MNB2 {d BP g IBIAS s VSS b VSS}
+                MPB1 {d BP g BP s VDD b VDD}
+                MPT  {d TAIL g BP s VDD b VDD}
+                MP1  {d MIR g INP s TAIL b TAIL}
+                MP2  {d X g INN s TAIL b TAIL}
+                MN1  {d MIR g MIR s VSS b VSS}
+                MN2  {d X g MIR s VSS b VSS}
+                MN3  {d Y g X s VSS b VSS}
+                MP3  {d Y g BP s VDD b VDD}
+                MN4  {d OUT g Y s VSS b VSS}
+                MP4  {d OUT g Y s VDD b VDD}
             }
         }
     }

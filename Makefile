@@ -1,0 +1,80 @@
+TCLSH ?= tclsh
+LAKESIZER := $(TCLSH) bin/lakesizer
+SPEC := designs/capsensor/spec.tcl
+CORNERS := tt ss ff
+TABLES := $(CORNERS:%=build/tables/%_27.tsv)
+PELGROM := build/tables/pelgrom_tt.tsv
+SIZES := build/capsensor/sizes.tcl
+CELLS := capsensor_comparator
+FRESH := $(CELLS:%=build/views/cells/%.spice) $(CELLS:%=build/views/layout/%.tcl)
+GDS := $(CELLS:%=build/layout/%.gds)
+CONFIGS := signoff/capsensor.toml
+
+.PHONY: all test unit tables pelgrom sizes sense views fresh gds signoff pending benchmark clean
+.DELETE_ON_ERROR:
+
+all: sense signoff
+
+# CHARACTERISATION
+tables: $(TABLES)
+
+build/tables/%_27.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
+	$(LAKESIZER) tables -spec $(SPEC) -corner $* -temp 27 -out build/tables
+
+pelgrom: $(PELGROM)
+
+$(PELGROM): $(SPEC) lakesizer/mismatch.tcl lakesizer/spec.tcl
+	$(LAKESIZER) pelgrom -spec $(SPEC) -corner tt -out build/tables
+
+# SIZING AND VIEWS
+sizes: $(SIZES)
+
+$(SIZES): $(TABLES) $(PELGROM) $(SPEC) lakesizer/size.tcl
+	$(LAKESIZER) size -spec $(SPEC) -tables build/tables -out $@
+
+sense: build/capsensor/sense_charge.tsv
+
+build/capsensor/sense_charge.tsv: $(SIZES) lakesizer/sense.tcl
+	$(LAKESIZER) sense -sizes $(SIZES) -cell capsensor_comparator -out $@
+
+# Sign-off compares these with the committed views ([[rebuilt]])
+fresh: $(FRESH)
+
+$(FRESH) &: $(SIZES) lakesizer/netlist.tcl lakesizer/layout.tcl
+	$(LAKESIZER) netlist -sizes $(SIZES) -out build/views/cells
+	$(LAKESIZER) layout -sizes $(SIZES) -out build/views/layout
+
+# Rewrites the committed views, and the fault patches made from them, from fresh sizes
+views: $(SIZES)
+	$(LAKESIZER) netlist -sizes $(SIZES) -out cells
+	$(LAKESIZER) layout -sizes $(SIZES) -out layout
+	$(TCLSH) tests/faults/make_pair_w4.tcl
+
+gds: $(GDS)
+
+build/layout/%.gds: layout/%.tcl lakesizer/layout.tcl
+	$(LAKESIZER) magic -script $<
+
+# SIGN-OFF
+signoff: $(FRESH) $(GDS)
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+
+# TESTS
+unit:
+	$(TCLSH) tests/all.tcl
+
+test: pending unit sense signoff
+	@$(MAKE) --no-print-directory pending
+
+benchmark:
+	$(LAKESIZER) benchmark -spec $(SPEC) -corner tt -out build/tables
+
+clean:
+	rm -rf build

@@ -1,0 +1,290 @@
+namespace eval lakesizer::size {
+    variable grid 0.01                  ;# um, W grid (each half of W on the 5 nm grid)
+    variable narrowest 0.42             ;# um, least unit width
+    variable corner tt                  ;# table that sizing reads
+    variable temperature 27
+    variable vds_default 0.3            ;# V, magnitude
+}
+
+# CELL ENTRY
+#
+# A sized cell of the spec dict holds, besides its roles:
+#   ports   subcircuit ports in order
+#   ibias   current in uA into the bias pin, the reference of a role's ratio
+#   budget  {net VDD current 5}, the most current in uA that the devices
+#           with their source on that net may draw together
+#   nets    NAME {d D g G s S b B} for every device, in netlist order
+# and every role holds:
+#   device, l      device type and length in um
+#   gm_id          1/V, the inversion level of one unit
+#   current        uA through one unit, or ratio, that current over ibias
+#   units          NAME COUNT for every device of the role
+#   vds, vsb       optional magnitudes in V of the table curve (0.3 and 0)
+# A role sized for drive rather than bias (the output inverter) gives a
+# fixed unit width w in um in place of gm_id and current.
+
+proc lakesizer::size::number {value} {
+    string is double -strict $value
+}
+
+proc lakesizer::size::positive {value} {
+    expr {[string is double -strict $value] && $value > 0}
+}
+
+# Checks the keys that a cell entry holds, so a spec can still load while
+# its cells carry only device and l. The complete check is part of sizing.
+proc lakesizer::size::validate_cell {cell entry where} {
+    set at "$where: cell $cell"
+    foreach key {ibias} {
+        if {[dict exists $entry $key] && ![positive [dict get $entry $key]]} {
+            error "$at: key $key is '[dict get $entry $key]', not a positive number"
+        }
+    }
+    if {[dict exists $entry budget]} {
+        check_budget $entry $at
+    }
+    dict for {role settings} [dict get $entry roles] {
+        foreach key {gm_id current ratio w vds} {
+            if {[dict exists $settings $key] && ![positive [dict get $settings $key]]} {
+                error "$at role $role: key $key is '[dict get $settings $key]', not a positive number"
+            }
+        }
+        if {[dict exists $settings vsb] && ![number [dict get $settings vsb]]} {
+            error "$at role $role: key vsb is '[dict get $settings vsb]', not a number"
+        }
+        if {[dict exists $settings units]} {
+            check_units $settings "$at role $role"
+        }
+    }
+}
+
+proc lakesizer::size::check_budget {entry at} {
+    set budget [dict get $entry budget]
+    if {[catch {dict size $budget}] || ![dict exists $budget net] || ![dict exists $budget current]} {
+        error "$at: key budget must be a dict with net and current"
+    }
+    if {![positive [dict get $budget current]]} {
+        error "$at: key budget current is '[dict get $budget current]', not a positive number"
+    }
+}
+
+proc lakesizer::size::check_units {settings at} {
+    set units [dict get $settings units]
+    if {[catch {dict size $units}] || [dict size $units] == 0} {
+        error "$at: key units must be a dict of device name and unit count"
+    }
+    dict for {name count} $units {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$at: device $name has $count units, not a whole number of 1 or more"
+        }
+    }
+}
+
+# Every key that sizing needs, with the message naming the first one missing
+proc lakesizer::size::check_cell {cell entry} {
+    set at "cell $cell"
+    foreach key {ports ibias budget nets roles} {
+        if {![dict exists $entry $key]} {
+            error "$at: key $key is missing"
+        }
+    }
+    validate_cell $cell $entry spec
+    check_budget $entry $at
+
+    set placed [dict create]
+    dict for {role settings} [dict get $entry roles] {
+        set here "$at role $role"
+        foreach key {device l units} {
+            if {![dict exists $settings $key]} {
+                error "$here: key $key is missing"
+            }
+        }
+        check_units $settings $here
+        if {![dict exists $settings w]} {
+            if {![dict exists $settings gm_id]} {
+                error "$here: key gm_id is missing"
+            }
+            if {![dict exists $settings current] && ![dict exists $settings ratio]} {
+                error "$here: key current (or ratio) is missing"
+            }
+            if {[dict exists $settings current] && [dict exists $settings ratio]} {
+                error "$here: keys current and ratio are both given"
+            }
+        }
+        foreach name [dict keys [dict get $settings units]] {
+            if {[dict exists $placed $name]} {
+                error "$here: device $name is also in role [dict get $placed $name]"
+            }
+            if {![dict exists $entry nets $name]} {
+                error "$here: device $name has no entry in nets"
+            }
+            dict set placed $name $role
+        }
+    }
+    dict for {name terminals} [dict get $entry nets] {
+        if {![dict exists $placed $name]} {
+            error "$at: device $name of nets is in no role"
+        }
+        foreach key {d g s b} {
+            if {![dict exists $terminals $key]} {
+                error "$at: device $name has no terminal $key in nets"
+            }
+        }
+    }
+}
+
+# GRID
+
+# Nearest grid point, counted in whole grid steps so that 0.1 + 0.2 style
+# errors never move a width by one step
+proc lakesizer::size::on_grid {width} {
+    variable grid
+    variable narrowest
+    if {![positive $width]} {
+        error "width $width is not a positive number"
+    }
+    set steps [expr {round($width / $grid + 1e-9)}]
+    set rounded [expr {$steps * $grid}]
+    if {$rounded < $narrowest} {
+        set rounded $narrowest
+    }
+    set text [string trimright [format %.3f $rounded] 0]
+    return [string trimright $text .]
+}
+
+# CURRENTS
+
+proc lakesizer::size::unit_current {entry role} {
+    set settings [dict get $entry roles $role]
+    if {[dict exists $settings current]} {
+        return [expr {double([dict get $settings current])}]
+    }
+    return [expr {[dict get $settings ratio] * [dict get $entry ibias]}]
+}
+
+# Current in uA that the devices with their source on the budget net draw
+proc lakesizer::size::supply_current {entry} {
+    set net [dict get $entry budget net]
+    set total 0.0
+    dict for {role settings} [dict get $entry roles] {
+        if {[dict exists $settings w]} {
+            continue
+        }
+        set current [unit_current $entry $role]
+        dict for {name count} [dict get $settings units] {
+            if {[dict get $entry nets $name s] eq $net} {
+                set total [expr {$total + $count * $current}]
+            }
+        }
+    }
+    return $total
+}
+
+# SIZING
+
+# Unit width in um from the table's ID/W at the role's gm/ID. pMOS curves
+# are stored with negative VDS, so the magnitude from the spec is signed here.
+proc lakesizer::size::unit_width {table entry role} {
+    variable vds_default
+    set settings [dict get $entry roles $role]
+    if {[dict exists $settings w]} {
+        return [on_grid [dict get $settings w]]
+    }
+    set device [dict get $settings device]
+    set vds $vds_default
+    if {[dict exists $settings vds]} {
+        set vds [dict get $settings vds]
+    }
+    set vsb 0
+    if {[dict exists $settings vsb]} {
+        set vsb [dict get $settings vsb]
+    }
+    if {[string match p* $device]} {
+        set vds [expr {-$vds}]
+        set vsb [expr {-$vsb}]
+    }
+    set density [lakesizer::tables::lookup $table $device [dict get $settings l] $vsb $vds \
+        gm_id [dict get $settings gm_id] id_w]
+    if {![positive $density]} {
+        error "role $role: ID/W of $device at gm/ID [dict get $settings gm_id] is $density A/um"
+    }
+    return [on_grid [expr {[unit_current $entry $role] * 1e-6 / $density}]]
+}
+
+# Sizes dict of one cell, in the form that the netlist and layout writers read
+proc lakesizer::size::cell {spec cell table} {
+    if {![dict exists $spec cells $cell]} {
+        error "spec has no cell $cell"
+    }
+    set entry [dict get $spec cells $cell]
+    check_cell $cell $entry
+
+    set drawn [supply_current $entry]
+    set budget [dict get $entry budget current]
+    if {$drawn > $budget + 1e-9} {
+        error [format "cell %s: devices on %s draw %.3g uA, over the budget of %.3g uA" \
+            $cell [dict get $entry budget net] $drawn $budget]
+    }
+
+    set widths [dict create]
+    dict for {role settings} [dict get $entry roles] {
+        dict set widths $role [unit_width $table $entry $role]
+    }
+
+    set devices [dict create]
+    dict for {name terminals} [dict get $entry nets] {
+        dict for {role settings} [dict get $entry roles] {
+            if {[dict exists $settings units $name]} {
+                break
+            }
+        }
+        set device [dict create model [dict get $settings device] \
+            w [dict get $widths $role] l [dict get $settings l] \
+            units [dict get $settings units $name]]
+        foreach key {d g s b} {
+            dict set device $key [dict get $terminals $key]
+        }
+        dict set device role $role
+        dict set devices $name $device
+    }
+    return [dict create $cell [dict create ports [dict get $entry ports] devices $devices]]
+}
+
+# Every sized cell of the spec, from the tables folder's tt table
+proc lakesizer::size::design {spec folder} {
+    variable corner
+    variable temperature
+    set path [file join $folder ${corner}_$temperature.tsv]
+    set table [lakesizer::tables::load $path]
+    set sizes [dict create]
+    dict for {cell entry} [dict get $spec cells] {
+        if {![dict exists $entry nets]} {
+            continue
+        }
+        set sizes [dict merge $sizes [cell $spec $cell $table]]
+    }
+    if {[dict size $sizes] == 0} {
+        error "spec has no cell with nets to size"
+    }
+    return $sizes
+}
+
+# Sizes file as the netlist and layout writers read it. It stays a plain dict
+# with no comment line, because those writers read it as one.
+proc lakesizer::size::write {sizes path} {
+    set lines {}
+    dict for {cell entry} $sizes {
+        lappend lines "$cell \{" "    ports \{[dict get $entry ports]\}" "    devices \{"
+        dict for {name device} [dict get $entry devices] {
+            lappend lines [format "        %-4s \{%s\}" $name $device]
+        }
+        lappend lines "    \}" "\}"
+    }
+    file mkdir [file dirname $path]
+    set temporary $path.tmp
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}

@@ -1,0 +1,178 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# The table holds one curve per device with ID/W of 0.1, 0.2 and 0.4 uA/um
+# at gm/ID 15, 10 and 5, so every width below can be checked by hand.
+set table [lakesizer::tables::load [case_path size_table.tsv]]
+
+set base {
+    block testblock
+    kit sky130A
+    supply {min 1.0 max 1.2}
+    corners {tt ss ff}
+    temperatures {27}
+    devices {nfet_01v8_lvt pfet_01v8_lvt}
+    cells {
+        testcomparator {
+            ports {VDD VSS INP INN IBIAS OUT}
+            ibias 1
+            budget {net VDD current 5}
+            roles {
+                tail   {device pfet_01v8_lvt l 2 gm_id 10 ratio 1 units {MPT 2}}
+                pair   {device pfet_01v8_lvt l 2 gm_id 15 current 0.5 units {MP1 2 MP2 2}}
+                mirror {device nfet_01v8_lvt l 4 gm_id 10 current 1 units {MN1 1 MN2 1}}
+                output {device nfet_01v8_lvt l 4 w 1 units {MN4 1}}
+            }
+            nets {
+                MPT {d TAIL g BP s VDD b VDD}
+                MP1 {d MIR g INP s TAIL b TAIL}
+                MP2 {d X g INN s TAIL b TAIL}
+                MN1 {d MIR g MIR s VSS b VSS}
+                MN2 {d X g MIR s VSS b VSS}
+                MN4 {d OUT g X s VSS b VSS}
+            }
+        }
+    }
+}
+
+proc sized {args} {
+    set spec $::base
+    foreach {path value} $args {
+        if {$value eq "-unset"} {
+            dict unset spec cells testcomparator {*}$path
+        } else {
+            dict set spec cells testcomparator {*}$path $value
+        }
+    }
+    dict get [lakesizer::size::cell $spec testcomparator $::table] testcomparator devices
+}
+
+proc width {devices name} {
+    dict get $devices $name w
+}
+
+# WIDTH FROM ID/W
+test size-1.0 {nMOS width is the unit current over ID/W} -body {
+    # 1 uA at 0.2 uA/um
+    width [sized] MN1
+} -result 5
+
+test size-1.1 {pMOS width reads the curve of negative VDS} -body {
+    # 0.5 uA at 0.1 uA/um
+    width [sized] MP1
+} -result 5
+
+test size-1.2 {ratio takes the current from ibias} -body {
+    # 2 uA at 0.2 uA/um
+    width [sized {ibias} 2] MPT
+} -result 10
+
+test size-1.3 {gm/ID between rows is interpolated} -body {
+    # 1 uA at 0.15 uA/um is 6.667 um, on the grid 6.67 um
+    width [sized {roles mirror gm_id} 12.5] MN1
+} -result 6.67
+
+test size-1.4 {fixed width role keeps its width} -body {
+    width [sized] MN4
+} -result 1
+
+test size-1.5 {devices take the units and nets of their role} -body {
+    set devices [sized]
+    list [dict get $devices MP2 units] [dict get $devices MP2 s] [dict get $devices MP2 role] \
+        [dict keys $devices]
+} -result {2 TAIL pair {MPT MP1 MP2 MN1 MN2 MN4}}
+
+# GRID
+test size-2.0 {just past a grid point rounds back to it} -body {
+    lakesizer::size::on_grid 1.0001
+} -result 1
+
+test size-2.1 {just past half a step rounds up} -body {
+    lakesizer::size::on_grid 1.0051
+} -result 1.01
+
+test size-2.2 {just short of half a step rounds down} -body {
+    lakesizer::size::on_grid 1.0049
+} -result 1
+
+test size-2.3 {width below the least is raised to 0.42 um} -body {
+    lakesizer::size::on_grid 0.3
+} -result 0.42
+
+test size-2.4 {current that gives a narrow unit is raised to 0.42 um} -body {
+    # 0.05 uA at 0.2 uA/um would be 0.25 um
+    width [sized {roles mirror current} 0.05] MN1
+} -result 0.42
+
+# BUDGET
+test size-3.0 {current exactly at the budget passes} -body {
+    # tail 2 units of 1 uA, and nothing else from VDD
+    width [sized {budget current} 2] MPT
+} -result 5
+
+test size-3.1 {current just over the budget fails} -body {
+    sized {budget current} 1.99
+} -returnCodes error -result {cell testcomparator: devices on VDD draw 2 uA, over the budget of 1.99 uA}
+
+test size-3.2 {budget counts the devices on its own net} -body {
+    lakesizer::size::supply_current [dict get $base cells testcomparator]
+} -result 2.0
+
+# MISSING AND WRONG KEYS
+test size-4.0 {role without gm_id fails naming it} -body {
+    sized {roles mirror gm_id} -unset
+} -returnCodes error -result {cell testcomparator role mirror: key gm_id is missing}
+
+test size-4.1 {role without current or ratio fails} -body {
+    sized {roles pair current} -unset
+} -returnCodes error -result {cell testcomparator role pair: key current (or ratio) is missing}
+
+test size-4.2 {role with current and ratio fails} -body {
+    sized {roles pair ratio} 0.5
+} -returnCodes error -result {cell testcomparator role pair: keys current and ratio are both given}
+
+test size-4.3 {cell without a budget fails} -body {
+    sized {budget} -unset
+} -returnCodes error -result {cell testcomparator: key budget is missing}
+
+test size-4.4 {device of a role without nets fails} -body {
+    sized {nets MN2} -unset
+} -returnCodes error -result {cell testcomparator role mirror: device MN2 has no entry in nets}
+
+test size-4.5 {device in two roles fails} -body {
+    sized {roles output units} {MN4 1 MN2 1}
+} -returnCodes error -result {cell testcomparator role output: device MN2 is also in role mirror}
+
+test size-4.6 {gm/ID that is not a number fails naming the key} -body {
+    sized {roles pair gm_id} high
+} -returnCodes error -result {spec: cell testcomparator role pair: key gm_id is 'high', not a positive number}
+
+test size-4.7 {unit count that is not whole fails} -body {
+    sized {roles pair units} {MP1 1.5 MP2 2}
+} -returnCodes error -match glob -result {*device MP1 has 1.5 units, not a whole number of 1 or more}
+
+test size-4.8 {gm/ID outside the table fails} -body {
+    sized {roles pair gm_id} 30
+} -returnCodes error -match glob -result {gm_id 30 is outside the table range*}
+
+test size-4.9 {spec load checks the sizing keys that are present} -body {
+    set spec $base
+    dict set spec cells testcomparator roles pair gm_id -3
+    lakesizer::spec::validate $spec test
+} -returnCodes error -result {test: cell testcomparator role pair: key gm_id is '-3', not a positive number}
+
+test size-4.10 {missing table folder fails naming the table} -body {
+    lakesizer::size::design $base [file join $project build tests no_tables]
+} -returnCodes error -match glob -result {table */tt_27.tsv is missing or unreadable}
+
+# FILE
+test size-5.0 {written sizes read back as the same dict} -body {
+    set folder [scratch_folder size]
+    set sizes [lakesizer::size::cell $base testcomparator $table]
+    set path [lakesizer::size::write $sizes [file join $folder sizes.tcl]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    expr {[dict get $text testcomparator devices MN1] eq [dict get $sizes testcomparator devices MN1]}
+} -result 1
+
+cleanupTests

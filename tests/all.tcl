@@ -1,18 +1,25 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
 
 # The last cleanupTests clears the counts, so they are read on the way in.
-array set total {Passed 0 Failed 0 Skipped 0}
-proc count_file {args} {
+namespace eval ::suite {
+    variable total
+    array set total {Passed 0 Failed 0 Skipped 0}
+}
+proc ::suite::count {args} {
+    variable total
     foreach kind {Passed Failed Skipped} {
-        set ::total($kind) $::tcltest::numTests($kind)
+        set total($kind) $::tcltest::numTests($kind)
     }
 }
-trace add execution ::tcltest::cleanupTests enter count_file
+trace add execution ::tcltest::cleanupTests enter ::suite::count
 
 set failed [runAllTests]
-trace remove execution ::tcltest::cleanupTests enter count_file
-puts "tests: $total(Passed) passed, $total(Failed) failed, $total(Skipped) skipped"
-exit [expr {$failed || $total(Failed) > 0}]
+trace remove execution ::tcltest::cleanupTests enter ::suite::count
+puts "tests: $::suite::total(Passed) passed, $::suite::total(Failed) failed, $::suite::total(Skipped) skipped"
+exit [expr {$failed || $::suite::total(Failed) > 0}]

@@ -12,7 +12,9 @@ cload OUT 0 10f
 
 * Current from VDD with SENSE held at 0 V as in reset (output low), then
 * 50 mV above VTEST (output high). The larger one is judged. IBIAS comes
-* from outside the cell and is not counted here.
+* from outside the cell and is not counted here. idd_ua is printed only
+* when OUT is below VDD/2 in the first state and above it in the second,
+* because a stuck output would otherwise give the current of one state twice.
 .control
 op
 let idd_low_ua = -i(vdd)*1e6
@@ -24,8 +26,13 @@ op
 let idd_high_ua = -i(vdd)*1e6
 let out_high_v = v(OUT)
 print idd_high_ua out_high_v
-let idd_ua = max(op1.idd_low_ua, idd_high_ua)
-print idd_ua
+let half = v(VDD)/2
+if op1.out_low_v < half and out_high_v > half
+  let idd_ua = max(op1.idd_low_ua, idd_high_ua)
+  print idd_ua
+else
+  echo "OUT did not take both states, so idd_ua is not printed"
+end
 .endc
 
 .end

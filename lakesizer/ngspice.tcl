@@ -50,7 +50,7 @@ proc lakesizer::ngspice::read_file {path} {
 
 proc lakesizer::ngspice::first_error {text fallback} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|could not find a valid modelname|unable to open} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|timestep too small|could not find a valid modelname|unable to open} $line]} {
             return [string trim $line]
         }
     }

@@ -1,0 +1,135 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# The deck is put together as signoff does it, with a behavioural stand-in
+# for the comparator and no kit models.
+proc bench_deck {bench vdd standin parameters} {
+    set lines [split [lakesizer::ngspice::read_file [file join $::project benches $bench.sp]] \n]
+    set deck [list [lindex $lines 0] ".param vdd=$vdd"]
+    dict for {name value} $parameters {
+        lappend deck ".param $name=$value"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[string tolower [string trim $line]] eq ".end"} {
+            break
+        }
+        lappend deck $line
+    }
+    lappend deck [string trim [lakesizer::ngspice::read_file [case_path $standin]]] .end
+    return [join $deck \n]
+}
+
+# A failed measure can abort the run, so the log is read back either way.
+proc bench_log {folder bench vdd standin {parameters {}}} {
+    set folder [scratch_folder $folder]
+    set deck [bench_deck $bench $vdd $standin $parameters]
+    if {[catch {lakesizer::ngspice::run $folder $bench $deck} log]} {
+        set log [lakesizer::ngspice::read_file [file join $folder $bench.log]]
+    }
+    return $log
+}
+
+proc bench_values {args} {
+    lakesizer::ngspice::values [bench_log {*}$args]
+}
+
+proc within {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, not $expected within $tolerance"
+}
+
+# DECK
+test benches-0.0 {the deck keeps its title, takes vdd first and ends once} -body {
+    set lines [split [bench_deck offset 1.2 bench_comparator_ideal.spice {planted_vos 5m}] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end] \
+        [llength [lsearch -all -exact $lines .end]] \
+        [llength [lsearch -all -glob $lines ".subckt capsensor_comparator *"]]
+} -result {{capsensor_comparator input-referred offset} {.param vdd=1.2} {.param planted_vos=5m} .end 1 1}
+
+# OFFSET
+test benches-1.0 {planted offset of +5.4 mV reads back with its sign} -constraints ngspice -body {
+    set values [bench_values benches_offset offset 1.0 bench_comparator_ideal.spice {planted_vos 5.4m}]
+    within [dict get $values vos_mv] 5.4 0.05
+} -result ok
+
+test benches-1.1 {planted offset of -5.4 mV reads back with its sign} -constraints ngspice -body {
+    set values [bench_values benches_offset offset 1.2 bench_comparator_ideal.spice {planted_vos -5.4m}]
+    within [dict get $values vos_mv] -5.4 0.05
+} -result ok
+
+test benches-1.2 {output that never reaches VDD/2 gives no offset} -constraints ngspice -body {
+    set log [bench_log benches_offset offset 1.0 bench_comparator_clipped.spice \
+        {floor_level 0 top_level 0.4}]
+    list [dict exists [lakesizer::ngspice::values $log] vos_mv] \
+        [regexp {meas dc coarse .* failed} $log]
+} -result {0 1}
+
+# OVERDRIVE
+# Each input edge takes 1 ns and passes VTEST after far/(far+over) of it, 0.96 ns
+# at 1.0 V, and the RC then reaches VDD/2 after tau ln2.
+test benches-2.0 {slow rising edge sets the delay} -constraints ngspice -body {
+    set values [bench_values benches_overdrive overdrive 1.0 bench_comparator_rc.spice \
+        {rise_r 200k fall_r 100k}]
+    set cross [expr {0.25 / 0.26}]
+    set rise [expr {$cross + 200 * log(2)}]
+    set fall [expr {$cross + 100 * log(2)}]
+    list [within [dict get $values delay_rise_ns] $rise [expr {0.02 * $rise}]] \
+        [within [dict get $values delay_fall_ns] $fall [expr {0.02 * $fall}]] \
+        [expr {[dict get $values delay_ns] == [dict get $values delay_rise_ns]}]
+} -result {ok ok 1}
+
+test benches-2.1 {slow falling edge sets the delay} -constraints ngspice -body {
+    set values [bench_values benches_overdrive overdrive 1.2 bench_comparator_rc.spice \
+        {rise_r 100k fall_r 200k}]
+    set cross [expr {0.3 / 0.31}]
+    set rise [expr {$cross + 100 * log(2)}]
+    set fall [expr {$cross + 200 * log(2)}]
+    list [within [dict get $values delay_rise_ns] $rise [expr {0.02 * $rise}]] \
+        [within [dict get $values delay_fall_ns] $fall [expr {0.02 * $fall}]] \
+        [expr {[dict get $values delay_ns] == [dict get $values delay_fall_ns]}]
+} -result {ok ok 1}
+
+test benches-2.2 {output that never reaches VDD/2 gives no delay} -constraints ngspice -body {
+    set log [bench_log benches_overdrive overdrive 1.0 bench_comparator_clipped.spice \
+        {floor_level 0 top_level 0.4}]
+    list [dict exists [lakesizer::ngspice::values $log] delay_ns] \
+        [regexp {meas tran rise .* failed} $log]
+} -result {0 1}
+
+# SUPPLY
+test benches-3.0 {plain 500k reads V/R in both states} -constraints ngspice -body {
+    set values [bench_values benches_supply comparator_supply 1.2 bench_comparator_load.spice \
+        {high_extra 0 low_extra 0}]
+    list [within [dict get $values idd_ua] 2.4 0.0024] \
+        [within [dict get $values idd_low_ua] 2.4 0.0024] \
+        [within [dict get $values idd_high_ua] 2.4 0.0024]
+} -result {ok ok ok}
+
+test benches-3.1 {larger current with output high is judged} -constraints ngspice -body {
+    set values [bench_values benches_supply comparator_supply 1.0 bench_comparator_load.spice \
+        {high_extra 1.5u low_extra 0}]
+    list [within [dict get $values idd_ua] 3.5 0.0035] \
+        [within [dict get $values idd_low_ua] 2.0 0.002]
+} -result {ok ok}
+
+test benches-3.2 {larger current with output low is judged} -constraints ngspice -body {
+    set values [bench_values benches_supply comparator_supply 1.0 bench_comparator_load.spice \
+        {high_extra 0 low_extra 0.8u}]
+    list [within [dict get $values idd_ua] 2.8 0.0028] \
+        [within [dict get $values idd_high_ua] 2.0 0.002]
+} -result {ok ok}
+
+test benches-3.3 {output that never goes high gives no supply current} -constraints ngspice -body {
+    set values [bench_values benches_supply comparator_supply 1.2 bench_comparator_clipped.spice \
+        {floor_level 0 top_level 0.4}]
+    list [dict exists $values idd_low_ua] [dict exists $values idd_ua]
+} -result {1 0}
+
+test benches-3.4 {output that never goes low gives no supply current} -constraints ngspice -body {
+    set values [bench_values benches_supply comparator_supply 1.2 bench_comparator_clipped.spice \
+        {floor_level 0.6 top_level 1}]
+    list [dict exists $values idd_high_ua] [dict exists $values idd_ua]
+} -result {1 0}
+
+cleanupTests

@@ -10,10 +10,10 @@ FRESH := $(CELLS:%=build/views/cells/%.spice) $(CELLS:%=build/views/layout/%.tcl
 GDS := $(CELLS:%=build/layout/%.gds)
 CONFIGS := signoff/capsensor.toml
 
-.PHONY: all test unit tables pelgrom sizes sense views fresh gds signoff pending benchmark clean
+.PHONY: all test unit tables pelgrom sizes sense split views fresh gds signoff pending benchmark clean
 .DELETE_ON_ERROR:
 
-all: sense signoff
+all: sense split signoff
 
 # CHARACTERISATION
 tables: $(TABLES)
@@ -36,6 +36,11 @@ sense: build/capsensor/sense_charge.tsv
 
 build/capsensor/sense_charge.tsv: $(SIZES) lakesizer/sense.tcl
 	$(LAKESIZER) sense -sizes $(SIZES) -cell capsensor_comparator -out $@
+
+split: build/capsensor/offset_split.tsv
+
+build/capsensor/offset_split.tsv: $(SIZES) $(SPEC) $(PELGROM) lakesizer/split.tcl
+	$(LAKESIZER) split -sizes $(SIZES) -spec $(SPEC) -pelgrom $(PELGROM) -out $@
 
 # Sign-off compares these with the committed views ([[rebuilt]])
 fresh: $(FRESH)
@@ -70,7 +75,7 @@ pending:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: pending unit sense signoff
+test: pending unit sense split signoff
 	@$(MAKE) --no-print-directory pending
 
 benchmark:

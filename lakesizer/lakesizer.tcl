@@ -6,7 +6,7 @@ namespace eval lakesizer {
     variable root [file dirname $home]
 }
 
-foreach part {kit ngspice spec corners tables mismatch size netlist layout sense} {
+foreach part {kit ngspice spec corners tables mismatch size netlist layout sense split} {
     set path [file join $::lakesizer::home $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -1,0 +1,514 @@
+package require math::statistics
+
+namespace eval lakesizer::split {
+    variable corners {tt 1.0 tt 1.2 ss 1.0 ss 1.2 ff 1.0 ff 1.2}
+    variable defaults {samples 40 seed 1}
+    variable limit 0.85                 ;# least pair share of the offset variance
+    variable huge 1e6                   ;# mult of the devices whose mismatch is switched off
+    variable span 0.15                  ;# V, a trip point further out voids the run
+    variable workers 8                  ;# ngspice processes at a time
+    variable columns {corner vdd samples seed sigma_all_mv sigma_pair_mv pair_share predicted_share
+        nominal_mv paired pass}
+}
+
+# CELL VARIANTS
+
+proc lakesizer::split::role_devices {sizes cell role} {
+    if {![dict exists $sizes $cell devices]} {
+        error "sizes have no devices of cell $cell"
+    }
+    set names {}
+    dict for {name device} [dict get $sizes $cell devices] {
+        if {[dict exists $device role] && [dict get $device role] eq $role} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "sizes of $cell have no device of role $role"
+    }
+    return $names
+}
+
+# The kit draws the threshold shift of a device as AGAUSS / sqrt(l w mult),
+# while ngspice scales the current by m alone. Writing a device with a huge
+# mult therefore removes its mismatch and leaves the bias point as it was.
+proc lakesizer::split::variant {sizes cell name keep source} {
+    variable huge
+    set text [lakesizer::netlist::subcircuit $sizes $cell $source]
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^\.(subckt|ends) \S+(.*)$} $line -> keyword rest]} {
+            set line ".$keyword $name$rest"
+        } elseif {[regexp {^X(\S+) } $line -> device] && $device ni $keep} {
+            if {![regsub { mult=\d+ } $line " mult=$huge " line]} {
+                error "netlist line of $device in $cell has no mult"
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]\n
+}
+
+# DECK
+
+# Every copy sits in its own servo loop: a VCVS drives INP from OUT so that
+# OUT settles at VDD/2, and the operating point then holds the trip point of
+# every copy at once. This gives the same trip point as a swept input (within
+# a microvolt on this comparator) at a fraction of the time.
+#
+# copies lists the instance parameters of every copy ("" for none). The copy
+# of reference comes last, so the draws of the copies before it do not change.
+# draws lists {instance subckt} of the devices whose threshold draw is read.
+proc lakesizer::split::deck {process vdd seed cell copies reference draws includes} {
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "supply $vdd is not a positive number"
+    }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "seed $seed is not a whole number of 1 or more"
+    }
+    set lines [list "offset split of $cell at $process [format %g $vdd] V, seed $seed"]
+    lappend lines ".lib [lakesizer::kit::library] $process"
+    lappend lines ".option seed=$seed" ".temp 27" ".param vdd=$vdd"
+    foreach path $includes {
+        lappend lines ".include $path"
+    }
+
+    lappend lines "" "* SUPPLIES"
+    lappend lines "vdd VDD 0 {vdd}" "vss VSS 0 0" "vinn INN 0 {vdd/4}" "vmid MID 0 {vdd/2}"
+
+    lappend lines "" "* COPIES IN SERVO LOOPS"
+    set index 0
+    foreach parameters $copies {
+        lappend lines "ib$index 0 IBIAS$index 1u" "es$index INP$index INN OUT$index MID -1"
+        lappend lines [string trimright "xcopy$index VDD VSS INP$index INN IBIAS$index OUT$index $cell $parameters"]
+        incr index
+    }
+    lappend lines "ibref 0 IBIASREF 1u" "esref INPREF INN OUTREF MID -1"
+    lappend lines "xref VDD VSS INPREF INN IBIASREF OUTREF $reference"
+
+    lappend lines "" ".control" "op"
+    for {set index 0} {$index < [llength $copies]} {incr index} {
+        lappend lines "let trip$index = v(INP$index) - v(INN)" "print trip$index"
+        set count 0
+        foreach draw $draws {
+            lassign $draw instance subckt
+            set vector [string tolower "@m.xcopy$index.$instance.m$subckt\[delvto\]"]
+            lappend lines "let draw${index}_$count = $vector" "print draw${index}_$count"
+            incr count
+        }
+    }
+    lappend lines "let nominal = v(INPREF) - v(INN)" "print nominal"
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# LOG
+
+proc lakesizer::split::parse {text samples draws what} {
+    variable span
+    set values [lakesizer::ngspice::values $text]
+    set names {nominal}
+    for {set index 0} {$index < $samples} {incr index} {
+        lappend names trip$index
+        for {set count 0} {$count < $draws} {incr count} {
+            lappend names draw${index}_$count
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$what has no value $name"
+        }
+    }
+    foreach name [lsearch -all -inline -regexp $names {^(trip|nominal)}] {
+        set trip [dict get $values $name]
+        if {abs($trip) > $span} {
+            error "$what: $name is [format %.1f [expr {1000 * $trip}]] mV, so the comparator\
+                did not trip within [format %g [expr {1000 * $span}]] mV"
+        }
+    }
+    set trips {}
+    set found {}
+    for {set index 0} {$index < $samples} {incr index} {
+        lappend trips [dict get $values trip$index]
+        for {set count 0} {$count < $draws} {incr count} {
+            lappend found [dict get $values draw${index}_$count]
+        }
+    }
+    return [dict create trips $trips nominal [dict get $values nominal] draws $found]
+}
+
+# PARALLEL RUNS
+
+proc lakesizer::split::start {folder name deck} {
+    set place [file normalize [file join $folder $name]]
+    file mkdir $place
+    set spiceinit [open [file join $place .spiceinit] w]
+    foreach line [split [string trim $lakesizer::ngspice::init] \n] {
+        puts $spiceinit [string trim $line]
+    }
+    close $spiceinit
+    set channel [open [file join $place $name.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    # The child takes the working folder it is started in
+    set here [pwd]
+    cd $place
+    try {
+        set channel [open |[list env SPICE_USERINIT_DIR=$place ngspice -b $name.sp 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::collect $channel $name]
+}
+
+proc lakesizer::split::collect {channel name} {
+    variable output
+    variable status
+    variable running
+    append output($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    # Only a blocking close waits for ngspice and returns its exit status
+    fconfigure $channel -blocking 1
+    set status($name) [expr {[catch {close $channel} message] ? $message : ""}]
+    incr running -1
+}
+
+# jobs is a dict of name -> deck text. Each deck runs in folder/name, and the
+# result is a dict of name -> log text.
+proc lakesizer::split::run {folder jobs} {
+    variable workers
+    variable output
+    variable status
+    variable running
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    array unset output
+    array unset status
+    set running 0
+    set waiting [dict keys $jobs]
+    while {[llength $waiting] || $running} {
+        if {[llength $waiting] && $running < $workers} {
+            set name [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            set output($name) ""
+            start $folder $name [dict get $jobs $name]
+            incr running
+            continue
+        }
+        vwait [namespace current]::running
+    }
+
+    set logs [dict create]
+    foreach name [dict keys $jobs] {
+        set path [file join $folder $name $name.sp]
+        set channel [open [file join $folder $name $name.log] w]
+        puts -nonewline $channel $output($name)
+        close $channel
+        if {$status($name) ne ""} {
+            error "ngspice failed on $path: [lakesizer::ngspice::first_error $output($name) $status($name)]"
+        }
+        set problem [lakesizer::ngspice::first_error $output($name) ""]
+        if {$problem ne ""} {
+            error "ngspice reported an error on $path: $problem"
+        }
+        dict set logs $name $output($name)
+    }
+    return $logs
+}
+
+# STATISTICS
+
+# The same seed gives the same draw to the same instance in both decks when
+# the draws read back agree
+proc lakesizer::split::paired {full pair} {
+    if {[llength $full] == 0 || [llength $full] != [llength $pair]} {
+        return 0
+    }
+    foreach one $full other $pair {
+        if {abs($one - $other) > 1e-9 * max(abs($one), abs($other), 1e-12)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# full and pair are the parsed decks. The spread is taken about the nominal
+# trip point of each deck, which is the known mean of the mismatch. Paired
+# samples give the share as a ratio of sums of squares, and unpaired samples
+# as a ratio of sample variances.
+proc lakesizer::split::statistics {full pair} {
+    set samples [llength [dict get $full trips]]
+    if {$samples < 2 || [llength [dict get $pair trips]] != $samples} {
+        error "offset split needs the same number of 2 or more samples in both decks,\
+            got $samples and [llength [dict get $pair trips]]"
+    }
+    set squares {}
+    foreach parsed [list $full $pair] {
+        set nominal [dict get $parsed nominal]
+        set sum 0.0
+        foreach trip [dict get $parsed trips] {
+            set sum [expr {$sum + ($trip - $nominal) ** 2}]
+        }
+        lappend squares $sum
+    }
+    lassign $squares all only
+    if {$all <= 0} {
+        error "offset split: every sample trips at the nominal trip point, so there is no spread to split"
+    }
+    set matched [paired [dict get $full draws] [dict get $pair draws]]
+    if {$matched} {
+        set share [expr {$only / $all}]
+    } else {
+        set share [expr {[math::statistics::var [dict get $pair trips]]
+            / [math::statistics::var [dict get $full trips]]}]
+    }
+    return [dict create samples $samples \
+        sigma_all_mv [expr {1000 * sqrt($all / $samples)}] \
+        sigma_pair_mv [expr {1000 * sqrt($only / $samples)}] \
+        pair_share $share paired $matched \
+        nominal_mv [expr {1000 * [dict get $full nominal]}]]
+}
+
+proc lakesizer::split::passes {share} {
+    variable limit
+    expr {$share >= $limit}
+}
+
+# MEASUREMENT
+
+proc lakesizer::split::settings {given} {
+    variable defaults
+    set merged $defaults
+    dict for {key value} $given {
+        if {![dict exists $defaults $key]} {
+            error "unknown split option $key, expected one of [join [dict keys $defaults] {, }]"
+        }
+        dict set merged $key $value
+    }
+    dict for {key value} $merged {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "split option $key is $value, not a whole number of 1 or more"
+        }
+    }
+    if {[dict get $merged samples] < 2} {
+        error "split needs at least 2 samples, got [dict get $merged samples]"
+    }
+    return $merged
+}
+
+proc lakesizer::split::corner_name {process vdd} {
+    return ${process}_[string map {. v} [format %.1f $vdd]]
+}
+
+# Measures the pair share of one cell of a sizes dict. Returns a list of row
+# dicts, one a corner, in the order of selection.
+proc lakesizer::split::measure {sizes cell folder {given {}} {selection ""}} {
+    variable corners
+    set options [settings $given]
+    if {$selection eq ""} {
+        set selection $corners
+    }
+    if {[llength $selection] == 0 || [llength $selection] % 2} {
+        error "corners must be pairs of process and supply, not '$selection'"
+    }
+    set samples [dict get $options samples]
+    set seed [dict get $options seed]
+
+    # NETLISTS
+    set pair [role_devices $sizes $cell pair]
+    set draws [lmap name $pair {
+        set model [dict get $sizes $cell devices $name model]
+        list x$name [dict get $lakesizer::netlist::models $model]
+    }]
+    file mkdir $folder
+    set includes {}
+    foreach {name keep} [list $cell [dict keys [dict get $sizes $cell devices]] \
+            ${cell}_pair $pair ${cell}_nominal {}] {
+        set path [file normalize [file join $folder $name.spice]]
+        set channel [open $path w]
+        puts -nonewline $channel [variant $sizes $cell $name $keep sizes]
+        close $channel
+        lappend includes $path
+    }
+
+    # DECKS
+    set copies [lrepeat $samples ""]
+    set jobs [dict create]
+    foreach {process vdd} $selection {
+        set corner [corner_name $process $vdd]
+        foreach {kind subckt} [list full $cell pair ${cell}_pair] {
+            dict set jobs ${corner}_$kind [deck ${process}_mm $vdd $seed $subckt $copies \
+                ${cell}_nominal $draws $includes]
+        }
+    }
+    set logs [run $folder $jobs]
+
+    set rows {}
+    foreach {process vdd} $selection {
+        set corner [corner_name $process $vdd]
+        set parsed [dict create]
+        foreach kind {full pair} {
+            dict set parsed $kind [parse [dict get $logs ${corner}_$kind] $samples [llength $draws] \
+                "offset split log $corner $kind"]
+        }
+        set row [statistics [dict get $parsed full] [dict get $parsed pair]]
+        lappend rows [dict merge [dict create corner $process vdd $vdd seed $seed] $row]
+    }
+    return $rows
+}
+
+# PREDICTION
+
+# Returns a dict of device -> l -> a_dvt (mV um)
+proc lakesizer::split::load_pelgrom {path} {
+    if {![file readable $path]} {
+        error "Pelgrom table $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set header {}
+    set table [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$header eq ""} {
+            set header $fields
+            foreach column {device l a_dvt} {
+                if {$column ni $header} {
+                    error "Pelgrom table $path has no column $column"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "Pelgrom table $path line $number has [llength $fields] fields,\
+                the header has [llength $header]"
+        }
+        set row [dict create {*}[join [lmap column $header value $fields {list $column $value}]]]
+        foreach column {l a_dvt} {
+            set value [dict get $row $column]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "Pelgrom table $path line $number: $column '$value' is not a positive number"
+            }
+        }
+        dict set table [dict get $row device] [dict get $row l] [dict get $row a_dvt]
+    }
+    if {[dict size $table] == 0} {
+        error "Pelgrom table $path has no rows"
+    }
+    return $table
+}
+
+proc lakesizer::split::a_dvt {table device length where} {
+    if {![dict exists $table $device]} {
+        error "$where has no rows of $device"
+    }
+    dict for {listed value} [dict get $table $device] {
+        if {abs($listed - $length) < 1e-9} {
+            return $value
+        }
+    }
+    error "$where has no $device row at L = $length um (it has L =\
+        [join [lsort -real [dict keys [dict get $table $device]]] {, }] um)"
+}
+
+# Model and size of one role, taken from its first device after checking
+# that every device of the role has the same size
+proc lakesizer::split::role_size {sizes cell role} {
+    set names [role_devices $sizes $cell $role]
+    set first [dict get $sizes $cell devices [lindex $names 0]]
+    set size [dict create]
+    foreach key {model w l units} {
+        if {![dict exists $first $key]} {
+            error "device [lindex $names 0] of $cell has no $key"
+        }
+        dict set size $key [dict get $first $key]
+    }
+    foreach name [lrange $names 1 end] {
+        foreach key {model w l units} {
+            set value [dict get $sizes $cell devices $name $key]
+            if {$value != [dict get $size $key]} {
+                error "devices of role $role in $cell differ in $key ([lindex $names 0] has\
+                    [dict get $size $key], $name has $value)"
+            }
+        }
+    }
+    return $size
+}
+
+# Pair and mirror only. The second stage is neglected, because its offset is
+# divided by the gain of the first stage when referred to the input.
+proc lakesizer::split::predict {spec sizes cell pelgrom {where "Pelgrom table"}} {
+    set sigma [dict create]
+    set gm_id [dict create]
+    foreach role {pair mirror} {
+        if {![dict exists $spec cells $cell roles $role gm_id]} {
+            error "spec has no gm_id for role $role of $cell"
+        }
+        dict set gm_id $role [dict get $spec cells $cell roles $role gm_id]
+        set size [role_size $sizes $cell $role]
+        set coefficient [a_dvt $pelgrom [dict get $size model] [dict get $size l] $where]
+        set area [expr {[dict get $size w] * [dict get $size l] * [dict get $size units]}]
+        dict set sigma $role [expr {$coefficient / sqrt($area)}]
+    }
+
+    # The pair and mirror carry the same current, so the mirror threshold
+    # error refers to the input by the ratio of transconductances
+    set pair [dict get $sigma pair]
+    set mirror [expr {[dict get $sigma mirror] * [dict get $gm_id mirror] / [dict get $gm_id pair]}]
+    return [dict create sigma_pair_mv $pair sigma_mirror_mv $mirror \
+        share [expr {$pair ** 2 / ($pair ** 2 + $mirror ** 2)}]]
+}
+
+# TABLE
+
+proc lakesizer::split::write_table {rows predicted path} {
+    variable columns
+    variable limit
+    set lines [list "# generated by lakesizer split"]
+    lappend lines "# sigma_all_mv and sigma_pair_mv are taken about the nominal trip point (nominal_mv)"
+    lappend lines "# pair_share is the share of the input-referred offset variance held by the pair,\
+        pass when it is at least $limit"
+    lappend lines "# predicted_share comes from the tt Pelgrom table and the spec gm/ID of pair and mirror,\
+        neglecting the second stage"
+    lappend lines [join $columns \t]
+    foreach row $rows {
+        set share [dict get $row pair_share]
+        lappend lines [join [list [dict get $row corner] [format %.1f [dict get $row vdd]] \
+            [dict get $row samples] [dict get $row seed] \
+            [format %.3f [dict get $row sigma_all_mv]] [format %.3f [dict get $row sigma_pair_mv]] \
+            [format %.4f $share] [format %.4f $predicted] \
+            [format %.3f [dict get $row nominal_mv]] \
+            [expr {[dict get $row paired] ? "yes" : "no"}] \
+            [expr {[passes $share] ? "yes" : "no"}]] \t]
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.tmp $path
+    return $path
+}
+
+# Corners whose pair share is below the limit, as "process vdd share"
+proc lakesizer::split::failures {rows} {
+    set failed {}
+    foreach row $rows {
+        if {![passes [dict get $row pair_share]]} {
+            lappend failed [format "%s %.1f V (%.3f)" [dict get $row corner] [dict get $row vdd] \
+                [dict get $row pair_share]]
+        }
+    }
+    return $failed
+}

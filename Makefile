@@ -10,10 +10,10 @@ FRESH := $(CELLS:%=build/views/cells/%.spice) $(CELLS:%=build/views/layout/%.tcl
 GDS := $(CELLS:%=build/layout/%.gds)
 CONFIGS := signoff/capsensor.toml
 
-.PHONY: all test unit tables pelgrom sizes sense split views fresh gds signoff pending benchmark clean
+.PHONY: all test unit tables pelgrom sizes sense split equations views fresh gds signoff pending benchmark clean
 .DELETE_ON_ERROR:
 
-all: sense split signoff
+all: equations sense split signoff
 
 # CHARACTERISATION
 tables: $(TABLES)
@@ -25,6 +25,14 @@ pelgrom: $(PELGROM)
 
 $(PELGROM): $(SPEC) lakesizer/mismatch.tcl lakesizer/spec.tcl
 	$(LAKESIZER) pelgrom -spec $(SPEC) -corner tt -out build/tables
+
+# DIVIDER AND CAPACITOR UNITS
+equations: build/capsensor/equations.tsv
+
+# The effective C2 is centred at 490 fF, under the solved 500 fF, because the
+# step rises faster at cap-low than it falls at cap-high.
+build/capsensor/equations.tsv: $(SPEC) lakesizer/equations.tcl lakesizer/spec.tcl
+	$(LAKESIZER) equations -spec $(SPEC) -parasitic 50e-15 -target 490e-15 -units "62.5 100 125" -out $@
 
 # SIZING AND VIEWS
 sizes: $(SIZES)
@@ -75,7 +83,7 @@ pending:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: pending unit sense split signoff
+test: pending unit sense split equations signoff
 	@$(MAKE) --no-print-directory pending
 
 benchmark:

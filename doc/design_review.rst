@@ -119,8 +119,10 @@ Second review
      - medium
      - Units that divide both capacitors, such as 62.5 fF with eight for C1
        and seven for C2 (about 209 and 285 ns at the two passive corners).
-     - The rule is in ``lakesizer:cell:capacitor_pair``. The arithmetic was
-       repeated from equation 4.5 for this entry, nothing was simulated.
+     - ``tests/equations.test`` reproduces the case with the plan's factors,
+       and ``make equations`` gives 192 ns (100 fF units, cap-high), 317 ns
+       (125 fF, cap-low) and 207 to 285 ns (62.5 fF) with the kit's own
+       factors. The array is open under ``lakesizer:cell:capacitor_pair``.
    * - S2
      - The integrate-and-fire node can start at 0 V with a negative input
        current. The DN comparator is active from the start, no edge ever

@@ -7,12 +7,7 @@ proc lakesizer::corners::sections {{path ""}} {
     if {$path eq ""} {
         set path [lakesizer::kit::library]
     }
-    if {![file readable $path]} {
-        error "model library $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [lakesizer::files::read_text $path "model library"]
 
     set found {}
     set open ""

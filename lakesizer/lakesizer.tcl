@@ -1,12 +1,11 @@
 package require Tcl 8.6
-package require json
 
 namespace eval lakesizer {
     variable home [file dirname [file normalize [info script]]]
     variable root [file dirname $home]
 }
 
-foreach part {kit ngspice spec corners tables mismatch size netlist layout sense split} {
+foreach part {files kit ngspice spec corners tables mismatch size netlist layout sense split equations} {
     set path [file join $::lakesizer::home $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -51,15 +51,7 @@ namespace eval lakesizer::layout {
 proc lakesizer::layout::check {sizes cell} {
     variable models
     variable grid
-    if {![dict exists $sizes $cell]} {
-        error "sizes have no cell $cell"
-    }
-    set entry [dict get $sizes $cell]
-    foreach key {ports devices} {
-        if {![dict exists $entry $key]} {
-            error "sizes of $cell have no $key"
-        }
-    }
+    set entry [lakesizer::netlist::check_cell $sizes $cell]
     if {[llength [dict get $entry ports]] == 0} {
         error "sizes of $cell list no ports"
     }
@@ -71,24 +63,12 @@ proc lakesizer::layout::check {sizes cell} {
         if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
             error "device name $name of $cell is not letters and digits"
         }
-        foreach key {model w l units d g s b} {
-            if {![dict exists $device $key]} {
-                error "device $name of $cell has no $key"
-            }
-        }
         set model [dict get $device model]
         if {![dict exists $models $model]} {
             error "device $name of $cell has unknown model $model"
         }
-        set units [dict get $device units]
-        if {![string is integer -strict $units] || $units < 1} {
-            error "device $name of $cell has units $units, not a whole number of 1 or more"
-        }
         foreach key {w l} {
             set value [dict get $device $key]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "device $name of $cell has $key $value, not a positive number"
-            }
             set nm [expr {round($value * 1000.0)}]
             if {abs($nm - $value * 1000.0) > 0.01 || $nm % $grid != 0} {
                 error "device $name of $cell has $key $value, not on the 0.01 um grid"
@@ -767,13 +747,7 @@ proc lakesizer::layout::rect_line {item} {
 
 proc lakesizer::layout::write {sizes cell path source} {
     set text [script [plan $sizes $cell] $source]
-    file mkdir [file dirname $path]
-    set temporary $path.tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
-    return $path
+    return [lakesizer::files::write_text $path $text]
 }
 
 # Runs a layout script from the project root. Old outputs are removed first,

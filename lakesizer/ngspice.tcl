@@ -30,7 +30,7 @@ proc lakesizer::ngspice::run {folder name deck} {
     cd $folder
     set failed [catch {exec env SPICE_USERINIT_DIR=[pwd] ngspice -b $name.sp >& $name.log} message]
     cd $here
-    set text [read_file $log]
+    set text [lakesizer::files::read_text $log "ngspice log"]
     if {$failed} {
         error "ngspice failed on $path: [first_error $text $message]"
     }
@@ -38,13 +38,6 @@ proc lakesizer::ngspice::run {folder name deck} {
     if {$problem ne ""} {
         error "ngspice reported an error on $path: $problem"
     }
-    return $text
-}
-
-proc lakesizer::ngspice::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

@@ -143,21 +143,11 @@ proc lakesizer::sense::write_table {rows path} {
         lappend lines [join [list $process $vdd [format %.4g $vtest] [format %.2f $total] \
             [format %.2f $switch] [format %.2f $comparator]] \t]
     }
-    file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.tmp $path
-    return $path
+    return [lakesizer::files::write_text $path [join $lines \n]\n]
 }
 
 # Values of a stored log, for a report made after the runs
 proc lakesizer::sense::load_log {path} {
-    if {![file readable $path]} {
-        error "SENSE charge log $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [lakesizer::files::read_text $path "SENSE charge log"]
     return [parse $text "SENSE charge log $path"]
 }

@@ -280,11 +280,5 @@ proc lakesizer::size::write {sizes path} {
         }
         lappend lines "    \}" "\}"
     }
-    file mkdir [file dirname $path]
-    set temporary $path.tmp
-    set channel [open $temporary w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $temporary $path
-    return $path
+    return [lakesizer::files::write_text $path [join $lines \n]\n]
 }

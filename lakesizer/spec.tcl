@@ -9,17 +9,23 @@ namespace eval lakesizer::spec {
         nfet_03v3_nvt {0.5 0.9}
     }
     variable supply_range {1.0 1.2}
+    variable optional {divider}
+
+    # Divider keys and their units
+    variable divider {
+        c1          F
+        tper        s
+        vramp       V
+        base_pulse  s
+        sensitivity s/F
+        step        F
+    }
 }
 
 # A spec file is a Tcl script that sets the variable spec. It runs in a safe
 # interpreter, so a spec can hold expressions but cannot touch files.
 proc lakesizer::spec::load {path} {
-    if {![file readable $path]} {
-        error "spec file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [lakesizer::files::read_text $path "spec file"]
 
     set sandbox [interp create -safe]
     set failed [catch {$sandbox eval $text} message]
@@ -48,6 +54,7 @@ proc lakesizer::spec::is_dict {value} {
 
 proc lakesizer::spec::validate {spec {where spec}} {
     variable keys
+    variable optional
     variable devices
     variable lengths
     variable supply_range
@@ -61,7 +68,7 @@ proc lakesizer::spec::validate {spec {where spec}} {
         }
     }
     foreach key [dict keys $spec] {
-        if {$key ni $keys} {
+        if {$key ni $keys && $key ni $optional} {
             error "$where: key $key is unknown"
         }
     }
@@ -138,7 +145,54 @@ proc lakesizer::spec::validate {spec {where spec}} {
             lakesizer::size::validate_cell $cell $entry $where
         }
     }
+
+    # DIVIDER
+    if {[dict exists $spec divider]} {
+        validate_divider [dict get $spec divider] $where
+    }
     return $spec
+}
+
+proc lakesizer::spec::validate_divider {settings where} {
+    variable divider
+    if {![is_dict $settings]} {
+        error "$where: key divider must be a dict"
+    }
+    foreach key [dict keys $divider] {
+        if {![dict exists $settings $key]} {
+            error "$where: key divider $key is missing"
+        }
+    }
+    foreach key [dict keys $settings] {
+        if {![dict exists $divider $key]} {
+            error "$where: key divider $key is unknown"
+        }
+    }
+
+    dict for {key unit} $divider {
+        set value [dict get $settings $key]
+        if {$key eq "vramp" && $value eq "vdd"} {
+            continue
+        }
+        if {$key eq "step"} {
+            if {[catch {llength $value} count] || $count == 0} {
+                error "$where: key divider step must be a list of capacitance steps in F"
+            }
+            foreach item $value {
+                if {![number $item] || $item <= 0} {
+                    error "$where: key divider step holds '$item', not a positive number in F"
+                }
+            }
+            continue
+        }
+        if {![number $value] || $value <= 0} {
+            set expected "a positive number in $unit"
+            if {$key eq "vramp"} {
+                set expected "vdd or $expected"
+            }
+            error "$where: key divider $key is '$value', not $expected"
+        }
+    }
 }
 
 proc lakesizer::spec::validate_role {spec cell role settings where} {

@@ -366,12 +366,7 @@ proc lakesizer::split::measure {sizes cell folder {given {}} {selection ""}} {
 
 # Returns a dict of device -> l -> a_dvt (mV um)
 proc lakesizer::split::load_pelgrom {path} {
-    if {![file readable $path]} {
-        error "Pelgrom table $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [lakesizer::files::read_text $path "Pelgrom table"]
 
     set header {}
     set table [dict create]
@@ -493,12 +488,7 @@ proc lakesizer::split::write_table {rows predicted path} {
             [expr {[dict get $row paired] ? "yes" : "no"}] \
             [expr {[passes $share] ? "yes" : "no"}]] \t]
     }
-    file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.tmp $path
-    return $path
+    return [lakesizer::files::write_text $path [join $lines \n]\n]
 }
 
 # Corners whose pair share is below the limit, as "process vdd share"

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # The deck is put together as signoff does it, with a behavioural stand-in
 # for the comparator and no kit models.
 proc bench_deck {bench vdd standin parameters} {
-    set lines [split [lakesizer::ngspice::read_file [file join $::project benches $bench.sp]] \n]
+    set lines [split [lakesizer::files::read_text [file join $::project benches $bench.sp] file] \n]
     set deck [list [lindex $lines 0] ".param vdd=$vdd"]
     dict for {name value} $parameters {
         lappend deck ".param $name=$value"
@@ -14,7 +14,7 @@ proc bench_deck {bench vdd standin parameters} {
         }
         lappend deck $line
     }
-    lappend deck [string trim [lakesizer::ngspice::read_file [case_path $standin]]] .end
+    lappend deck [string trim [lakesizer::files::read_text [case_path $standin] file]] .end
     return [join $deck \n]
 }
 
@@ -23,7 +23,7 @@ proc bench_log {folder bench vdd standin {parameters {}}} {
     set folder [scratch_folder $folder]
     set deck [bench_deck $bench $vdd $standin $parameters]
     if {[catch {lakesizer::ngspice::run $folder $bench $deck} log]} {
-        set log [lakesizer::ngspice::read_file [file join $folder $bench.log]]
+        set log [lakesizer::files::read_text [file join $folder $bench.log] file]
     }
     return $log
 }

@@ -151,4 +151,65 @@ test spec-7.3 {a spec file cannot open files} -setup {
     lakesizer::spec::load $path
 } -returnCodes error -match glob -result "*reader.tcl: *"
 
+# DIVIDER
+set divider {c1 500e-15 tper 100e-6 vramp vdd base_pulse 50e-6 sensitivity 5e7 step {5e-15 2e-15}}
+
+test spec-8.0 {a spec without a divider passes} -body {
+    dict exists [changed_spec] divider
+} -result 0
+
+test spec-8.1 {the design spec holds the sensor's divider} -body {
+    dict get [lakesizer::spec::load [file join $project designs capsensor spec.tcl]] divider
+} -result $divider
+
+test spec-8.2 {a ramp given in volts passes} -body {
+    dict get [changed_spec {divider} $divider {divider vramp} 1.2] divider vramp
+} -result 1.2
+
+foreach key {c1 tper vramp base_pulse sensitivity step} {
+    test spec-8.missing-$key "divider without $key fails" -body {
+        changed_spec {divider} $divider [list divider $key] -unset
+    } -returnCodes error -match glob -result "*key divider $key is missing"
+}
+
+test spec-8.3 {an unknown divider key fails} -body {
+    changed_spec {divider} $divider {divider c3} 1e-12
+} -returnCodes error -match glob -result "*key divider c3 is unknown"
+
+test spec-8.4 {a divider that is not a dict fails} -body {
+    changed_spec {divider} {c1 500e-15 tper}
+} -returnCodes error -match glob -result "*key divider must be a dict"
+
+test spec-8.5 {a capacitance with a unit suffix fails naming the key} -body {
+    changed_spec {divider} $divider {divider c1} 500f
+} -returnCodes error -match glob -result "*key divider c1 is '500f', not a positive number in F"
+
+test spec-8.6 {a ramp that is neither vdd nor a number fails} -body {
+    changed_spec {divider} $divider {divider vramp} vcc
+} -returnCodes error -match glob -result "*key divider vramp is 'vcc', not vdd or a positive number in V"
+
+test spec-8.7 {a zero period fails} -body {
+    changed_spec {divider} $divider {divider tper} 0
+} -returnCodes error -match glob -result "*key divider tper is '0', not a positive number in s"
+
+test spec-8.8 {a tiny positive period passes} -body {
+    dict get [changed_spec {divider} $divider {divider tper} 1e-12] divider tper
+} -result 1e-12
+
+test spec-8.9 {a negative sensitivity fails} -body {
+    changed_spec {divider} $divider {divider sensitivity} -5e7
+} -returnCodes error -match glob -result "*key divider sensitivity is '-5e7', not a positive number in s/F"
+
+test spec-8.10 {an empty step list fails} -body {
+    changed_spec {divider} $divider {divider step} {}
+} -returnCodes error -match glob -result "*key divider step must be a list of capacitance steps in F"
+
+test spec-8.11 {a garbled step list fails} -body {
+    changed_spec {divider} $divider {divider step} "5e-15 \{2e-15"
+} -returnCodes error -match glob -result "*key divider step must be a list of capacitance steps in F"
+
+test spec-8.12 {a step that is not a number fails} -body {
+    changed_spec {divider} $divider {divider step} {5e-15 2fF}
+} -returnCodes error -match glob -result "*key divider step holds '2fF', not a positive number in F"
+
 cleanupTests

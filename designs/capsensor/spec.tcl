@@ -38,3 +38,11 @@ set spec {
         }
     }
 }
+
+# DIVIDER
+dict set spec divider c1 500e-15            ;# F, the DUT as drawn
+dict set spec divider tper 100e-6           ;# s
+dict set spec divider vramp vdd             ;# V, or vdd for a sawtooth from 0 V to the supply
+dict set spec divider base_pulse 50e-6      ;# s
+dict set spec divider sensitivity 5e7       ;# s/F (50 ns/fF)
+dict set spec divider step {5e-15 2e-15}    ;# F

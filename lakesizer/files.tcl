@@ -1,0 +1,22 @@
+namespace eval lakesizer::files {}
+
+# Whole text of a file. what names the file in the error.
+proc lakesizer::files::read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$what $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Writes through a temporary file, so a failed run never leaves half a file
+proc lakesizer::files::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
+    return $path
+}

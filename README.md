@@ -2,18 +2,32 @@
 
 lake-sizer sizes SKY130 low-threshold analog cells for a supply of 1.0 to 1.2 V. A design starts as a spec dict (`designs/NAME/spec.tcl`). The tool sweeps the kit's devices in ngspice to build its own gm/ID, gm/gds and ID/W tables, sizes each device role by gm/ID from those tables, and writes SPICE netlists and Magic Tcl layout scripts. Magic turns the scripts into layouts, and `signoff` checks them and measures every row of the specification on the extracted netlists.
 
-The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, is built and signed off. The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`.
+The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, is built and passes its rows of the specification after extraction (`reports/capsensor_comparator.md`). The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | main job: tables, sizes, netlists, layouts, and `signoff run` on every configuration |
-| `make test` | every test: the main job, the tcltest suite, and the pending list |
+| `make` | main job: tables, Pelgrom coefficients, sizes, netlists, layouts, the divider equations, the SENSE charge, the offset split, and `signoff run` on every configuration |
+| `make test` | every test: the tcltest suite, the main job, and the pending list printed before and after |
 
-Both install nothing by themselves beyond what `.ci/run` installs from Debian (make, patch, rsync, tcl, tcllib). On a fresh machine of the `chip` kind, `bash .ci/run` does the whole set-up and then runs `make test`.
+On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project uses from Debian (make, patch, rsync, tcl, tcllib) and then runs `make test` with an empty HOME. PDK_ROOT must name the folder that holds sky130A (`/opt/pdk` when it is not set).
 
-Other targets: `make tables`, `make sizes`, `make views` (rewrites the committed netlists and layout scripts from fresh sizes), `make gds`, `make signoff`, `make unit` (tcltest only), `make benchmark`.
+| target | output |
+|---|---|
+| `make tables` | `build/tables/CORNER_27.tsv`, one ngspice process a corner |
+| `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length |
+| `make sizes` | `build/capsensor/sizes.tcl` |
+| `make views` | rewrites the committed `cells/` and `layout/` from fresh sizes, and the W/4 fault patch made from them |
+| `make gds` | `build/layout/CELL.gds` and `.mag` from the committed layout scripts |
+| `make equations` | `build/capsensor/equations.tsv`, equations 4.5 and 4.6 solved, with the steps of each capacitor unit at the kit's passive corners |
+| `make sense` | `build/capsensor/sense_charge.tsv`, the charge that the comparator takes on SENSE |
+| `make split` | `build/capsensor/offset_split.tsv`, the pair's share of the offset variance; fails below 0.85 |
+| `make signoff` | `signoff run` on every configuration |
+| `make unit` | the tcltest suite alone |
+| `make benchmark` | `build/tables/benchmark.txt`, a table built in one deck against one run per bias point |
+
+The committed views in `cells/` and `layout/` are generated. `make signoff` rebuilds them into `build/views/`, and the sign-off run fails when they differ from the committed ones.
 
 ## Tools
 
@@ -40,3 +54,5 @@ Other targets: `make tables`, `make sizes`, `make views` (rewrites the committed
 | `signoff/` | sign-off configurations, the locked specification and the pending list |
 | `tests/` | tcltest suite, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `doc/`, `reports/` | design review table, reports |
+
+The tool uses the tcllib packages cmdline, math::statistics and tcltest as tcllib 2.0 ships them.

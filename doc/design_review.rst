@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases was
-read from the plan and the specification later. Each finding below held for
-the plan as written. The table gives the failing case, its severity, the fix
+The first table holds the findings against the plan that came with it, made
+before any design work. The second holds a later set of cases read from the
+plan and the specification, and the third what turned up while the comparator
+was built. Each finding held for the plan as written. The table gives the failing case, its severity, the fix
 that the plan now carries, and the test or run that covers it. Where the part
 is not built yet, the entry names the row of ``signoff/pending`` that keeps it
 open.

@@ -20,3 +20,21 @@ proc lakesizer::files::write_text {path text} {
     file rename -force $path.tmp $path
     return $path
 }
+
+# OPTIONS
+
+# Options given as name-value pairs over a dict of defaults. what names the
+# stage in the error, so an unknown or odd option never passes silently.
+proc lakesizer::files::merge_options {defaults given what} {
+    if {[llength $given] % 2} {
+        error "$what options must be pairs of name and value"
+    }
+    set merged $defaults
+    dict for {key value} $given {
+        if {![dict exists $defaults $key]} {
+            error "unknown $what option $key, expected one of [join [dict keys $defaults] {, }]"
+        }
+        dict set merged $key $value
+    }
+    return $merged
+}

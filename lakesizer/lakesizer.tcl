@@ -6,11 +6,8 @@ namespace eval lakesizer {
 }
 
 foreach part {files kit ngspice spec corners tables mismatch size netlist layout sense split equations} {
-    set path [file join $::lakesizer::home $part.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+    source [file join $::lakesizer::home $part.tcl]
 }
-unset part path
+unset part
 
 package provide lakesizer 0.1

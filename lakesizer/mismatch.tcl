@@ -14,16 +14,7 @@ namespace eval lakesizer::mismatch {
 
 proc lakesizer::mismatch::options {given} {
     variable defaults
-    if {[llength $given] % 2} {
-        error "mismatch options must be pairs of name and value"
-    }
-    set merged $defaults
-    dict for {key value} $given {
-        if {![dict exists $defaults $key]} {
-            error "unknown mismatch option $key, expected one of [join [dict keys $defaults] {, }]"
-        }
-        dict set merged $key $value
-    }
+    set merged [lakesizer::files::merge_options $defaults $given mismatch]
     foreach key {samples seed} {
         set value [dict get $merged $key]
         if {![string is integer -strict $value] || $value < 1} {

@@ -141,9 +141,7 @@ proc lakesizer::spec::validate {spec {where spec}} {
         dict for {role settings} [dict get $entry roles] {
             validate_role $spec $cell $role $settings $where
         }
-        if {[info commands ::lakesizer::size::validate_cell] ne ""} {
-            lakesizer::size::validate_cell $cell $entry $where
-        }
+        lakesizer::size::validate_cell $cell $entry $where
     }
 
     # DIVIDER

@@ -283,13 +283,7 @@ proc lakesizer::split::passes {share} {
 
 proc lakesizer::split::settings {given} {
     variable defaults
-    set merged $defaults
-    dict for {key value} $given {
-        if {![dict exists $defaults $key]} {
-            error "unknown split option $key, expected one of [join [dict keys $defaults] {, }]"
-        }
-        dict set merged $key $value
-    }
+    set merged [lakesizer::files::merge_options $defaults $given split]
     dict for {key value} $merged {
         if {![string is integer -strict $value] || $value < 1} {
             error "split option $key is $value, not a whole number of 1 or more"

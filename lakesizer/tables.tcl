@@ -33,13 +33,7 @@ proc lakesizer::tables::model {device} {
 
 proc lakesizer::tables::merge_grid {options} {
     variable grid
-    set merged $grid
-    dict for {key value} $options {
-        if {![dict exists $grid $key]} {
-            error "unknown table option $key, expected one of [join [dict keys $grid] {, }]"
-        }
-        dict set merged $key $value
-    }
+    set merged [lakesizer::files::merge_options $grid $options table]
     foreach key {width vgs_step vgs_top} {
         set value [dict get $merged $key]
         if {![string is double -strict $value] || $value <= 0} {
@@ -262,9 +256,6 @@ proc lakesizer::tables::width_check {corner temperature device length width fold
 proc lakesizer::tables::build {corner temperature lengths outdir args} {
     variable columns
     variable signs
-    if {[llength $args] % 2} {
-        error "table options must be pairs of name and value"
-    }
     set grid [merge_grid $args]
     set width [dict get $grid width]
     set instances {}

@@ -14,4 +14,17 @@ test files-1.2 {a folder is not a file} -body {
     lakesizer::files::read_text [scratch_folder files_folder] "test note"
 } -returnCodes error -match glob -result "test note *files_folder is missing"
 
+# OPTIONS
+test files-2.0 {given options override defaults and keep the rest} -body {
+    lakesizer::files::merge_options {samples 40 seed 1} {seed 7} test
+} -result {samples 40 seed 7}
+
+test files-2.1 {an unknown option fails naming the stage and the choices} -body {
+    lakesizer::files::merge_options {samples 40 seed 1} {seeds 7} test
+} -returnCodes error -result {unknown test option seeds, expected one of samples, seed}
+
+test files-2.2 {an odd option list fails} -body {
+    lakesizer::files::merge_options {samples 40} {samples} test
+} -returnCodes error -result {test options must be pairs of name and value}
+
 cleanupTests

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # The table holds one curve per device with ID/W of 0.1, 0.2 and 0.4 uA/um
-# at gm/ID 15, 10 and 5, so every width below can be checked by hand.
+# at gm/ID 15, 10 and 5, so every width below follows from a short hand calculation.
 set table [lakesizer::tables::load [case_path size_table.tsv]]
 
 set base {

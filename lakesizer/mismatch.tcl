@@ -80,7 +80,7 @@ proc lakesizer::mismatch::sample {folder section seed samples groups vgs vds} {
     foreach group $groups {
         lassign $group name device
         set info [lakesizer::tables::model $device]
-        set sign [expr {[dict get $info type] eq "p" ? -1 : 1}]
+        set sign [lakesizer::tables::polarity $device]
         set thresholds {}
         set currents {}
         for {set i 0} {$i < $samples} {incr i} {

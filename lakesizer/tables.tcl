@@ -31,6 +31,11 @@ proc lakesizer::tables::model {device} {
     return [dict get $models $device]
 }
 
+# -1 for pMOS, whose kit signs are negative, and 1 for nMOS
+proc lakesizer::tables::polarity {device} {
+    expr {[dict get [model $device] type] eq "p" ? -1 : 1}
+}
+
 proc lakesizer::tables::merge_grid {options} {
     variable grid
     set merged [lakesizer::files::merge_options $grid $options table]
@@ -78,9 +83,8 @@ proc lakesizer::tables::deck {corner temperature instances grid} {
     set index 0
     foreach instance $instances {
         lassign $instance device length width
-        set info [model $device]
-        set subckt [dict get $info subckt]
-        set sign [expr {[dict get $info type] eq "p" ? -1 : 1}]
+        set subckt [dict get [model $device] subckt]
+        set sign [polarity $device]
         lappend lines "xd$index d$index g$index 0 b$index $subckt w=$width l=$length"
         lappend lines "eg$index g$index 0 gate 0 $sign"
         lappend lines "ed$index d$index 0 drain 0 $sign"
@@ -184,7 +188,7 @@ proc lakesizer::tables::sweep {folder corner temperature instances grid} {
         lassign $instance device length width
         set info [model $device]
         set subckt [dict get $info subckt]
-        set sign [expr {[dict get $info type] eq "p" ? -1 : 1}]
+        set sign [polarity $device]
         set floor [dict get $info floor]
         foreach plot $plots {
             set vds [lindex [dict get $plot v(drain)] 0]
@@ -585,7 +589,7 @@ proc lakesizer::tables::benchmark {corner temperature lengths outdir {points 10}
     set device [lindex [dict keys $lengths] 0]
     set length [lindex [dict get $lengths $device] 0]
     set info [model $device]
-    set sign [expr {[dict get $info type] eq "p" ? -1 : 1}]
+    set sign [polarity $device]
     set subckt [dict get $info subckt]
     set biases {}
     for {set i 0} {$i < $points} {incr i} {

@@ -201,5 +201,14 @@ test tables-width-1 {values per um at the reference width hold at twice the widt
     file delete -force [file join $scratch width]
 } -result {within 3%}
 
+# POLARITY
+test tables-polarity-1 {pMOS takes the negative sign and nMOS the positive} -body {
+    lmap device {pfet_01v8_lvt nfet_01v8_lvt nfet_03v3_nvt} {lakesizer::tables::polarity $device}
+} -result {-1 1 1}
+
+test tables-polarity-2 {an unknown device has no polarity} -body {
+    lakesizer::tables::polarity pfet_01v8_hvt
+} -returnCodes error -match glob -result {unknown device pfet_01v8_hvt*}
+
 cleanupTests
 file delete -force $scratch

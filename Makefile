@@ -57,10 +57,12 @@ $(FRESH) &: $(SIZES) lakesizer/netlist.tcl lakesizer/layout.tcl
 	$(LAKESIZER) netlist -sizes $(SIZES) -out build/views/cells
 	$(LAKESIZER) layout -sizes $(SIZES) -out build/views/layout
 
-# Rewrites the committed views, and the fault patches made from them, from fresh sizes
-views: $(SIZES)
-	$(LAKESIZER) netlist -sizes $(SIZES) -out cells
-	$(LAKESIZER) layout -sizes $(SIZES) -out layout
+# Rewrites the committed views, and the fault patches made from them, from
+# fresh sizes. Both kinds are built aside first, so a failure in either leaves
+# the committed views as they were.
+views: $(FRESH)
+	cp $(CELLS:%=build/views/cells/%.spice) cells/
+	cp $(CELLS:%=build/views/layout/%.tcl) layout/
 	$(TCLSH) tests/faults/make_pair_w4.tcl
 
 gds: $(GDS)

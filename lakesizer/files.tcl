@@ -13,12 +13,35 @@ proc lakesizer::files::read_text {path what} {
 
 # Writes through a temporary file, so a failed run never leaves half a file
 proc lakesizer::files::write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.tmp $path
-    return $path
+    lindex [write_all [list $path $text]] 0
+}
+
+# Writes a dict of path and text. Every file goes to a temporary name first
+# and all are renamed only when all are written, so a failed run leaves none
+# of the set. A path that names a folder is refused before anything is written.
+proc lakesizer::files::write_all {files} {
+    dict for {path text} $files {
+        if {[file isdirectory $path]} {
+            error "$path is a folder, not a file to write"
+        }
+    }
+    set written {}
+    try {
+        dict for {path text} $files {
+            file mkdir [file dirname $path]
+            set channel [open $path.tmp w]
+            lappend written $path.tmp
+            puts -nonewline $channel $text
+            close $channel
+        }
+    } on error {message options} {
+        file delete -force {*}$written
+        return -options $options $message
+    }
+    dict for {path text} $files {
+        file rename -force $path.tmp $path
+    }
+    return [dict keys $files]
 }
 
 # OPTIONS

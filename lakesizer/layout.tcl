@@ -4,9 +4,9 @@ namespace eval lakesizer::layout {
     # nm. Thick-oxide units are spaced 400 nm apart because Magic asks for
     # 370 nm between MV diffusion and tap (diff/tap.15b).
     variable models {
-        nfet_01v8_lvt {kit sky130_fd_pr__nfet_01v8_lvt type n gate nmoslvt lmin 150 poly_contact 275 oxide thin gap 350}
-        pfet_01v8_lvt {kit sky130_fd_pr__pfet_01v8_lvt type p gate pmoslvt lmin 350 poly_contact 320 oxide thin gap 350}
-        nfet_03v3_nvt {kit sky130_fd_pr__nfet_03v3_nvt type n gate nnmos lmin 500 poly_contact 275 oxide thick gap 400}
+        nfet_01v8_lvt {kit sky130_fd_pr__nfet_01v8_lvt type n gate nmoslvt poly_contact 275 oxide thin gap 350}
+        pfet_01v8_lvt {kit sky130_fd_pr__pfet_01v8_lvt type p gate pmoslvt poly_contact 320 oxide thin gap 350}
+        nfet_03v3_nvt {kit sky130_fd_pr__nfet_03v3_nvt type n gate nnmos poly_contact 275 oxide thick gap 400}
     }
 
     # Tap layers by well type and oxide
@@ -42,58 +42,7 @@ namespace eval lakesizer::layout {
         edge_margin 300 \
     ]
 
-    variable grid 10 ;# nm, for w and l
     variable aspect 2.0 ;# longest side over shortest, preferred
-}
-
-# INPUT CHECKS
-
-proc lakesizer::layout::check {sizes cell} {
-    variable models
-    variable grid
-    set entry [lakesizer::netlist::check_cell $sizes $cell]
-    if {[llength [dict get $entry ports]] == 0} {
-        error "sizes of $cell list no ports"
-    }
-    if {[dict size [dict get $entry devices]] == 0} {
-        error "sizes of $cell list no devices"
-    }
-    set nets {}
-    dict for {name device} [dict get $entry devices] {
-        if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
-            error "device name $name of $cell is not letters and digits"
-        }
-        set model [dict get $device model]
-        if {![dict exists $models $model]} {
-            error "device $name of $cell has unknown model $model"
-        }
-        foreach key {w l} {
-            set value [dict get $device $key]
-            set nm [expr {round($value * 1000.0)}]
-            if {abs($nm - $value * 1000.0) > 0.01 || $nm % $grid != 0} {
-                error "device $name of $cell has $key $value, not on the 0.01 um grid"
-            }
-        }
-        if {[nm [dict get $device w]] < 420} {
-            error "device $name of $cell has w [dict get $device w], below the 0.42 um minimum"
-        }
-        set lmin [dict get $models $model lmin]
-        if {[nm [dict get $device l]] < $lmin} {
-            error "device $name of $cell has l [dict get $device l], below the [um $lmin] um minimum of $model"
-        }
-        foreach key {d g s b} {
-            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $device $key]]} {
-                error "device $name of $cell has $key net [dict get $device $key], not a plain net name"
-            }
-            lappend nets [dict get $device $key]
-        }
-    }
-    foreach port [dict get $entry ports] {
-        if {$port ni $nets} {
-            error "port $port of $cell is on no device"
-        }
-    }
-    return $entry
 }
 
 proc lakesizer::layout::nm {value} {
@@ -317,7 +266,7 @@ proc lakesizer::layout::targets {devices} {
 # smallest cell no more than twice as long as it is wide is kept.
 proc lakesizer::layout::plan {sizes cell} {
     variable aspect
-    set entry [check $sizes $cell]
+    set entry [lakesizer::sizes::check_cell $sizes $cell]
     set best {}
     foreach target [targets [dict get $entry devices]] {
         set candidate [build $cell $entry $target]
@@ -745,9 +694,12 @@ proc lakesizer::layout::rect_line {item} {
 
 # FILES AND MAGIC
 
+proc lakesizer::layout::text {sizes cell source} {
+    return [script [plan $sizes $cell] $source]
+}
+
 proc lakesizer::layout::write {sizes cell path source} {
-    set text [script [plan $sizes $cell] $source]
-    return [lakesizer::files::write_text $path $text]
+    return [lakesizer::files::write_text $path [text $sizes $cell $source]]
 }
 
 # Runs a layout script from the project root. Old outputs are removed first,

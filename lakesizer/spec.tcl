@@ -27,18 +27,24 @@ namespace eval lakesizer::spec {
 proc lakesizer::spec::load {path} {
     set text [lakesizer::files::read_text $path "spec file"]
 
+    # The script is caught inside the sandbox, because only there does the
+    # error line count from the top of the file.
     set sandbox [interp create -safe]
-    set failed [catch {$sandbox eval $text} message]
-    if {!$failed && ![$sandbox eval {info exists spec}]} {
+    set code [$sandbox eval [list catch $text ::lakesizer_message ::lakesizer_options]]
+    set failed [expr {$code == 1}]
+    set where "spec file $path"
+    if {$failed} {
+        set message [$sandbox eval {set ::lakesizer_message}]
+        append where " line [$sandbox eval {dict get $::lakesizer_options -errorline}]"
+    } elseif {![$sandbox eval {info exists spec}]} {
         set failed 1
         set message "it does not set the variable spec"
-    }
-    if {!$failed} {
+    } else {
         set spec [$sandbox eval {set spec}]
     }
     interp delete $sandbox
     if {$failed} {
-        error "spec file $path: $message"
+        error "$where: $message"
     }
     validate $spec $path
     return $spec

@@ -19,7 +19,11 @@ proc ::suite::count {args} {
 }
 trace add execution ::tcltest::cleanupTests enter ::suite::count
 
+# A test file that stops with an error runs none of its tests, so it is
+# counted as one failure of its own in the closing line.
 set failed [runAllTests]
 trace remove execution ::tcltest::cleanupTests enter ::suite::count
-puts "tests: $::suite::total(Passed) passed, $::suite::total(Failed) failed, $::suite::total(Skipped) skipped"
+set broken [expr {$failed && $::suite::total(Failed) == 0}]
+puts "tests: $::suite::total(Passed) passed, [expr {$::suite::total(Failed) + $broken}] failed,\
+    $::suite::total(Skipped) skipped"
 exit [expr {$failed || $::suite::total(Failed) > 0}]

@@ -14,6 +14,35 @@ test files-1.2 {a folder is not a file} -body {
     lakesizer::files::read_text [scratch_folder files_folder] "test note"
 } -returnCodes error -match glob -result "test note *files_folder is missing"
 
+test files-1.3 {a path that names a folder is refused and leaves no temporary file} -body {
+    set folder [scratch_folder files_target]
+    list [catch {lakesizer::files::write_text $folder "one\n"} message] $message \
+        [glob -nocomplain -directory $folder *]
+} -match glob -result {1 {*/files_target is a folder, not a file to write} {}}
+
+# SETS OF FILES
+test files-3.0 {a set is written whole} -body {
+    set folder [scratch_folder files_set]
+    lakesizer::files::write_all [list $folder/a.txt one $folder/b.txt two]
+    list [lakesizer::files::read_text $folder/a.txt a] [lakesizer::files::read_text $folder/b.txt b] \
+        [lsort [glob -tails -directory $folder *]]
+} -result {one two {a.txt b.txt}}
+
+test files-3.1 {a set with one folder among its paths writes none of its files} -body {
+    set folder [scratch_folder files_set_folder]
+    file mkdir $folder/b.txt
+    list [catch {lakesizer::files::write_all [list $folder/a.txt one $folder/b.txt two]} message] \
+        [lsort [glob -tails -directory $folder *]]
+} -result {1 b.txt}
+
+test files-3.2 {a set that fails while writing leaves neither file nor temporary file} -body {
+    set folder [scratch_folder files_set_blocked]
+    # a plain file where the second file's folder must go
+    close [open $folder/blocked w]
+    list [catch {lakesizer::files::write_all [list $folder/a.txt one $folder/blocked/b.txt two]}] \
+        [lsort [glob -tails -directory $folder *]]
+} -result {1 blocked}
+
 # OPTIONS
 test files-2.0 {given options override defaults and keep the rest} -body {
     lakesizer::files::merge_options {samples 40 seed 1} {seed 7} test

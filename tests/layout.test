@@ -101,7 +101,7 @@ test layout-input-11 {the pMOS minimum length is accepted} -body {
 
 test layout-input-12 {a width just under the minimum fails} -body {
     failure {lakesizer::layout::plan [with $provisional {capsensor_comparator devices MN4 w} 0.41] $cell}
-} -result {device MN4 of capsensor_comparator has w 0.41, below the 0.42 um minimum}
+} -result {device MN4 of capsensor_comparator has w 0.41, below the 0.42 um minimum of nfet_01v8_lvt}
 
 test layout-input-13 {the minimum width is accepted} -body {
     failure {lakesizer::layout::plan [with $provisional {capsensor_comparator devices MN4 w} 0.42] $cell}

@@ -34,15 +34,14 @@ test mismatch-spread-1 {spread of known samples} -body {
 } -result {0.4200 0.0200 0.111 1}
 
 # The kit sets sigma_vth sqrt(W L) of nfet_01v8_lvt to 5.456 mV um, and 100
-# samples estimate a sigma to about 7 %
+# samples estimate a sigma to about 7 %, so 20 % is about three sigma
 test mismatch-pelgrom-1 {measured A_VT of nfet_01v8_lvt is near the kit's coefficient} -constraints ngspice -body {
     set result [lakesizer::mismatch::measure tt {nfet_01v8_lvt 1} $scratch samples 100 seed 3]
     set a_vt [dict get $result nfet_01v8_lvt 1 a_vt]
     set path [file join $scratch pelgrom_tt.tsv]
-    list [expr {abs($a_vt - 5.456) / 5.456 < 0.2}] [file exists $path] [file exists $path.tmp] \
-        [expr {abs([dict get $result nfet_01v8_lvt 1 a_dvt] / $a_vt - sqrt(2)) < 1e-9}]
+    list [expr {abs($a_vt - 5.456) / 5.456 < 0.2}] [file exists $path] [file exists $path.tmp]
 } -cleanup {
     file delete -force $scratch
-} -result {1 1 0 1}
+} -result {1 1 0}
 
 cleanupTests

@@ -126,14 +126,27 @@ test spec-7.0 {a missing spec file fails} -body {
     lakesizer::spec::load [case_path no_such_spec.tcl]
 } -returnCodes error -match glob -result "spec file *no_such_spec.tcl is missing"
 
-test spec-7.1 {a garbled spec file fails} -setup {
+test spec-7.1 {a garbled spec file fails naming the line where the open brace starts} -setup {
     set path [file join [scratch_folder spec] garbled.tcl]
     set channel [open $path w]
+    puts $channel "# truncated spec"
+    puts $channel ""
     puts $channel "set spec \{block capsensor kit"
     close $channel
 } -body {
     lakesizer::spec::load $path
-} -returnCodes error -match glob -result "spec file *garbled.tcl: *"
+} -returnCodes error -match glob -result "spec file *garbled.tcl line 3: missing close-brace"
+
+test spec-7.4 {an error deeper in a spec file gives its own line} -setup {
+    set path [file join [scratch_folder spec] expression.tcl]
+    set channel [open $path w]
+    puts $channel "set length 2"
+    puts $channel "set width \[expr \{\$length *\}\]"
+    puts $channel "set spec \{\}"
+    close $channel
+} -body {
+    lakesizer::spec::load $path
+} -returnCodes error -match glob -result "spec file *expression.tcl line 2: missing operand*"
 
 test spec-7.2 {a file that sets no spec fails} -setup {
     set path [file join [scratch_folder spec] empty.tcl]
@@ -149,7 +162,7 @@ test spec-7.3 {a spec file cannot open files} -setup {
     close $channel
 } -body {
     lakesizer::spec::load $path
-} -returnCodes error -match glob -result "*reader.tcl: *"
+} -returnCodes error -match glob -result {spec file *reader.tcl line 1: invalid command name "open"}
 
 # DIVIDER
 set divider {c1 500e-15 tper 100e-6 vramp vdd base_pulse 50e-6 sensitivity 5e7 step {5e-15 2e-15}}

@@ -11,6 +11,8 @@ set sizes {
             MP2 {model pfet_01v8_lvt w 8 l 2 units 1 d X g INN s TAIL b TAIL role pair}
             MN1 {model nfet_01v8_lvt w 4 l 1 units 1 d MIR g MIR s VSS b VSS role mirror}
             MN2 {model nfet_01v8_lvt w 4 l 1 units 1 d X g MIR s VSS b VSS role mirror}
+            MNB {model nfet_01v8_lvt w 1 l 4 units 1 d IBIAS g IBIAS s VSS b VSS role bias}
+            MN3 {model nfet_01v8_lvt w 1 l 2 units 1 d OUT g X s VSS b VSS role stage2}
         }
     }
 }

@@ -1,0 +1,120 @@
+namespace eval lakesizer::sizes {
+    # Widest unit in um that the kit's model bins reach
+    variable widest {
+        nfet_01v8_lvt 1010
+        pfet_01v8_lvt 1010
+        nfet_03v3_nvt 101
+    }
+}
+
+proc lakesizer::sizes::is_dict {value} {
+    expr {![catch {dict size $value}]}
+}
+
+# Sizes file as lakesizer size writes it, with every cell checked. A file
+# that does not parse is called garbled here, because dict exists reads it
+# as empty and a later step would only say that the cell is missing.
+proc lakesizer::sizes::load {path} {
+    set sizes [lakesizer::files::read_text $path "sizes file"]
+    if {[catch {dict size $sizes} count]} {
+        error "sizes file $path is garbled: $count"
+    }
+    if {$count == 0} {
+        error "sizes file $path holds no cell"
+    }
+    dict for {cell entry} $sizes {
+        if {[catch {check_cell $sizes $cell} message]} {
+            error "sizes file $path: $message"
+        }
+    }
+    return $sizes
+}
+
+# One check of a sized cell for every writer of it: keys, model, unit count,
+# length bin, width range, the 10 nm grid, net names and ports
+proc lakesizer::sizes::check_cell {sizes cell} {
+    variable widest
+    if {![dict exists $sizes $cell]} {
+        error "sizes have no cell $cell"
+    }
+    set entry [dict get $sizes $cell]
+    if {![is_dict $entry]} {
+        error "sizes of $cell are garbled"
+    }
+    foreach key {ports devices} {
+        if {![dict exists $entry $key]} {
+            error "sizes of $cell have no $key"
+        }
+    }
+    if {[catch {llength [dict get $entry ports]} count] || $count == 0} {
+        error "sizes of $cell list no ports"
+    }
+    set devices [dict get $entry devices]
+    if {![is_dict $devices]} {
+        error "devices of $cell are garbled"
+    }
+    if {[dict size $devices] == 0} {
+        error "sizes of $cell list no devices"
+    }
+
+    set nets {}
+    dict for {name device} $devices {
+        if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
+            error "device name $name of $cell is not letters and digits"
+        }
+        if {![is_dict $device]} {
+            error "device $name of $cell is garbled"
+        }
+        foreach key {model w l units d g s b} {
+            if {![dict exists $device $key]} {
+                error "device $name of $cell has no $key"
+            }
+        }
+        set model [dict get $device model]
+        if {![dict exists $lakesizer::spec::lengths $model]} {
+            error "device $name of $cell has unknown model $model"
+        }
+        set units [dict get $device units]
+        if {![string is integer -strict $units] || $units < 1} {
+            error "device $name of $cell has units $units, not a whole number of 1 or more"
+        }
+        foreach key {w l} {
+            set value [dict get $device $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "device $name of $cell has $key $value, not a positive number"
+            }
+            set nm [expr {$value * 1000.0}]
+            if {abs($nm - round($nm)) > 0.01 || round($nm) % 10 != 0} {
+                error "device $name of $cell has $key $value, not on the 0.01 um grid"
+            }
+        }
+
+        # RANGES
+        set ranges [dict create \
+            l [dict get $lakesizer::spec::lengths $model] \
+            w [list $lakesizer::size::narrowest [dict get $widest $model]]]
+        dict for {key range} $ranges {
+            lassign $range least most
+            set value [dict get $device $key]
+            if {$value < $least - 1e-9} {
+                error "device $name of $cell has $key $value, below the $least um minimum of $model"
+            }
+            if {$value > $most + 1e-9} {
+                error "device $name of $cell has $key $value, above the $most um maximum of $model"
+            }
+        }
+
+        foreach key {d g s b} {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $device $key]]} {
+                error "device $name of $cell has $key net [dict get $device $key], not a plain net name"
+            }
+            lappend nets [dict get $device $key]
+        }
+    }
+    foreach port [dict get $entry ports] {
+        if {$port ni $nets} {
+            error "port $port of $cell is on no device"
+        }
+    }
+    return $entry
+}

@@ -1,0 +1,118 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set sizes [lakesizer::sizes::load [case_path sizes_two_cells.tcl]]
+
+proc changed {path value} {
+    set sizes $::sizes
+    if {$value eq "-unset"} {
+        dict unset sizes {*}$path
+    } else {
+        dict set sizes {*}$path $value
+    }
+    lakesizer::sizes::check_cell $sizes [lindex $path 0]
+    return ok
+}
+
+proc sizes_file {name text} {
+    set path [file join $::project build tests sizes $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# FILES
+test sizes-1.0 {the committed case loads with both cells} -body {
+    dict keys $sizes
+} -result {testinverter testmirror}
+
+test sizes-1.1 {an empty sizes file fails naming the file} -body {
+    lakesizer::sizes::load [sizes_file empty.tcl ""]
+} -returnCodes error -match glob -result {sizes file */empty.tcl holds no cell}
+
+test sizes-1.2 {a truncated sizes file is called garbled} -body {
+    set text [lakesizer::files::read_text [case_path sizes_two_cells.tcl] case]
+    lakesizer::sizes::load [sizes_file truncated.tcl [string range $text 0 200]]
+} -returnCodes error -match glob -result {sizes file */truncated.tcl is garbled: *}
+
+test sizes-1.3 {a missing sizes file fails naming the file} -body {
+    lakesizer::sizes::load [file join $project build tests sizes no_such_sizes.tcl]
+} -returnCodes error -match glob -result {sizes file */no_such_sizes.tcl is missing}
+
+test sizes-1.4 {a bad cell of a file fails naming the file and the device} -body {
+    set text [lakesizer::files::read_text [case_path sizes_two_cells.tcl] case]
+    lakesizer::sizes::load [sizes_file short.tcl [string map {{w 2 l 0.5} {w 2 l 0.2}} $text]]
+} -returnCodes error -match glob \
+    -result {sizes file */short.tcl: device MP1 of testinverter has l 0.2, below the 0.35 um minimum of pfet_01v8_lvt}
+
+# LENGTH BINS
+test sizes-2.0 {pfet_01v8_lvt at 0.2 um fails} -body {
+    changed {testinverter devices MP1 l} 0.2
+} -returnCodes error -result {device MP1 of testinverter has l 0.2, below the 0.35 um minimum of pfet_01v8_lvt}
+
+test sizes-2.1 {pfet_01v8_lvt at 0.34 um fails and 0.35 um passes} -body {
+    list [catch {changed {testinverter devices MP1 l} 0.34}] [changed {testinverter devices MP1 l} 0.35]
+} -result {1 ok}
+
+test sizes-2.2 {nfet_03v3_nvt at 0.91 um fails and 0.9 um passes} -body {
+    list [catch {changed {testmirror devices MF1 l} 0.91} message] $message \
+        [changed {testmirror devices MF1 l} 0.9]
+} -result {1 {device MF1 of testmirror has l 0.91, above the 0.9 um maximum of nfet_03v3_nvt} ok}
+
+test sizes-2.3 {nfet_03v3_nvt at 0.49 um fails} -body {
+    changed {testmirror devices MF1 l} 0.49
+} -returnCodes error -result {device MF1 of testmirror has l 0.49, below the 0.5 um minimum of nfet_03v3_nvt}
+
+# WIDTH RANGE AND GRID
+test sizes-3.0 {a width of 0.1 um fails} -body {
+    changed {testinverter devices MN1 w} 0.1
+} -returnCodes error -result {device MN1 of testinverter has w 0.1, below the 0.42 um minimum of nfet_01v8_lvt}
+
+test sizes-3.1 {0.41 um fails and 0.42 um passes} -body {
+    list [catch {changed {testinverter devices MN1 w} 0.41}] [changed {testinverter devices MN1 w} 0.42]
+} -result {1 ok}
+
+test sizes-3.2 {a width off the 10 nm grid fails} -body {
+    changed {testinverter devices MP1 w} 6.003
+} -returnCodes error -result {device MP1 of testinverter has w 6.003, not on the 0.01 um grid}
+
+test sizes-3.3 {a length off the 10 nm grid fails} -body {
+    changed {testmirror devices MN1 l} 4.005
+} -returnCodes error -result {device MN1 of testmirror has l 4.005, not on the 0.01 um grid}
+
+test sizes-3.4 {nfet_03v3_nvt wider than its widest bin fails, the bin edge passes} -body {
+    list [catch {changed {testmirror devices MF1 w} 101.01} message] $message \
+        [changed {testmirror devices MF1 w} 101]
+} -result {1 {device MF1 of testmirror has w 101.01, above the 101 um maximum of nfet_03v3_nvt} ok}
+
+# UNITS, CELLS AND NAMES
+test sizes-4.0 {a cell with no devices fails} -body {
+    changed {testinverter devices} {}
+} -returnCodes error -result {sizes of testinverter list no devices}
+
+test sizes-4.1 {a cell with no ports fails} -body {
+    changed {testinverter ports} {}
+} -returnCodes error -result {sizes of testinverter list no ports}
+
+test sizes-4.2 {zero units fail} -body {
+    changed {testmirror devices MN2 units} 0
+} -returnCodes error -result {device MN2 of testmirror has units 0, not a whole number of 1 or more}
+
+test sizes-4.3 {a garbled device entry fails} -body {
+    changed {testmirror devices MN2} {model nfet_01v8_lvt w}
+} -returnCodes error -result {device MN2 of testmirror is garbled}
+
+test sizes-4.4 {a garbled device list fails} -body {
+    changed {testmirror devices} "MN1 \{model"
+} -returnCodes error -result {devices of testmirror are garbled}
+
+test sizes-4.5 {a net that is not a plain name fails} -body {
+    changed {testmirror devices MN2 d} OUT.1
+} -returnCodes error -result {device MN2 of testmirror has d net OUT.1, not a plain net name}
+
+test sizes-4.6 {a missing cell fails} -body {
+    lakesizer::sizes::check_cell $sizes testbuffer
+} -returnCodes error -result {sizes have no cell testbuffer}
+
+cleanupTests

@@ -11,14 +11,18 @@ The first proof block is the capacitance-to-time sensor of Design of Integrated 
 | `make` | main job: tables, Pelgrom coefficients, sizes, netlists, layouts, the divider equations, the SENSE charge, the offset split, and `signoff run` on every configuration |
 | `make test` | every test: the tcltest suite, the main job, and the pending list printed before and after |
 
-On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project uses from Debian (make, patch, rsync, tcl, tcllib) and then runs `make test` with an empty HOME. PDK_ROOT must name the folder that holds sky130A (`/opt/pdk` when it is not set).
+On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project uses from Debian (make, patch, rsync, tcl, tcllib) and then runs `make test` with an empty HOME.
+
+PDK_ROOT must be set to the folder that holds sky130A before `make` or `lakesizer` is run. Machines of the `chip` kind set it to `/opt/pdk`. The tool stops with a message when it is not set, and only `.ci/run` falls back to `/opt/pdk` on its own.
+
+TIMES_PLACEHOLDER
 
 | target | output |
 |---|---|
 | `make tables` | `build/tables/CORNER_27.tsv`, one ngspice process a corner |
 | `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length |
 | `make sizes` | `build/capsensor/sizes.tcl` |
-| `make views` | rewrites the committed `cells/` and `layout/` from fresh sizes, and the W/4 fault patch made from them |
+| `make views` | rewrites the committed `cells/` and `layout/` from fresh sizes, built in `build/views/` first so that a failure leaves them as they were, and the W/4 fault patch made from them |
 | `make gds` | `build/layout/CELL.gds` and `.mag` from the committed layout scripts |
 | `make equations` | `build/capsensor/equations.tsv`, equations 4.5 and 4.6 solved, with the steps of each capacitor unit at the kit's passive corners |
 | `make sense` | `build/capsensor/sense_charge.tsv`, the charge that the comparator takes on SENSE |
@@ -39,7 +43,16 @@ The committed views in `cells/` and `layout/` are generated. `make signoff` rebu
 | netgen, KLayout | as installed | run by `signoff` for LVS and DRC |
 | `signoff` | as installed | the project's sign-off |
 
-`signoff` is required. It runs the kit's DRC and LVS, extracts parasitics, runs the benches in `benches/` on the extracted netlists at every corner of the specification, and holds each figure against the specification in `signoff/capsensor.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints. PDK_ROOT must name the folder that holds sky130A.
+`signoff` is required. It runs the kit's DRC and LVS, extracts parasitics, runs the benches in `benches/` on the extracted netlists at every corner of the specification, and holds each figure against the specification in `signoff/capsensor.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints.
+
+Every sign-off run empties `build/signoff/NAME/` first and then keeps there its `report.json` and each tool's script, command line and log:
+
+| folder | contents |
+|---|---|
+| `cells/CELL/` | extraction and LVS of one cell (Magic and Netgen) |
+| `drc/` | KLayout and Magic DRC |
+| `faults/FAULT/` | the patched copy and the runs of one planted fault |
+| `spec/` | `values.csv` with every measured figure, `table.md`, and under `BENCH/CORNER/` (or `BENCH/CORNER_sample_N/`) the deck and log of each bench run |
 
 ## Layout of the repository
 

@@ -11,7 +11,7 @@ The first proof block is the capacitance-to-time sensor of Design of Integrated 
 | `make` | main job: tables, Pelgrom coefficients, sizes, netlists, layouts, the divider equations, the SENSE charge, the offset split, and `signoff run` on every configuration |
 | `make test` | every test: the tcltest suite, the main job, and the pending list printed before and after |
 
-On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project uses from Debian (make, patch, rsync, tcl, tcllib) and then runs `make test` with an empty HOME.
+On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project uses from Debian (make, patch, diffutils, rsync, tcl, tcllib) and then runs `make test` with an empty HOME.
 
 PDK_ROOT must be set to the folder that holds sky130A before `make` or `lakesizer` is run. Machines of the `chip` kind set it to `/opt/pdk`. The tool stops with a message when it is not set, and only `.ci/run` falls back to `/opt/pdk` on its own.
 

@@ -159,6 +159,17 @@ test cli-corner-mismatch {pelgrom refuses a corner whose _mm section the library
     set ::env(PDK_ROOT) $saved
 } -result {1 {lakesizer: corner tt has no mismatch section tt_mm in the kit's library} 0}
 
+# KIT
+test cli-kit-1 {a run without PDK_ROOT stops naming it} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    set result [run_tool corners]
+    list [lindex $result 0] [first_line $result]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {1 {lakesizer: PDK_ROOT is not set}}
+
 # OPTIONS
 test cli-option-1 {a misspelled option is named} -body {
     set result [run_tool netlist -sizez x.tcl]

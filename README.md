@@ -15,7 +15,7 @@ On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project 
 
 PDK_ROOT must be set to the folder that holds sky130A before `make` or `lakesizer` is run. Machines of the `chip` kind set it to `/opt/pdk`. The tool stops with a message when it is not set, and only `.ci/run` falls back to `/opt/pdk` on its own.
 
-On this machine (8 cores), in clean clones, `make` took 3 min 26 s (15 min 14 s of user time, commit be2d2bd) and `.ci/run`, which runs `make test`, took 4 min 31 s (16 min 30 s of user time, commit ce3d4bd). The sign-off run and its planted fault take about 2 minutes of either.
+On this machine (8 cores), in clean clones, `make` took 3 min 26 s (15 min 14 s of user time, commit be2d2bd) and `.ci/run`, which runs `make test`, took 4 min 27 s (15 min 11 s of user time, commit d7682e8). The sign-off run and its planted fault take about 2 minutes of either.
 
 | target | output |
 |---|---|

@@ -112,4 +112,4 @@ Every crossing meets the delay and offset limits. At ff, 85 C and 1.0 V the comp
 
 ## CI time
 
-The last `.ci/run` on a clean clone of main (commit ce3d4bd), with the shared lock beside it, took 4 minutes 31 s on 8 cores (16.5 core-minutes of user time). The sign-off run with its fault took about 2 minutes of that. On 2 cores we estimate about 9 minutes from the user time, which was not run.
+The last `.ci/run` on a clean clone of main (commit d7682e8), with the shared lock beside it, took 4 minutes 27 s on 8 cores (15.2 core-minutes of user time). The sign-off run with its fault took about 2 minutes of that. On 2 cores we estimate about 9 minutes from the user time, which was not run.

@@ -7,10 +7,6 @@ namespace eval lakesizer::sizes {
     }
 }
 
-proc lakesizer::sizes::is_dict {value} {
-    expr {![catch {dict size $value}]}
-}
-
 # Sizes file as lakesizer size writes it, with every cell checked. A file
 # that does not parse is called garbled here, because dict exists reads it
 # as empty and a later step would only say that the cell is missing.
@@ -38,7 +34,7 @@ proc lakesizer::sizes::check_cell {sizes cell} {
         error "sizes have no cell $cell"
     }
     set entry [dict get $sizes $cell]
-    if {![is_dict $entry]} {
+    if {![lakesizer::spec::is_dict $entry]} {
         error "sizes of $cell are garbled"
     }
     foreach key {ports devices} {
@@ -50,7 +46,7 @@ proc lakesizer::sizes::check_cell {sizes cell} {
         error "sizes of $cell list no ports"
     }
     set devices [dict get $entry devices]
-    if {![is_dict $devices]} {
+    if {![lakesizer::spec::is_dict $devices]} {
         error "devices of $cell are garbled"
     }
     if {[dict size $devices] == 0} {
@@ -62,7 +58,7 @@ proc lakesizer::sizes::check_cell {sizes cell} {
         if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
             error "device name $name of $cell is not letters and digits"
         }
-        if {![is_dict $device]} {
+        if {![lakesizer::spec::is_dict $device]} {
             error "device $name of $cell is garbled"
         }
         foreach key {model w l units d g s b} {

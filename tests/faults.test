@@ -1,17 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $project tests faults unified_diff.tcl]
 
-proc note {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # DIFF OF TWO FILES
 test faults-diff-1 {files that differ give a plain unified diff} -body {
     set folder [scratch_folder faults_diff]
-    set text [unified_diff [note $folder/old.txt "one\ntwo\n"] [note $folder/new.txt "one\nthree\n"] \
+    set text [unified_diff [lakesizer::files::write_text $folder/old.txt "one\ntwo\n"] [lakesizer::files::write_text $folder/new.txt "one\nthree\n"] \
         cells/x.spice $folder]
     list [lrange [split $text \n] 0 1] [string match "*child process*" $text] [lrange [split $text \n] 3 5] \
         [glob -nocomplain -tails -directory $folder *.diff]
@@ -19,12 +12,12 @@ test faults-diff-1 {files that differ give a plain unified diff} -body {
 
 test faults-diff-2 {equal files give no text} -body {
     set folder [scratch_folder faults_diff_equal]
-    unified_diff [note $folder/old.txt "one\n"] [note $folder/new.txt "one\n"] x.txt $folder
+    unified_diff [lakesizer::files::write_text $folder/old.txt "one\n"] [lakesizer::files::write_text $folder/new.txt "one\n"] x.txt $folder
 } -result {}
 
 test faults-diff-3 {a missing file stops with the exit status of diff} -body {
     set folder [scratch_folder faults_diff_missing]
-    list [catch {unified_diff $folder/no_such.txt [note $folder/new.txt "one\n"] x.txt $folder} message] \
+    list [catch {unified_diff $folder/no_such.txt [lakesizer::files::write_text $folder/new.txt "one\n"] x.txt $folder} message] \
         $message [glob -nocomplain -tails -directory $folder *.diff]
 } -result {1 {diff of x.txt exited 2} {}}
 

@@ -14,12 +14,7 @@ proc changed {path value} {
 }
 
 proc sizes_file {name text} {
-    set path [file join $::project build tests sizes $name]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    lakesizer::files::write_text [file join $::project build tests sizes $name] $text
 }
 
 # FILES

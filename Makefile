@@ -3,23 +3,32 @@ LAKESIZER := $(TCLSH) bin/lakesizer
 SPEC := designs/capsensor/spec.tcl
 CORNERS := tt ss ff
 TABLES := $(CORNERS:%=build/tables/%_27.tsv)
+CROSSING_TABLES := build/tables/ff_85.tsv build/tables/ss_-40.tsv
 PELGROM := build/tables/pelgrom_tt.tsv
 SIZES := build/capsensor/sizes.tcl
+HEADROOM := build/capsensor/headroom.tsv
 CELLS := capsensor_comparator
 FRESH := $(CELLS:%=build/views/cells/%.spice) $(CELLS:%=build/views/layout/%.tcl)
 GDS := $(CELLS:%=build/layout/%.gds)
 CONFIGS := signoff/capsensor.toml
 
-.PHONY: all test unit tables pelgrom sizes sense split equations views fresh gds signoff pending benchmark clean
+.PHONY: all test unit tables pelgrom sizes headroom sense split equations views fresh gds signoff check-sense pending benchmark clean
 .DELETE_ON_ERROR:
 
 all: equations sense split signoff
 
 # CHARACTERISATION
-tables: $(TABLES)
+tables: $(TABLES) $(CROSSING_TABLES)
 
 build/tables/%_27.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
 	$(LAKESIZER) tables -spec $(SPEC) -corner $* -temp 27 -out build/tables
+
+# The two crossings run at their own temperature
+build/tables/ff_85.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
+	$(LAKESIZER) tables -spec $(SPEC) -corner ff -temp 85 -out build/tables
+
+build/tables/ss_-40.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
+	$(LAKESIZER) tables -spec $(SPEC) -corner ss -temp -40 -out build/tables
 
 pelgrom: $(PELGROM)
 
@@ -30,15 +39,24 @@ $(PELGROM): $(SPEC) lakesizer/mismatch.tcl lakesizer/spec.tcl
 equations: build/capsensor/equations.tsv
 
 # The effective C2 is centred at 490 fF, under the solved 500 fF, because the
-# step rises faster at cap-low than it falls at cap-high.
-build/capsensor/equations.tsv: $(SPEC) lakesizer/equations.tcl lakesizer/spec.tcl
-	$(LAKESIZER) equations -spec $(SPEC) -parasitic 50e-15 -target 490e-15 -units "62.5 100 125" -out $@
+# step rises faster at cap-low than it falls at cap-high. The trim beside C2,
+# its margins and the steps at the eight SENSE charge corners are written to
+# build/capsensor/trim.tsv, a second table beside equations.tsv.
+build/capsensor/equations.tsv: $(SPEC) build/capsensor/sense_charge.tsv signoff/capsensor.limits.toml \
+		lakesizer/equations.tcl lakesizer/sense.tcl lakesizer/spec.tcl
+	$(LAKESIZER) equations -spec $(SPEC) -parasitic 50e-15 -target 490e-15 -units "62.5 100 125" \
+		-charges build/capsensor/sense_charge.tsv -out $@
 
 # SIZING AND VIEWS
 sizes: $(SIZES)
 
 $(SIZES): $(TABLES) $(PELGROM) $(SPEC) lakesizer/size.tcl
 	$(LAKESIZER) size -spec $(SPEC) -tables build/tables -out $@
+
+headroom: $(HEADROOM)
+
+$(HEADROOM): $(SIZES) $(TABLES) $(CROSSING_TABLES) $(SPEC) lakesizer/headroom.tcl lakesizer/tables.tcl
+	$(LAKESIZER) headroom -spec $(SPEC) -sizes $(SIZES) -tables build/tables -out $@
 
 sense: build/capsensor/sense_charge.tsv
 
@@ -53,7 +71,8 @@ build/capsensor/offset_split.tsv: $(SIZES) $(SPEC) $(PELGROM) lakesizer/split.tc
 # Sign-off compares these with the committed views ([[rebuilt]])
 fresh: $(FRESH)
 
-$(FRESH) &: $(SIZES) lakesizer/netlist.tcl lakesizer/layout.tcl
+# A failing headroom check stops the views
+$(FRESH) &: $(SIZES) $(HEADROOM) lakesizer/netlist.tcl lakesizer/layout.tcl
 	$(LAKESIZER) netlist -sizes $(SIZES) -out build/views/cells
 	$(LAKESIZER) layout -sizes $(SIZES) -out build/views/layout
 
@@ -77,6 +96,11 @@ signoff: $(FRESH) $(GDS)
 	    signoff run $$config || exit 1; \
 	done
 
+# The extracted SENSE charge must agree with the schematic table at tt 1.0 V
+check-sense: signoff build/capsensor/sense_charge.tsv
+	$(LAKESIZER) sense-check -values build/signoff/capsensor/spec/values.csv \
+		-table build/capsensor/sense_charge.tsv -corner tt_1v0
+
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
@@ -85,7 +109,7 @@ pending:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: pending unit sense split equations signoff
+test: pending unit sense split equations signoff check-sense
 	@$(MAKE) --no-print-directory pending
 
 benchmark:

@@ -5,26 +5,27 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias 0 IBIAS 1u
 vtest INN 0 {vdd/4}
-vdiff INP INN 0
+vmid MID 0 {vdd/2}
 
 xdut VDD VSS INP INN IBIAS OUT capsensor_comparator
 cload OUT 0 10f
 
-* The trip point is found in two sweeps. The first steps 1 mV from -150 mV to
-* 150 mV, which also covers a pair shrunk to W/4, and the second steps 10 uV
-* over 3 mV around the first crossing. A comparator that never trips voids the
-* run.
+* SERVO
+* INP is driven from OUT through a gain of -1000, so the operating point
+* settles where OUT sits at VDD/2, which is the trip point of a swept input
+* (within 3 uV on the extracted comparator) in one operating point instead of
+* 600 sweep points. A comparator that cannot trip within 150 mV, such as one
+* whose output never reaches VDD/2, prints no offset and so voids the run.
+eservo INP INN OUT MID -1000
+
 .control
-dc vdiff -150m 150m 1m
-let half = v(VDD)[0]/2
-meas dc coarse when v(OUT)=$&half cross=1
-let low = coarse - 1.5m
-let high = coarse + 1.5m
-dc vdiff $&low $&high 10u
-let half = v(VDD)[0]/2
-meas dc fine when v(OUT)=$&half cross=1
-let vos_mv = fine*1000
-print vos_mv
+op
+let vos_mv = (v(INP) - v(INN))*1000
+if abs(vos_mv) <= 150
+  print vos_mv
+else
+  echo "no trip point within 150 mV"
+end
 .endc
 
 .end

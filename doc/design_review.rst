@@ -4,7 +4,8 @@ Design review
 The first table holds the findings against the plan that came with it, made
 before any design work. The second holds a later set of cases read from the
 plan and the specification, and the third what turned up while the comparator
-was built. Each finding held for the plan as written. The table gives the failing case, its severity, the fix
+was built. The fourth holds the review of the change to a folded first stage,
+and the fifth what turned up while that stage was built. Each finding held for the plan as written. The table gives the failing case, its severity, the fix
 that the plan now carries, and the test or run that covers it. Where the part
 is not built yet, the entry names the row of ``signoff/pending`` that keeps it
 open.
@@ -169,3 +170,106 @@ Found while building
      - ``tests/tables.test`` (tables-width-1 checks 10 against 20 um).
        Predicted bias points of narrow units are open with
        ``lakesizer:stage:predict``.
+
+Review of the comparator change
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The crossings were worked out with 27 C charges. The cold crossing
+       (ss, -40 C, 1.2 V, cap-high) lands at 201 to 203 ns.
+     - high
+     - The charge is measured at each crossing's own temperature, the
+       SENSE charge row has a floor of 10 fF and a ceiling of 45 fF, and C2
+       gets a trim sized from the measured charges.
+     - ``lakesizer sense`` runs the two crossings at 85 C and -40 C, the
+       project row comparator_sense_charge holds all eight corners after
+       extraction (20.9 to 37.3 fF), and ``make equations`` finds a trim of
+       16.23 fF with 7.35 ns of margin at both crossings. Tests in
+       ``tests/equations.test`` cover a charge set just inside and just past
+       the condition, both row orders, and a missing or garbled charge file.
+   * - F2
+     - The 85 % pair share needs far more sink and top-load area than the
+       comparator's area budget.
+     - medium
+     - Sinks at gm/ID 12 to 17, sinks and top load sized from the offset
+       equation, area budget of 4,000 um2.
+     - ``make split`` predicts 0.860 with the sinks and top load referred to
+       the input and gates the measured share at 0.85. The case holds: the
+       share takes 2,933 um2 of gate and the layout is 9,106 um2, listed in
+       ``signoff/pending`` (comparator_area). The top load's area on the
+       mirror node also sets the delay (N3).
+   * - F3
+     - The comparator draws 4.84 uA before any cascode bias branch, 5.34 uA
+       with two.
+     - medium
+     - Tail of about 1.4 uA, cascode bias from the IBIAS path.
+     - The tail is 1.33 uA and the cascode gates take the native diode in
+       the IBIAS path. comparator_current reads 3.92 uA at tt_1v2.
+   * - F4
+     - The pair leaves saturation at ff 85 C 1.0 V with SENSE at 0 V.
+     - medium
+     - Cascodes biased from a replica at the low current, and the headroom
+       check run at both crossings.
+     - ``make headroom`` checks every first-stage device at the eight
+       corners with SENSE at 0 V and at VTEST and stops the views when a
+       margin is below zero (``tests/headroom.test``). MP1 at ff_1v0_85c is
+       the tightest device, 1 mV from the tables and 14 mV in an ngspice
+       operating point. The check's currents come from the spec ratios
+       (``lakesizer:check:headroom_currents``).
+   * - F5
+     - The per-run ceilings of the CI budget add up past the bound.
+     - low
+     - Ceilings of 7 s an offset run and 25 s a pulse run, and every issue
+       records the user time of its CI run.
+     - On the folded comparator the swept offset bench took 17.6 s a run,
+       and the sign-off run with its fault used 120 core-minutes. The bench
+       now finds the trip point with a servo in one operating point (0.4 s,
+       within 3 uV of the sweep), and the report records the CI user time.
+
+Found while building the folded stage
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N3
+     - With the top-load mirror sized for the 85 % share, its gate node
+       carries about 3.4 pF. After SENSE has sat at 0 V the SENSE-side
+       cascode current must grow from about 0.2 to 0.75 of the tail through
+       that node before a 10 mV step shows at X, so the delay at ss 1.0 V is
+       2.1 us after extraction. Static top sources with a small mirror are
+       fast but leave the mirror's offset too large.
+     - high
+     - None yet. A top load with a common-mode loop, which keeps the large
+       devices on a static bias node, is the next candidate.
+     - ``signoff/pending`` (comparator_delay) with the three attempts.
+   * - N4
+     - Units of L 20 um in one row put diffusion more than 15 um from the
+       row's end taps, which Magic's latch-up rules LU.2 and LU.3 reject.
+     - medium
+     - The layout generator puts a tap between units wherever a run of
+       units since the last tap grows past 24 um.
+     - DRC clean in the sign-off run.
+   * - N5
+     - The sinks at gm/ID 12 sit up to 12 mV below their saturation voltage
+       at VTEST in an ngspice operating point.
+     - medium
+     - Sinks at gm/ID 16, which also lowers their offset referred to the
+       input at L 20 um.
+     - ``make headroom`` and the report's sizes.
+

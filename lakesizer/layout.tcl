@@ -40,6 +40,7 @@ namespace eval lakesizer::layout {
         ndiff_well_spacing 340 \
         row_gap_min 600 \
         edge_margin 300 \
+        tap_reach 24000 \
     ]
 
     variable aspect 2.0 ;# longest side over shortest, preferred
@@ -164,11 +165,32 @@ proc lakesizer::layout::pitch {devices name} {
 
 proc lakesizer::layout::slots_width {devices slots} {
     variable rule
-    set width [expr {2 * (2 * [dict get $rule tap_half] + [gap $devices [lindex $slots 0]])}]
+    set tap [expr {2 * [dict get $rule tap_half] + [gap $devices [lindex $slots 0]]}]
+    set width [expr {2 * $tap + [llength [breaks $devices $slots]] * $tap}]
     foreach name $slots {
         incr width [pitch $devices $name]
     }
     return $width
+}
+
+# Slots that get a tap before them. Magic's latch-up rules keep every
+# diffusion within 15 um of a tap, so a row of long units needs taps
+# between them, not only at its ends.
+proc lakesizer::layout::breaks {devices slots} {
+    variable rule
+    set found {}
+    set run 0
+    set index 0
+    foreach name $slots {
+        set pitch [pitch $devices $name]
+        if {$run > 0 && $run + $pitch > [dict get $rule tap_reach]} {
+            lappend found $index
+            set run 0
+        }
+        incr run $pitch
+        incr index
+    }
+    return $found
 }
 
 # Rows of slots, bottom first, each no wider than target where possible. A
@@ -425,7 +447,14 @@ proc lakesizer::layout::arrange {devices row} {
     set top 0
     set gates {}
     set diffusions [list $body]
+    set breaks [breaks $devices $slots]
+    set index 0
     foreach name $slots {
+        if {$index in $breaks} {
+            lappend items [list tap [expr {$x + $tap_half}]]
+            incr x [expr {2 * $tap_half + [gap $devices $name]}]
+        }
+        incr index
         set device [dict get $devices $name]
         set model [dict get $models [dict get $device model]]
         set width [nm [dict get $device w]]

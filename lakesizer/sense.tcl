@@ -1,5 +1,17 @@
+package require csv
+
 namespace eval lakesizer::sense {
-    variable corners {tt 1.0 tt 1.2 ss 1.0 ss 1.2 ff 1.0 ff 1.2}
+    variable corners {
+        tt_1v0      {process tt vdd 1.0 temp 27 passive nom}
+        tt_1v2      {process tt vdd 1.2 temp 27 passive nom}
+        ss_1v0      {process ss vdd 1.0 temp 27 passive nom}
+        ss_1v2      {process ss vdd 1.2 temp 27 passive nom}
+        ff_1v0      {process ff vdd 1.0 temp 27 passive nom}
+        ff_1v2      {process ff vdd 1.2 temp 27 passive nom}
+        ff_1v0_85c  {process ff vdd 1.0 temp 85 passive low}
+        ss_1v2_m40c {process ss vdd 1.2 temp -40 passive high}
+    }
+    variable columns {corner process vdd temp passive vtest_v total_ff switch_ff comparator_ff}
     variable switch {w 1 l 0.5}         ;# reset switch, um
     variable timing {
         hold 1e-6
@@ -25,11 +37,14 @@ namespace eval lakesizer::sense {
 # VSS, with VDD, VTEST, IBIAS and OUT available. The switch drain gets the
 # junction of a contacted diffusion (0.29 um long), because a schematic
 # instance without ad and pd has none.
-proc lakesizer::sense::deck {process vdd dut includes} {
+proc lakesizer::sense::deck {process vdd temp dut includes} {
     variable switch
     variable timing
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "supply $vdd is not a positive number"
+    }
+    if {![string is double -strict $temp]} {
+        error "temperature $temp is not a number"
     }
     set hold [dict get $timing hold]
     set settle [dict get $timing settle]
@@ -41,9 +56,9 @@ proc lakesizer::sense::deck {process vdd dut includes} {
     set model sky130_fd_pr__nfet_01v8_lvt
     set vtest [expr {$vdd / 4.0}]
 
-    set lines [list "SENSE charge at $process [format %g $vdd] V"]
+    set lines [list "SENSE charge at $process [format %g $vdd] V [format %g $temp] C"]
     lappend lines ".lib [lakesizer::kit::library] $process"
-    lappend lines ".temp 27"
+    lappend lines ".temp [format %g $temp]"
     lappend lines ".param vdd=$vdd vtest=$vtest"
     foreach path $includes {
         lappend lines ".include $path"
@@ -103,27 +118,65 @@ proc lakesizer::sense::parse {text {what "SENSE charge log"}} {
     return $found
 }
 
+# CORNERS
+
+# A corner row is a dict of process section, supply (V), temperature (C) and
+# the kit's passive corner. The passive corner changes nothing in the deck,
+# because the comparator holds no passive device, but equations reads it
+# from the table.
+proc lakesizer::sense::check_corners {corners} {
+    if {[llength $corners] == 0 || [llength $corners] % 2} {
+        error "corners must be a dict of name and corner row, not '$corners'"
+    }
+    dict for {name row} $corners {
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            error "corner name '$name' is not made of letters, digits and underscores"
+        }
+        if {[llength $row] % 2} {
+            error "corner $name is '$row', not a dict"
+        }
+        foreach key {process vdd temp passive} {
+            if {![dict exists $row $key]} {
+                error "corner $name has no $key"
+            }
+        }
+        set vdd [dict get $row vdd]
+        if {![string is double -strict $vdd] || $vdd <= 0} {
+            error "corner $name has supply '$vdd', not a positive number"
+        }
+        if {![string is double -strict [dict get $row temp]]} {
+            error "corner $name has temperature '[dict get $row temp]', not a number"
+        }
+        if {[dict get $row passive] ni $lakesizer::equations::corners} {
+            error "corner $name has passive corner '[dict get $row passive]',\
+                not one of [join $lakesizer::equations::corners {, }]"
+        }
+    }
+}
+
 # MEASUREMENT
 
-# Runs one deck per corner (pairs of process and supply) and returns a list
-# of rows {process vdd vtest_v total_ff switch_ff comparator_ff}
+# Runs one deck per corner, up to eight ngspice processes at a time, and
+# returns one row dict a corner in the order of corners
 proc lakesizer::sense::run_corners {folder corners dut includes} {
-    if {[llength $corners] == 0 || [llength $corners] % 2} {
-        error "corners must be pairs of process and supply, not '$corners'"
+    check_corners $corners
+    set jobs [dict create]
+    dict for {name row} $corners {
+        dict set jobs $name [deck [dict get $row process] [dict get $row vdd] [dict get $row temp] \
+            $dut $includes]
     }
+    set logs [lakesizer::split::run $folder $jobs]
+
     set rows {}
-    foreach {process vdd} $corners {
-        set name sense_${process}_[string map {. v} [format %.1f $vdd]]
-        set text [lakesizer::ngspice::run $folder $name [deck $process $vdd $dut $includes]]
-        set found [parse $text "SENSE charge log of $process [format %g $vdd] V"]
-        lappend rows [list $process $vdd {*}[lmap key {vtest_v total_ff switch_ff comparator_ff} {
-            dict get $found $key
-        }]]
+    dict for {name row} $corners {
+        set found [parse [dict get $logs $name] "SENSE charge log of $name"]
+        lappend rows [dict merge [dict create corner $name] $row $found]
     }
     return $rows
 }
 
-# SENSE charge of one cell of a sizes dict at the six corners
+# SENSE charge of one cell of a sizes dict at every corner of selection
+# (default: all eight)
 proc lakesizer::sense::measure {sizes cell folder {selection ""}} {
     variable corners
     if {$selection eq ""} {
@@ -135,15 +188,109 @@ proc lakesizer::sense::measure {sizes cell folder {selection ""}} {
     return [run_corners $folder $selection [comparator_dut $cell] [list $path]]
 }
 
+# TABLE
+
 proc lakesizer::sense::write_table {rows path} {
+    variable columns
     set lines [list "# generated by lakesizer sense, charge over VTEST taken at SENSE between 0 V and VTEST"]
-    lappend lines [join {process vdd vtest_v total_ff switch_ff comparator_ff} \t]
+    lappend lines [join $columns \t]
     foreach row $rows {
-        lassign $row process vdd vtest total switch comparator
-        lappend lines [join [list $process $vdd [format %.4g $vtest] [format %.2f $total] \
-            [format %.2f $switch] [format %.2f $comparator]] \t]
+        set fields {}
+        foreach key $columns format {%s %s %.1f %g %s %.4g %.2f %.2f %.2f} {
+            if {![dict exists $row $key]} {
+                error "SENSE charge row '$row' has no $key"
+            }
+            lappend fields [format $format [dict get $row $key]]
+        }
+        lappend lines [join $fields \t]
     }
     return [lakesizer::files::write_text $path [join $lines \n]\n]
+}
+
+proc lakesizer::sense::is_number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}
+}
+
+# Reads a table of write_table back as a dict of corner -> row dict, in the
+# order of the corner list whatever the order of the file. Every corner of
+# the list must be there exactly once and agree with its definition.
+proc lakesizer::sense::load_table {path} {
+    variable corners
+    variable columns
+    set what "SENSE charge table $path"
+    set text [lakesizer::files::read_text $path "SENSE charge table"]
+
+    set header {}
+    set found [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        set fields [csv::split $line \t]
+        if {$header eq ""} {
+            foreach column $columns {
+                if {$column ni $fields} {
+                    error "$what has no column $column"
+                }
+            }
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$what line $number has [llength $fields] fields, the header has [llength $header]"
+        }
+        set row [dict create]
+        foreach column $header value $fields {
+            dict set row $column $value
+        }
+
+        # CORNER
+        set name [dict get $row corner]
+        if {![dict exists $corners $name]} {
+            error "$what line $number: corner '$name' is not one of [join [dict keys $corners] {, }]"
+        }
+        if {[dict exists $found $name]} {
+            error "$what line $number: corner $name is listed twice"
+        }
+
+        # NUMBERS
+        foreach column {vdd temp vtest_v total_ff switch_ff comparator_ff} {
+            if {![is_number [dict get $row $column]]} {
+                error "$what line $number: $column '[dict get $row $column]' is not a number"
+            }
+        }
+        if {[dict get $row vtest_v] <= 0} {
+            error "$what line $number: VTEST [dict get $row vtest_v] V is not a positive voltage"
+        }
+        foreach column {total_ff switch_ff comparator_ff} {
+            if {[dict get $row $column] < 0} {
+                error "$what line $number: $column of $name is [dict get $row $column] fF, a negative charge"
+            }
+        }
+
+        # AGREEMENT WITH THE CORNER LIST
+        dict for {key expected} [dict get $corners $name] {
+            set value [dict get $row $key]
+            if {[string is double -strict $expected] ? $value != $expected : $value ne $expected} {
+                error "$what line $number: corner $name has $key $value, not $expected"
+            }
+        }
+        dict set found $name $row
+    }
+
+    if {$header eq ""} {
+        error "$what holds no header line"
+    }
+    set result [dict create]
+    foreach name [dict keys $corners] {
+        if {![dict exists $found $name]} {
+            error "$what has no row of corner $name"
+        }
+        dict set result $name [dict get $found $name]
+    }
+    return $result
 }
 
 # Values of a stored log, for a report made after the runs

@@ -4,6 +4,7 @@ namespace eval lakesizer::split {
     variable corners {tt 1.0 tt 1.2 ss 1.0 ss 1.2 ff 1.0 ff 1.2}
     variable defaults {samples 40 seed 1}
     variable limit 0.85                 ;# least pair share of the offset variance
+    variable referred {sink load}       ;# matched roles whose offset the pair must outweigh
     variable huge 1e6                   ;# mult of the devices whose mismatch is switched off
     variable span 0.15                  ;# V, a trip point further out voids the run
     variable workers 8                  ;# ngspice processes at a time
@@ -436,28 +437,45 @@ proc lakesizer::split::role_size {sizes cell role} {
     return $size
 }
 
-# Pair and mirror only. The second stage is neglected, because its offset is
-# divided by the gain of the first stage when referred to the input.
+# Threshold errors of the first stage referred to the input. A matched role
+# adds its error times its gm over the pair's gm, each taken from the spec's
+# gm/ID and the current of one device at balance. The second stage is
+# neglected, because the first stage's gain divides it.
 proc lakesizer::split::predict {spec sizes cell pelgrom {where "Pelgrom table"}} {
+    variable referred
     set sigma [dict create]
-    set gm_id [dict create]
-    foreach role {pair mirror} {
+    foreach role [list pair {*}$referred] {
         if {![dict exists $spec cells $cell roles $role gm_id]} {
             error "spec has no gm_id for role $role of $cell"
         }
-        dict set gm_id $role [dict get $spec cells $cell roles $role gm_id]
+        set entry [dict get $spec cells $cell]
         set size [role_size $sizes $cell $role]
         set coefficient [a_dvt $pelgrom [dict get $size model] [dict get $size l] $where]
         set area [expr {[dict get $size w] * [dict get $size l] * [dict get $size units]}]
-        dict set sigma $role [expr {$coefficient / sqrt($area)}]
+        set gm [expr {[dict get $entry roles $role gm_id] * [balance_current $entry $role]}]
+        dict set sigma $role [list [expr {$coefficient / sqrt($area)}] $gm]
     }
 
-    # The pair and mirror carry the same current, so the mirror threshold
-    # error refers to the input by the ratio of transconductances
-    set pair [dict get $sigma pair]
-    set mirror [expr {[dict get $sigma mirror] * [dict get $gm_id mirror] / [dict get $gm_id pair]}]
-    return [dict create sigma_pair_mv $pair sigma_mirror_mv $mirror \
-        share [expr {$pair ** 2 / ($pair ** 2 + $mirror ** 2)}]]
+    lassign [dict get $sigma pair] pair pair_gm
+    set result [dict create sigma_pair_mv $pair]
+    set total [expr {$pair ** 2}]
+    foreach role $referred {
+        lassign [dict get $sigma $role] value gm
+        set input [expr {$value * $gm / $pair_gm}]
+        dict set result sigma_${role}_mv $input
+        set total [expr {$total + $input ** 2}]
+    }
+    dict set result sigma_all_mv [expr {sqrt($total)}]
+    dict set result share [expr {$pair ** 2 / $total}]
+    return $result
+}
+
+# Current in uA of one device of a role with the inputs balanced. A load
+# carries what its sink takes beyond half of the tail.
+proc lakesizer::split::balance_current {entry role} {
+    set unit [lakesizer::size::unit_current $entry $role]
+    set count [lindex [dict values [dict get $entry roles $role units]] 0]
+    return [expr {$unit * $count}]
 }
 
 # TABLE
@@ -469,8 +487,8 @@ proc lakesizer::split::write_table {rows predicted path} {
     lappend lines "# sigma_all_mv and sigma_pair_mv are taken about the nominal trip point (nominal_mv)"
     lappend lines "# pair_share is the share of the input-referred offset variance held by the pair,\
         pass when it is at least $limit"
-    lappend lines "# predicted_share comes from the tt Pelgrom table and the spec gm/ID of pair and mirror,\
-        neglecting the second stage"
+    lappend lines "# predicted_share comes from the tt Pelgrom table and the spec gm/ID of pair, sinks and\
+        top load, neglecting the cascodes and the second stage"
     lappend lines [join $columns \t]
     foreach row $rows {
         set share [dict get $row pair_share]

@@ -13,11 +13,12 @@ namespace eval lakesizer::tables {
         width 10
         vgs_step 0.02
         vgs_top 1.2
-        vds {0.1 0.2 0.3 0.5 0.6 0.9 1.2}
-        vsb {0 0.2 0.4}
+        vds {0.05 0.1 0.15 0.2 0.3 0.5 0.6 0.9 1.2}
+        vsb {0 0.2 0.4 0.6}
     }
-    variable columns {device l vsb vds vgs id_w gm_id gm_gds gmb_gm vth cgg_w cgs_w cgd_w cgb_w}
-    variable quantities {id gm gds gmbs vth cgg cgs cgd cgb}
+    variable columns {device l vsb vds vgs id_w gm_id gm_gds gmb_gm vth cgg_w cgs_w cgd_w cgb_w vdsat}
+    variable optional {vdsat}           ;# tables written before it may lack the column
+    variable quantities {id gm gds gmbs vth cgg cgs cgd cgb vdsat}
     variable signs kit
 }
 
@@ -198,9 +199,10 @@ proc lakesizer::tables::sweep {folder corner temperature instances grid} {
                 lappend series [dict get $plot [vector $index $subckt $quantity]]
             }
             lassign $series vgs_list id_list gm_list gds_list gmbs_list vth_list \
-                cgg_list cgs_list cgd_list cgb_list
+                cgg_list cgs_list cgd_list cgb_list vdsat_list
             foreach vgs $vgs_list id $id_list gm $gm_list gds $gds_list gmbs $gmbs_list \
-                vth $vth_list cgg $cgg_list cgs $cgs_list cgd $cgd_list cgb $cgb_list {
+                vth $vth_list cgg $cgg_list cgs $cgs_list cgd $cgd_list cgb $cgb_list \
+                vdsat $vdsat_list {
                 if {$vgs < $floor - 1e-9} {
                     continue
                 }
@@ -215,7 +217,8 @@ proc lakesizer::tables::sweep {folder corner temperature instances grid} {
                     [number [expr {$gm != 0 ? $gmbs / $gm : 0}]] \
                     [rounded [expr {$sign * $vth}]] \
                     [number [expr {$cgg / $width}]] [number [expr {-$cgs / $width}]] \
-                    [number [expr {-$cgd / $width}]] [number [expr {-$cgb / $width}]]]
+                    [number [expr {-$cgd / $width}]] [number [expr {-$cgb / $width}]] \
+                    [rounded [expr {$sign * $vdsat}]]]
             }
         }
         incr index
@@ -297,9 +300,9 @@ proc lakesizer::tables::build {corner temperature lengths outdir args} {
     puts $channel "# simulator [simulator_version [file join $folder sweep.log]]"
     puts $channel "# library [lakesizer::kit::library]"
     puts $channel "# width $width"
-    puts $channel "# units l um, vsb vds vgs vth V, id_w A/um, gm_id 1/V, c*_w F/um"
+    puts $channel "# units l um, vsb vds vgs vth vdsat V, id_w A/um, gm_id 1/V, c*_w F/um"
     puts $channel "# signs $signs"
-    puts $channel "# pMOS rows carry the kit's signs: vgs, vds and vth are negative and vsb is VS - VB"
+    puts $channel "# pMOS rows carry the kit's signs: vgs, vds, vth and vdsat are negative and vsb is VS - VB"
     puts $channel "# id_w is a magnitude, capacitances are positive and hold no junction part"
     puts $channel [join $columns \t]
     foreach row $rows {
@@ -330,6 +333,7 @@ proc lakesizer::tables::simulator_version {log} {
 
 proc lakesizer::tables::load {path} {
     variable columns
+    variable optional
     variable signs
     if {![file readable $path]} {
         error "table $path is missing or unreadable"
@@ -364,11 +368,12 @@ proc lakesizer::tables::load {path} {
                 error "table $path line $number: unknown sign convention \"[dict get $meta signs]\", expected $signs"
             }
             foreach column $columns {
-                if {$column ni $fields} {
+                if {$column ni $fields && $column ni $optional} {
                     error "table $path line $number: column $column is missing"
                 }
             }
             set header $fields
+            set present [lmap column $columns {expr {$column in $fields ? $column : [continue]}}]
             continue
         }
         if {[llength $fields] != [llength $header]} {
@@ -383,7 +388,7 @@ proc lakesizer::tables::load {path} {
         }
         set key [list [dict get $row device] [rounded [dict get $row l]] \
             [rounded [dict get $row vsb]] [rounded [dict get $row vds]]]
-        dict lappend curves $key [lmap column $columns {dict get $row $column}]
+        dict lappend curves $key [lmap column $present {dict get $row $column}]
     }
     if {$header eq ""} {
         error "table $path has no column names"
@@ -391,7 +396,7 @@ proc lakesizer::tables::load {path} {
     if {[dict size $curves] == 0} {
         error "table $path has no rows"
     }
-    return [dict create path $path meta $meta columns $columns curves $curves]
+    return [dict create path $path meta $meta columns $present curves $curves]
 }
 
 # LOOKUP
@@ -437,11 +442,12 @@ proc lakesizer::tables::bracket {values value name where} {
 }
 
 # L must be a grid length. VSB and VDS between grid points are interpolated
-# linearly from the two neighbouring curves.
+# linearly from the two neighbouring curves. A lookup in id_w gives the
+# inverse of the curve, for example the VGS that carries a current density.
 proc lakesizer::tables::lookup {table device l vsb vds xname xvalue yname} {
     set columns [dict get $table columns]
-    if {$xname ni {vgs gm_id}} {
-        error "lookup in $xname is not supported, use vgs or gm_id"
+    if {$xname ni {vgs gm_id id_w}} {
+        error "lookup in $xname is not supported, use vgs, gm_id or id_w"
     }
     if {$yname ni $columns || $yname in {device l vsb vds}} {
         error "unknown table column $yname"
@@ -491,6 +497,7 @@ proc lakesizer::tables::lookup {table device l vsb vds xname xvalue yname} {
 proc lakesizer::tables::curve_points {rows columns polarity xname yname} {
     set vgs [lsearch -exact $columns vgs]
     set gm_id [lsearch -exact $columns gm_id]
+    set id_w [lsearch -exact $columns id_w]
     set ycolumn [lsearch -exact $columns $yname]
     set ordered [lsort -real -index 0 [lmap row $rows {
         list [expr {$polarity * [lindex $row $vgs]}] $row
@@ -498,12 +505,16 @@ proc lakesizer::tables::curve_points {rows columns polarity xname yname} {
     set rows [lmap pair $ordered {lindex $pair 1}]
     if {$xname eq "gm_id"} {
         set rows [lreverse [gm_id_branch $rows $gm_id]]
+    } elseif {$xname eq "id_w"} {
+        set rows [current_branch $rows $id_w]
     }
     set xs {}
     set ys {}
     foreach row $rows {
         if {$xname eq "vgs"} {
             lappend xs [expr {$polarity * [lindex $row $vgs]}]
+        } elseif {$xname eq "id_w"} {
+            lappend xs [expr {log([lindex $row $id_w])}]
         } else {
             lappend xs [lindex $row $gm_id]
         }
@@ -532,9 +543,31 @@ proc lakesizer::tables::gm_id_branch {rows column} {
     return [lrange $rows $peak $last]
 }
 
+# Rows from the top of the sweep down to where ID stops falling, in rising
+# order. Leakage can flatten ID at the bottom, and a current taken there
+# would have no single VGS.
+proc lakesizer::tables::current_branch {rows column} {
+    set last [expr {[llength $rows] - 1}]
+    set first $last
+    while {$first > 0 && [lindex $rows [expr {$first - 1}] $column] > 0
+           && [lindex $rows [expr {$first - 1}] $column] < [lindex $rows $first $column]} {
+        incr first -1
+    }
+    return [lrange $rows $first $last]
+}
+
 proc lakesizer::tables::curve_lookup {rows columns polarity xname xvalue yname where} {
     lassign [curve_points $rows $columns $polarity $xname $yname] xs ys
-    set folded [expr {$xname eq "vgs" ? $polarity * $xvalue : $xvalue}]
+    # Current density is interpolated in its logarithm, which is nearly
+    # linear in VGS below threshold
+    if {$xname eq "id_w" && $xvalue <= 0} {
+        error "id_w $xvalue is not a positive current density for $where"
+    }
+    switch -- $xname {
+        vgs {set folded [expr {$polarity * $xvalue}]}
+        id_w {set folded [expr {log($xvalue)}]}
+        default {set folded $xvalue}
+    }
     set count [llength $xs]
     if {$count < 2} {
         error "curve for $where has fewer than two usable rows"
@@ -544,6 +577,8 @@ proc lakesizer::tables::curve_lookup {rows columns polarity xname xvalue yname w
     if {$folded < $first - 1e-12 || $folded > $last + 1e-12} {
         if {$xname eq "vgs"} {
             set range "[rounded [expr {$polarity * $first}]] to [rounded [expr {$polarity * $last}]] V"
+        } elseif {$xname eq "id_w"} {
+            set range "[number [expr {exp($first)}]] to [number [expr {exp($last)}]] A/um"
         } else {
             set range "[number $first] to [number $last] on the branch above its peak"
         }

@@ -55,330 +55,540 @@ cellname create ${cell}_units
 load ${cell}_units
 
 # UNITS
-unit MN1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.97 l 11} 6.55 2.18
-unit MN2_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.97 l 11} 18.48 2.18
-unit MN3_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1.2 l 2} 25.91 2.18
-unit MN2_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.97 l 11} 6.55 11.72
-unit MN1_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.97 l 11} 18.48 11.72
-unit MN4_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1 l 0.5} 25.16 11.72
-unit MNB1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1 l 4} 3.05 20.76
-unit MNB1_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1 l 4} 7.98 20.76
-unit MNB2_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1 l 4} 12.91 20.76
-unit MPB1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 2.05 25.33
-unit MPT_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 4.98 25.33
-unit MPT_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 7.91 25.33
-unit MPT_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 10.84 25.33
-unit MPT_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 13.77 25.33
-unit MPT_5 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 16.7 25.33
-unit MPT_6 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 19.63 25.33
-unit MPT_7 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 22.56 25.33
-unit MP3_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 8.87 l 2} 25.49 25.33
-unit MP4_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 2 l 0.5} 27.67 25.33
-unit MP1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 6 l 2} 2.05 37.315
-unit MP2_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 6 l 2} 4.98 37.315
-unit MP2_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 6 l 2} 7.91 37.315
-unit MP1_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 6 l 2} 10.84 37.315
-unit MP2_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 6 l 2} 2.05 46.43
-unit MP1_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 6 l 2} 4.98 46.43
-unit MP1_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 6 l 2} 7.91 46.43
-unit MP2_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 6 l 2} 10.84 46.43
+unit MNCB_1 sky130_fd_pr__nfet_03v3_nvt nnmos {w 0.42 l 0.6} 1.4 1.68
+unit MN1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 11.05 5.67
+unit MN2_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 32.74 5.67
+unit MN2_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 54.43 5.67
+unit MN1_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 76.12 5.67
+unit MN1_3 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 97.81 5.67
+unit MC1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8.84 l 0.5} 108.99 5.67
+unit MC2_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8.84 l 0.5} 110.42 5.67
+unit MN2_3 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 11.05 18.08
+unit MN1_4 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 32.74 18.08
+unit MN1_5 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 54.43 18.08
+unit MN2_4 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 76.12 18.08
+unit MN2_5 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 97.81 18.08
+unit MN4_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1 l 0.5} 108.99 18.08
+unit MNB1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 11.05 30.49
+unit MNB1_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 32.74 30.49
+unit MNB1_3 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 54.43 30.49
+unit MNB2_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 76.12 30.49
+unit MN3_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1.09 l 4} 89.81 30.49
+unit ML1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 11.05 41.18
+unit ML2_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 32.74 41.18
+unit ML2_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 54.43 41.18
+unit ML1_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 76.12 41.18
+unit MPB1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.91 l 2} 88.05 41.18
+unit MPT_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.85 l 2} 91.74 41.18
+unit MPT_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.85 l 2} 94.67 41.18
+unit MPT_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.85 l 2} 97.6 41.18
+unit MPT_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.85 l 2} 100.53 41.18
+unit MP3_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.91 l 2} 103.46 41.18
+unit MP4_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 2 l 0.5} 105.64 41.18
+unit ML2_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 11.05 52.295
+unit ML1_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 32.74 52.295
+unit ML1_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 54.43 52.295
+unit ML2_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 76.12 52.295
+unit MP1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 2.05 62.41
+unit MP2_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 4.98 62.41
+unit MP2_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 7.91 62.41
+unit MP1_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 10.84 62.41
+unit MP2_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 2.05 70.125
+unit MP1_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 4.98 70.125
+unit MP1_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 7.91 70.125
+unit MP2_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 10.84 70.125
 
 # TAPS
-tap psd psc 0.205 2.18 8.15
-tap psd psc 27.755 2.18 8.15
-tap psd psc 0.205 11.72 17.69
-tap psd psc 26.255 11.72 17.69
-tap psd psc 0.205 20.76 21.76
-tap psd psc 15.755 20.76 21.76
-tap nsd nsc 0.205 25.33 34.2
-tap nsd nsc 28.765 25.33 34.2
-tap nsd nsc 0.205 37.315 43.315
-tap nsd nsc 12.685 37.315 43.315
-tap nsd nsc 0.205 46.43 52.43
-tap nsd nsc 12.685 46.43 52.43
+tap mvpsd mvpsc 0.205 1.68 2.1
+tap mvpsd mvpsc 2.595 1.68 2.1
+tap psd psc 0.205 5.67 14.51
+tap psd psc 21.895 5.67 14.51
+tap psd psc 43.585 5.67 14.51
+tap psd psc 65.275 5.67 14.51
+tap psd psc 86.965 5.67 14.51
+tap psd psc 111.515 5.67 14.51
+tap psd psc 0.205 18.08 23.7
+tap psd psc 21.895 18.08 23.7
+tap psd psc 43.585 18.08 23.7
+tap psd psc 65.275 18.08 23.7
+tap psd psc 86.965 18.08 23.7
+tap psd psc 110.085 18.08 23.7
+tap psd psc 0.205 30.49 36.11
+tap psd psc 21.895 30.49 36.11
+tap psd psc 43.585 30.49 36.11
+tap psd psc 65.275 30.49 36.11
+tap psd psc 86.965 30.49 36.11
+tap psd psc 92.655 30.49 36.11
+tap nsd nsc 0.205 41.18 48.68
+tap nsd nsc 21.895 41.18 48.68
+tap nsd nsc 43.585 41.18 48.68
+tap nsd nsc 65.275 41.18 48.68
+tap nsd nsc 89.895 41.18 48.68
+tap nsd nsc 106.735 41.18 48.68
+tap nsd nsc 0.205 52.295 59.795
+tap nsd nsc 21.895 52.295 59.795
+tap nsd nsc 43.585 52.295 59.795
+tap nsd nsc 65.275 52.295 59.795
+tap nsd nsc 86.965 52.295 59.795
+tap nsd nsc 0.205 62.41 67.01
+tap nsd nsc 12.685 62.41 67.01
+tap nsd nsc 0.205 70.125 74.725
+tap nsd nsc 12.685 70.125 74.725
 
 # WELLS
-rect nwell -0.25 24.95 29.22 34.935
-rect nwell -0.25 36.935 13.14 53.165
+rect nwell -0.25 40.8 107.19 60.53
+rect nwell -0.25 62.03 13.14 75.46
 
 # WIRING
-rect metal1 0.09 0.67 0.32 2.3
-rect metal1 0.79 0.17 1.02 2.41
-rect metal1 12.08 0.67 12.31 2.41
-rect metal1 6.435 8.425 6.665 8.97
-rect metal1 12.72 1.17 12.95 2.41
-rect metal1 24.01 0.67 24.24 2.41
-rect metal1 18.365 8.425 18.595 8.97
-rect metal1 24.65 1.67 24.88 2.41
-rect metal1 26.94 0.67 27.17 2.41
-rect metal1 25.795 3.655 26.025 9.47
-rect metal1 27.64 0.67 27.87 2.3
-rect metal1 0.09 10.71 0.32 11.84
-rect metal1 0.79 11.21 1.02 11.95
-rect metal1 12.08 10.71 12.31 11.95
-rect metal1 6.435 17.965 6.665 18.51
-rect metal1 12.72 9.71 12.95 11.95
-rect metal1 24.01 10.71 24.24 11.95
-rect metal1 18.365 17.965 18.595 18.51
-rect metal1 24.65 10.21 24.88 11.95
-rect metal1 25.44 10.71 25.67 11.95
-rect metal1 25.045 12.995 25.275 19.01
-rect metal1 26.14 10.71 26.37 11.84
-rect metal1 0.09 20.25 0.32 20.88
-rect metal1 0.79 19.75 1.02 20.99
-rect metal1 5.08 20.25 5.31 20.99
-rect metal1 2.935 22.035 3.165 22.58
-rect metal1 5.72 19.75 5.95 20.99
-rect metal1 10.01 20.25 10.24 20.99
-rect metal1 7.865 22.035 8.095 22.58
-rect metal1 10.65 19.25 10.88 20.99
-rect metal1 14.94 20.25 15.17 20.99
-rect metal1 12.795 22.035 13.025 22.58
-rect metal1 15.64 20.25 15.87 20.88
-rect metal1 0.09 24.32 0.32 25.45
-rect metal1 0.79 22.82 1.02 25.56
-rect metal1 3.08 24.32 3.31 25.56
-rect metal1 1.935 34.52 2.165 35.065
-rect metal1 3.72 23.82 3.95 25.56
-rect metal1 6.01 24.32 6.24 25.56
-rect metal1 4.865 34.52 5.095 35.065
-rect metal1 6.65 23.82 6.88 25.56
-rect metal1 8.94 24.32 9.17 25.56
-rect metal1 7.795 34.52 8.025 35.065
-rect metal1 9.58 23.82 9.81 25.56
-rect metal1 11.87 24.32 12.1 25.56
-rect metal1 10.725 34.52 10.955 35.065
-rect metal1 12.51 23.82 12.74 25.56
-rect metal1 14.8 24.32 15.03 25.56
-rect metal1 13.655 34.52 13.885 35.065
-rect metal1 15.44 23.82 15.67 25.56
-rect metal1 17.73 24.32 17.96 25.56
-rect metal1 16.585 34.52 16.815 35.065
-rect metal1 18.37 23.82 18.6 25.56
-rect metal1 20.66 24.32 20.89 25.56
-rect metal1 19.515 34.52 19.745 35.065
-rect metal1 21.3 23.82 21.53 25.56
-rect metal1 23.59 24.32 23.82 25.56
-rect metal1 22.445 34.52 22.675 35.065
-rect metal1 24.23 24.82 24.46 25.56
-rect metal1 26.52 24.32 26.75 25.56
-rect metal1 25.375 34.52 25.605 35.065
-rect metal1 27.16 23.32 27.39 25.56
-rect metal1 27.95 24.32 28.18 25.56
-rect metal1 27.555 27.65 27.785 35.565
-rect metal1 28.65 24.32 28.88 25.45
-rect metal1 0.09 36.305 0.32 37.435
-rect metal1 0.79 35.805 1.02 37.545
-rect metal1 3.08 36.305 3.31 37.545
-rect metal1 1.935 43.635 2.165 44.68
-rect metal1 3.72 36.805 3.95 37.545
-rect metal1 6.01 36.305 6.24 37.545
-rect metal1 4.865 43.635 5.095 44.18
-rect metal1 6.65 36.805 6.88 37.545
-rect metal1 8.94 36.305 9.17 37.545
-rect metal1 7.795 43.635 8.025 44.18
-rect metal1 9.58 35.805 9.81 37.545
-rect metal1 11.87 36.305 12.1 37.545
-rect metal1 10.725 43.635 10.955 44.68
-rect metal1 12.57 36.305 12.8 37.435
-rect metal1 0.09 45.42 0.32 46.55
-rect metal1 0.79 45.92 1.02 46.66
-rect metal1 3.08 45.42 3.31 46.66
-rect metal1 1.935 52.75 2.165 53.295
-rect metal1 3.72 44.92 3.95 46.66
-rect metal1 6.01 45.42 6.24 46.66
-rect metal1 4.865 52.75 5.095 53.795
-rect metal1 6.65 44.92 6.88 46.66
-rect metal1 8.94 45.42 9.17 46.66
-rect metal1 7.795 52.75 8.025 53.795
-rect metal1 9.58 45.92 9.81 46.66
-rect metal1 11.87 45.42 12.1 46.66
-rect metal1 10.725 52.75 10.955 53.295
-rect metal1 12.57 45.42 12.8 46.55
-rect metal2 -0.045 0.65 31.07 0.95
-rect metal2 -2.25 0.15 1.155 0.45
-rect metal2 -2.25 8.69 18.73 8.99
-rect metal2 -2.75 1.15 13.085 1.45
-rect metal2 24.515 1.65 30.57 1.95
-rect metal2 -2.75 9.19 26.16 9.49
-rect metal2 -0.045 10.69 31.07 10.99
-rect metal2 -2.75 11.19 1.155 11.49
-rect metal2 -2.25 18.23 18.73 18.53
-rect metal2 -2.25 9.69 13.085 9.99
-rect metal2 24.515 10.19 30.07 10.49
-rect metal2 24.91 18.73 30.57 19.03
-rect metal2 -0.045 20.23 31.07 20.53
-rect metal2 -0.75 19.73 6.085 20.03
-rect metal2 -0.75 22.3 13.16 22.6
-rect metal2 -3.75 19.23 11.015 19.53
-rect metal2 -0.045 24.3 29.015 24.6
-rect metal2 -3.75 22.8 1.155 23.1
-rect metal2 -3.75 34.785 25.74 35.085
-rect metal2 -3.25 23.8 21.665 24.1
-rect metal2 24.095 24.8 30.57 25.1
-rect metal2 27.025 23.3 30.07 23.6
-rect metal2 27.42 35.285 30.57 35.585
-rect metal2 -3.25 36.285 12.935 36.585
-rect metal2 -2.25 35.785 9.945 36.085
-rect metal2 -1.75 44.4 11.09 44.7
-rect metal2 -2.75 36.785 7.015 37.085
-rect metal2 -1.25 43.9 8.16 44.2
-rect metal2 -3.25 45.4 12.935 45.7
-rect metal2 -2.75 45.9 9.945 46.2
-rect metal2 -1.25 53.015 11.09 53.315
-rect metal2 -2.25 44.9 7.015 45.2
-rect metal2 -1.75 53.515 8.16 53.815
-rect metal1 -0.65 19.63 -0.35 22.7
-rect metal1 -1.15 43.8 -0.85 53.415
-rect metal1 -1.65 44.3 -1.35 53.915
-rect metal1 -2.15 0.05 -1.85 45.3
-rect metal1 -2.65 1.05 -2.35 46.3
-rect metal1 -3.15 23.7 -2.85 45.8
-rect metal1 -3.65 19.13 -3.35 35.185
-rect metal1 29.67 10.09 29.97 23.7
-rect metal1 30.17 1.55 30.47 35.685
-rect metal1 30.67 0.55 30.97 20.63
-via 0.205 0.8
-via 0.905 0.3
-via 12.195 0.8
-via 6.55 8.84
-via 12.835 1.3
-via 24.125 0.8
-via 18.48 8.84
-via 24.765 1.8
-via 27.055 0.8
-via 25.91 9.34
-via 27.755 0.8
-via 0.205 10.84
-via 0.905 11.34
-via 12.195 10.84
-via 6.55 18.38
-via 12.835 9.84
-via 24.125 10.84
-via 18.48 18.38
-via 24.765 10.34
-via 25.555 10.84
-via 25.16 18.88
-via 26.255 10.84
-via 0.205 20.38
-via 0.905 19.88
-via 5.195 20.38
-via 3.05 22.45
-via 5.835 19.88
-via 10.125 20.38
-via 7.98 22.45
-via 10.765 19.38
-via 15.055 20.38
-via 12.91 22.45
-via 15.755 20.38
-via 0.205 24.45
-via 0.905 22.95
-via 3.195 24.45
-via 2.05 34.935
-via 3.835 23.95
-via 6.125 24.45
-via 4.98 34.935
-via 6.765 23.95
-via 9.055 24.45
-via 7.91 34.935
-via 9.695 23.95
-via 11.985 24.45
-via 10.84 34.935
-via 12.625 23.95
-via 14.915 24.45
-via 13.77 34.935
-via 15.555 23.95
-via 17.845 24.45
-via 16.7 34.935
-via 18.485 23.95
-via 20.775 24.45
-via 19.63 34.935
-via 21.415 23.95
-via 23.705 24.45
-via 22.56 34.935
-via 24.345 24.95
-via 26.635 24.45
-via 25.49 34.935
-via 27.275 23.45
-via 28.065 24.45
-via 27.67 35.435
-via 28.765 24.45
-via 0.205 36.435
-via 0.905 35.935
-via 3.195 36.435
-via 2.05 44.55
-via 3.835 36.935
-via 6.125 36.435
-via 4.98 44.05
-via 6.765 36.935
-via 9.055 36.435
-via 7.91 44.05
-via 9.695 35.935
-via 11.985 36.435
-via 10.84 44.55
-via 12.685 36.435
-via 0.205 45.55
-via 0.905 46.05
-via 3.195 45.55
-via 2.05 53.165
-via 3.835 45.05
-via 6.125 45.55
-via 4.98 53.665
-via 6.765 45.05
-via 9.055 45.55
-via 7.91 53.665
-via 9.695 46.05
-via 11.985 45.55
-via 10.84 53.165
-via 12.685 45.55
-via 30.82 0.8
-via -2 0.3
-via -2 8.84
-via -2.5 1.3
-via 30.32 1.8
-via -2.5 9.34
-via 30.82 10.84
-via -2.5 11.34
-via -2 18.38
-via -2 9.84
-via 29.82 10.34
-via 30.32 18.88
-via 30.82 20.38
-via -0.5 19.88
-via -0.5 22.45
-via -3.5 19.38
-via -3.5 22.95
-via -3.5 34.935
-via -3 23.95
-via 30.32 24.95
-via 29.82 23.45
-via 30.32 35.435
-via -3 36.435
-via -2 35.935
-via -1.5 44.55
-via -2.5 36.935
-via -1 44.05
-via -3 45.55
-via -2.5 46.05
-via -1 53.165
-via -2 45.05
-via -1.5 53.665
+rect metal1 0.09 1.17 0.32 1.8
+rect metal1 0.84 0.17 1.07 1.91
+rect metal1 1.73 0.67 1.96 1.91
+rect metal1 1.285 2.375 1.515 2.92
+rect metal1 2.48 1.17 2.71 1.8
+rect metal1 0.09 4.66 0.32 5.79
+rect metal1 0.79 3.16 1.02 5.9
+rect metal1 21.08 4.66 21.31 5.9
+rect metal1 10.935 11.565 11.165 15.83
+rect metal1 21.78 4.66 22.01 5.79
+rect metal1 22.48 3.66 22.71 5.9
+rect metal1 42.77 4.66 43 5.9
+rect metal1 32.625 11.565 32.855 15.83
+rect metal1 43.47 4.66 43.7 5.79
+rect metal1 44.17 3.66 44.4 5.9
+rect metal1 64.46 4.66 64.69 5.9
+rect metal1 54.315 11.565 54.545 15.83
+rect metal1 65.16 4.66 65.39 5.79
+rect metal1 65.86 3.16 66.09 5.9
+rect metal1 86.15 4.66 86.38 5.9
+rect metal1 76.005 11.565 76.235 15.83
+rect metal1 86.85 4.66 87.08 5.79
+rect metal1 87.55 3.16 87.78 5.9
+rect metal1 107.84 4.66 108.07 5.9
+rect metal1 97.695 11.565 97.925 15.83
+rect metal1 108.48 4.16 108.71 5.9
+rect metal1 109.27 3.16 109.5 5.9
+rect metal1 108.875 14.785 109.105 15.33
+rect metal1 109.91 5.16 110.14 5.9
+rect metal1 110.7 3.66 110.93 5.9
+rect metal1 110.305 14.785 110.535 15.33
+rect metal1 111.4 4.66 111.63 5.79
+rect metal1 0.09 17.57 0.32 18.2
+rect metal1 0.79 16.57 1.02 18.31
+rect metal1 21.08 17.57 21.31 18.31
+rect metal1 10.935 23.975 11.165 27.74
+rect metal1 21.78 17.57 22.01 18.2
+rect metal1 22.48 16.07 22.71 18.31
+rect metal1 42.77 17.57 43 18.31
+rect metal1 32.625 23.975 32.855 27.74
+rect metal1 43.47 17.57 43.7 18.2
+rect metal1 44.17 16.07 44.4 18.31
+rect metal1 64.46 17.57 64.69 18.31
+rect metal1 54.315 23.975 54.545 27.74
+rect metal1 65.16 17.57 65.39 18.2
+rect metal1 65.86 16.57 66.09 18.31
+rect metal1 86.15 17.57 86.38 18.31
+rect metal1 76.005 23.975 76.235 27.74
+rect metal1 86.85 17.57 87.08 18.2
+rect metal1 87.55 16.57 87.78 18.31
+rect metal1 107.84 17.57 108.07 18.31
+rect metal1 97.695 23.975 97.925 27.74
+rect metal1 108.48 17.07 108.71 18.31
+rect metal1 109.27 17.57 109.5 18.31
+rect metal1 108.875 19.355 109.105 28.24
+rect metal1 109.97 17.57 110.2 18.2
+rect metal1 0.09 29.48 0.32 30.61
+rect metal1 0.79 28.98 1.02 30.72
+rect metal1 21.08 29.48 21.31 30.72
+rect metal1 10.935 36.385 11.165 36.93
+rect metal1 21.78 29.48 22.01 30.61
+rect metal1 22.48 28.98 22.71 30.72
+rect metal1 42.77 29.48 43 30.72
+rect metal1 32.625 36.385 32.855 36.93
+rect metal1 43.47 29.48 43.7 30.61
+rect metal1 44.17 28.98 44.4 30.72
+rect metal1 64.46 29.48 64.69 30.72
+rect metal1 54.315 36.385 54.545 36.93
+rect metal1 65.16 29.48 65.39 30.61
+rect metal1 65.86 28.48 66.09 30.72
+rect metal1 86.15 29.48 86.38 30.72
+rect metal1 76.005 36.385 76.235 36.93
+rect metal1 86.85 29.48 87.08 30.61
+rect metal1 87.55 29.98 87.78 30.72
+rect metal1 91.84 29.48 92.07 30.72
+rect metal1 89.695 31.855 89.925 37.43
+rect metal1 92.54 29.48 92.77 30.61
+rect metal1 0.09 39.67 0.32 41.3
+rect metal1 0.79 38.17 1.02 41.41
+rect metal1 21.08 39.67 21.31 41.41
+rect metal1 10.935 49 11.165 50.045
+rect metal1 21.78 39.67 22.01 41.3
+rect metal1 22.48 40.17 22.71 41.41
+rect metal1 42.77 39.67 43 41.41
+rect metal1 32.625 49 32.855 50.045
+rect metal1 43.47 39.67 43.7 41.3
+rect metal1 44.17 40.17 44.4 41.41
+rect metal1 64.46 39.67 64.69 41.41
+rect metal1 54.315 49 54.545 50.045
+rect metal1 65.16 39.67 65.39 41.3
+rect metal1 65.86 38.17 66.09 41.41
+rect metal1 86.15 39.67 86.38 41.41
+rect metal1 76.005 49 76.235 50.045
+rect metal1 86.79 37.67 87.02 41.41
+rect metal1 89.08 39.67 89.31 41.41
+rect metal1 87.935 47.41 88.165 49.545
+rect metal1 89.78 39.67 90.01 41.3
+rect metal1 90.48 39.17 90.71 41.41
+rect metal1 92.77 39.67 93 41.41
+rect metal1 91.625 47.35 91.855 49.545
+rect metal1 93.41 39.17 93.64 41.41
+rect metal1 95.7 39.67 95.93 41.41
+rect metal1 94.555 47.35 94.785 49.545
+rect metal1 96.34 39.17 96.57 41.41
+rect metal1 98.63 39.67 98.86 41.41
+rect metal1 97.485 47.35 97.715 49.545
+rect metal1 99.27 39.17 99.5 41.41
+rect metal1 101.56 39.67 101.79 41.41
+rect metal1 100.415 47.35 100.645 49.545
+rect metal1 102.2 40.67 102.43 41.41
+rect metal1 104.49 39.67 104.72 41.41
+rect metal1 103.345 47.41 103.575 49.545
+rect metal1 105.13 38.67 105.36 41.41
+rect metal1 105.92 39.67 106.15 41.41
+rect metal1 105.525 43.5 105.755 50.545
+rect metal1 106.62 39.67 106.85 41.3
+rect metal1 0.09 51.285 0.32 52.415
+rect metal1 0.79 51.785 1.02 52.525
+rect metal1 21.08 51.285 21.31 52.525
+rect metal1 10.935 60.115 11.165 60.66
+rect metal1 21.78 51.285 22.01 52.415
+rect metal1 22.48 50.785 22.71 52.525
+rect metal1 42.77 51.285 43 52.525
+rect metal1 32.625 60.115 32.855 60.66
+rect metal1 43.47 51.285 43.7 52.415
+rect metal1 44.17 50.785 44.4 52.525
+rect metal1 64.46 51.285 64.69 52.525
+rect metal1 54.315 60.115 54.545 60.66
+rect metal1 65.16 51.285 65.39 52.415
+rect metal1 65.86 51.785 66.09 52.525
+rect metal1 86.15 51.285 86.38 52.525
+rect metal1 76.005 60.115 76.235 60.66
+rect metal1 86.85 51.285 87.08 52.415
+rect metal1 0.09 61.9 0.32 62.53
+rect metal1 0.79 60.9 1.02 62.64
+rect metal1 3.08 61.9 3.31 62.64
+rect metal1 1.935 67.33 2.165 68.375
+rect metal1 3.72 61.4 3.95 62.64
+rect metal1 6.01 61.9 6.24 62.64
+rect metal1 4.865 67.33 5.095 67.875
+rect metal1 6.65 61.4 6.88 62.64
+rect metal1 8.94 61.9 9.17 62.64
+rect metal1 7.795 67.33 8.025 67.875
+rect metal1 9.58 60.9 9.81 62.64
+rect metal1 11.87 61.9 12.1 62.64
+rect metal1 10.725 67.33 10.955 68.375
+rect metal1 12.57 61.9 12.8 62.53
+rect metal1 0.09 69.615 0.32 70.245
+rect metal1 0.79 69.115 1.02 70.355
+rect metal1 3.08 69.615 3.31 70.355
+rect metal1 1.935 75.045 2.165 75.59
+rect metal1 3.72 68.615 3.95 70.355
+rect metal1 6.01 69.615 6.24 70.355
+rect metal1 4.865 75.045 5.095 76.09
+rect metal1 6.65 68.615 6.88 70.355
+rect metal1 8.94 69.615 9.17 70.355
+rect metal1 7.795 75.045 8.025 76.09
+rect metal1 9.58 69.115 9.81 70.355
+rect metal1 11.87 69.615 12.1 70.355
+rect metal1 10.725 75.045 10.955 75.59
+rect metal1 12.57 69.615 12.8 70.245
+rect metal2 -0.045 1.15 114.82 1.45
+rect metal2 -4.25 0.15 1.205 0.45
+rect metal2 -3.25 0.65 2.095 0.95
+rect metal2 -4.25 2.64 1.65 2.94
+rect metal2 -0.045 4.64 114.82 4.94
+rect metal2 -2.25 3.14 109.635 3.44
+rect metal2 -3.25 15.55 98.06 15.85
+rect metal2 -2.75 3.64 111.065 3.94
+rect metal2 -3.75 4.14 108.845 4.44
+rect metal2 -4.25 15.05 110.67 15.35
+rect metal2 -4.75 5.14 110.275 5.44
+rect metal2 -0.045 17.55 114.82 17.85
+rect metal2 -2.75 16.55 87.915 16.85
+rect metal2 -3.25 27.46 98.06 27.76
+rect metal2 -2.25 16.05 44.535 16.35
+rect metal2 108.345 17.05 112.82 17.35
+rect metal2 108.74 27.96 113.32 28.26
+rect metal2 -0.045 29.46 114.82 29.76
+rect metal2 -3.25 28.96 44.535 29.26
+rect metal2 -3.25 36.65 76.37 36.95
+rect metal2 65.725 28.46 113.82 28.76
+rect metal2 87.415 29.96 113.32 30.26
+rect metal2 -4.75 37.15 90.06 37.45
+rect metal2 -0.045 39.65 114.32 39.95
+rect metal2 -3.75 38.15 66.225 38.45
+rect metal2 -3.75 49.765 76.37 50.065
+rect metal2 -4.75 40.15 44.535 40.45
+rect metal2 86.655 37.65 113.82 37.95
+rect metal2 87.8 49.265 113.82 49.565
+rect metal2 -1.75 39.15 99.635 39.45
+rect metal2 102.065 40.65 113.32 40.95
+rect metal2 104.995 38.65 112.82 38.95
+rect metal2 105.39 50.265 113.32 50.565
+rect metal2 -0.045 51.265 114.32 51.565
+rect metal2 -4.75 51.765 66.225 52.065
+rect metal2 -3.75 60.38 76.37 60.68
+rect metal2 -3.75 50.765 44.535 51.065
+rect metal2 -1.75 61.88 12.935 62.18
+rect metal2 -2.25 60.88 9.945 61.18
+rect metal2 -1.25 68.095 11.09 68.395
+rect metal2 -2.75 61.38 7.015 61.68
+rect metal2 -0.75 67.595 8.16 67.895
+rect metal2 -1.75 69.595 12.935 69.895
+rect metal2 -2.75 69.095 9.945 69.395
+rect metal2 -0.75 75.31 11.09 75.61
+rect metal2 -2.25 68.595 7.015 68.895
+rect metal2 -1.25 75.81 8.16 76.11
+rect metal1 -0.65 67.495 -0.35 75.71
+rect metal1 -1.15 67.995 -0.85 76.21
+rect metal1 -1.65 39.05 -1.35 69.995
+rect metal1 -2.15 3.04 -1.85 68.995
+rect metal1 -2.65 3.54 -2.35 69.495
+rect metal1 -3.15 0.55 -2.85 37.05
+rect metal1 -3.65 4.04 -3.35 60.78
+rect metal1 -4.15 0.05 -3.85 15.45
+rect metal1 -4.65 5.04 -4.35 52.165
+rect metal1 112.42 16.95 112.72 39.05
+rect metal1 112.92 27.86 113.22 50.665
+rect metal1 113.42 28.36 113.72 49.665
+rect metal1 113.92 39.55 114.22 51.665
+rect metal1 114.42 1.05 114.72 29.86
+via 0.205 1.3
+via 0.955 0.3
+via 1.845 0.8
+via 1.4 2.79
+via 2.595 1.3
+via 0.205 4.79
+via 0.905 3.29
+via 21.195 4.79
+via 11.05 15.7
+via 21.895 4.79
+via 22.595 3.79
+via 42.885 4.79
+via 32.74 15.7
+via 43.585 4.79
+via 44.285 3.79
+via 64.575 4.79
+via 54.43 15.7
+via 65.275 4.79
+via 65.975 3.29
+via 86.265 4.79
+via 76.12 15.7
+via 86.965 4.79
+via 87.665 3.29
+via 107.955 4.79
+via 97.81 15.7
+via 108.595 4.29
+via 109.385 3.29
+via 108.99 15.2
+via 110.025 5.29
+via 110.815 3.79
+via 110.42 15.2
+via 111.515 4.79
+via 0.205 17.7
+via 0.905 16.7
+via 21.195 17.7
+via 11.05 27.61
+via 21.895 17.7
+via 22.595 16.2
+via 42.885 17.7
+via 32.74 27.61
+via 43.585 17.7
+via 44.285 16.2
+via 64.575 17.7
+via 54.43 27.61
+via 65.275 17.7
+via 65.975 16.7
+via 86.265 17.7
+via 76.12 27.61
+via 86.965 17.7
+via 87.665 16.7
+via 107.955 17.7
+via 97.81 27.61
+via 108.595 17.2
+via 109.385 17.7
+via 108.99 28.11
+via 110.085 17.7
+via 0.205 29.61
+via 0.905 29.11
+via 21.195 29.61
+via 11.05 36.8
+via 21.895 29.61
+via 22.595 29.11
+via 42.885 29.61
+via 32.74 36.8
+via 43.585 29.61
+via 44.285 29.11
+via 64.575 29.61
+via 54.43 36.8
+via 65.275 29.61
+via 65.975 28.61
+via 86.265 29.61
+via 76.12 36.8
+via 86.965 29.61
+via 87.665 30.11
+via 91.955 29.61
+via 89.81 37.3
+via 92.655 29.61
+via 0.205 39.8
+via 0.905 38.3
+via 21.195 39.8
+via 11.05 49.915
+via 21.895 39.8
+via 22.595 40.3
+via 42.885 39.8
+via 32.74 49.915
+via 43.585 39.8
+via 44.285 40.3
+via 64.575 39.8
+via 54.43 49.915
+via 65.275 39.8
+via 65.975 38.3
+via 86.265 39.8
+via 76.12 49.915
+via 86.905 37.8
+via 89.195 39.8
+via 88.05 49.415
+via 89.895 39.8
+via 90.595 39.3
+via 92.885 39.8
+via 91.74 49.415
+via 93.525 39.3
+via 95.815 39.8
+via 94.67 49.415
+via 96.455 39.3
+via 98.745 39.8
+via 97.6 49.415
+via 99.385 39.3
+via 101.675 39.8
+via 100.53 49.415
+via 102.315 40.8
+via 104.605 39.8
+via 103.46 49.415
+via 105.245 38.8
+via 106.035 39.8
+via 105.64 50.415
+via 106.735 39.8
+via 0.205 51.415
+via 0.905 51.915
+via 21.195 51.415
+via 11.05 60.53
+via 21.895 51.415
+via 22.595 50.915
+via 42.885 51.415
+via 32.74 60.53
+via 43.585 51.415
+via 44.285 50.915
+via 64.575 51.415
+via 54.43 60.53
+via 65.275 51.415
+via 65.975 51.915
+via 86.265 51.415
+via 76.12 60.53
+via 86.965 51.415
+via 0.205 62.03
+via 0.905 61.03
+via 3.195 62.03
+via 2.05 68.245
+via 3.835 61.53
+via 6.125 62.03
+via 4.98 67.745
+via 6.765 61.53
+via 9.055 62.03
+via 7.91 67.745
+via 9.695 61.03
+via 11.985 62.03
+via 10.84 68.245
+via 12.685 62.03
+via 0.205 69.745
+via 0.905 69.245
+via 3.195 69.745
+via 2.05 75.46
+via 3.835 68.745
+via 6.125 69.745
+via 4.98 75.96
+via 6.765 68.745
+via 9.055 69.745
+via 7.91 75.96
+via 9.695 69.245
+via 11.985 69.745
+via 10.84 75.46
+via 12.685 69.745
+via 114.57 1.3
+via -4 0.3
+via -3 0.8
+via -4 2.79
+via 114.57 4.79
+via -2 3.29
+via -3 15.7
+via -2.5 3.79
+via -3.5 4.29
+via -4 15.2
+via -4.5 5.29
+via 114.57 17.7
+via -2.5 16.7
+via -3 27.61
+via -2 16.2
+via 112.57 17.2
+via 113.07 28.11
+via 114.57 29.61
+via -3 29.11
+via -3 36.8
+via 113.57 28.61
+via 113.07 30.11
+via -4.5 37.3
+via 114.07 39.8
+via -3.5 38.3
+via -3.5 49.915
+via -4.5 40.3
+via 113.57 37.8
+via 113.57 49.415
+via -1.5 39.3
+via 113.07 40.8
+via 112.57 38.8
+via 113.07 50.415
+via 114.07 51.415
+via -4.5 51.915
+via -3.5 60.53
+via -3.5 50.915
+via -1.5 62.03
+via -2 61.03
+via -1 68.245
+via -2.5 61.53
+via -0.5 67.745
+via -1.5 69.745
+via -2.5 69.245
+via -0.5 75.46
+via -2 68.745
+via -1 75.96
 
 # FLAT CELL AND PORTS
 flatten $cell
 load $cell
 cellname delete ${cell}_units
-pin VDD 1 metal2 -0.045 24.3 0.355 24.6
-pin VSS 2 metal1 30.67 20.23 30.97 20.63
-pin INP 3 metal1 -1.65 53.515 -1.35 53.915
-pin INN 4 metal1 -1.15 53.015 -0.85 53.415
-pin IBIAS 5 metal1 -0.65 22.3 -0.35 22.7
-pin OUT 6 metal1 29.67 23.3 29.97 23.7
-pin BP 0 metal1 -3.65 34.785 -3.35 35.185
-pin MIR 0 metal1 -2.15 44.9 -1.85 45.3
-pin TAIL 0 metal1 -3.15 45.4 -2.85 45.8
-pin X 0 metal1 -2.65 45.9 -2.35 46.3
-pin Y 0 metal1 30.17 35.285 30.47 35.685
+pin VDD 1 metal1 113.92 51.265 114.22 51.665
+pin VSS 2 metal1 114.42 29.46 114.72 29.86
+pin INP 3 metal1 -1.15 75.81 -0.85 76.21
+pin INN 4 metal1 -0.65 75.31 -0.35 75.71
+pin IBIAS 5 metal1 -4.15 15.05 -3.85 15.45
+pin OUT 6 metal1 112.42 38.65 112.72 39.05
+pin A 0 metal1 -2.15 68.595 -1.85 68.995
+pin B 0 metal1 -2.65 69.095 -2.35 69.495
+pin BP 0 metal1 113.42 49.265 113.72 49.665
+pin FOLD 0 metal1 -3.65 60.38 -3.35 60.78
+pin NB 0 metal1 -3.15 36.65 -2.85 37.05
+pin TAIL 0 metal1 -1.65 69.595 -1.35 69.995
+pin X 0 metal1 -4.65 51.765 -4.35 52.165
+pin Y 0 metal1 112.92 50.265 113.22 50.665
 
 # OUTPUT
 set temporary $folder/.$cell.tmp

@@ -62,8 +62,14 @@ test benches-1.2 {output that never reaches VDD/2 gives no offset} -constraints 
     set log [bench_log benches_offset offset 1.0 bench_comparator_clipped.spice \
         {floor_level 0 top_level 0.4}]
     list [dict exists [lakesizer::ngspice::values $log] vos_mv] \
-        [regexp {meas dc coarse .* failed} $log]
+        [regexp {no trip point within 150 mV} $log]
 } -result {0 1}
+
+test benches-1.3 {planted offset just inside 150 mV reads back, just past it gives none} -constraints ngspice -body {
+    set inside [bench_values benches_offset offset 1.0 bench_comparator_ideal.spice {planted_vos 149m}]
+    set past [bench_values benches_offset offset 1.0 bench_comparator_ideal.spice {planted_vos 151m}]
+    list [within [dict get $inside vos_mv] 149 0.05] [dict exists $past vos_mv]
+} -result {ok 0}
 
 # OVERDRIVE
 # Each input edge takes 1 ns and passes VTEST after far/(far+over) of it, 0.96 ns
@@ -131,5 +137,53 @@ test benches-3.4 {output that never goes low gives no supply current} -constrain
         {floor_level 0.6 top_level 1}]
     list [dict exists $values idd_high_ua] [dict exists $values idd_ua]
 } -result {1 0}
+
+# SENSE CHARGE
+test benches-4.0 {linear charges read back, the switch's own taken off} -constraints ngspice -body {
+    set values [bench_values benches_sense sense 1.0 bench_comparator_cap.spice \
+        {sense_cap 30f drain_cap 5f}]
+    list [within [dict get $values charge_ff] 30 0.1] [within [dict get $values switch_ff] 5 0.1] \
+        [within [dict get $values total_ff] 35 0.1] [within [dict get $values vtest_v] 0.25 1e-6]
+} -result {ok ok ok ok}
+
+test benches-4.1 {charge is taken over VTEST at 1.2 V too} -constraints ngspice -body {
+    set values [bench_values benches_sense sense 1.2 bench_comparator_cap.spice \
+        {sense_cap 12f drain_cap 1f}]
+    list [within [dict get $values charge_ff] 12 0.1] [within [dict get $values vtest_v] 0.3 1e-6]
+} -result {ok ok}
+
+# POWER-UP
+test benches-5.0 {comparator that follows its input at once} -constraints ngspice -body {
+    set values [bench_values benches_powerup powerup 1.2 bench_comparator_load.spice \
+        {high_extra 0 low_extra 0}]
+    list [format %g [dict get $values ok]] [format %g [dict get $values ready_us]] \
+        [within [dict get $values idd_end_ua] 2.4 0.0024] [within [dict get $values idd_ratio] 1 0.001]
+} -result {1 0 ok ok}
+
+test benches-5.1 {output held high after the ramp sets ready_us} -constraints ngspice -body {
+    set values [bench_values benches_powerup powerup 1.0 bench_comparator_late.spice \
+        {ready_at 13u late_at 1 late_extra 0}]
+    list [format %g [dict get $values ok]] [within [dict get $values ready_us] 3 0.02]
+} -result {1 ok}
+
+test benches-5.2 {current that only the transient draws shows in idd_ratio} -constraints ngspice -body {
+    set values [bench_values benches_powerup powerup 1.2 bench_comparator_late.spice \
+        {ready_at 0 late_at 15u late_extra 1.2u}]
+    list [within [dict get $values idd_steady_ua] 2.4 0.0024] [within [dict get $values idd_ratio] 1.5 0.0015]
+} -result {ok ok}
+
+test benches-5.3 {output that never goes high gives ok 0 and a full run} -constraints ngspice -body {
+    set values [bench_values benches_powerup powerup 1.0 bench_comparator_clipped.spice \
+        {floor_level 0 top_level 0.4}]
+    list [format %g [dict get $values ok]] [dict exists $values idd_ratio]
+} -result {0 1}
+
+test benches-5.4 {output stuck high gives ok 0 and no ready_us} -constraints ngspice -body {
+    set log [bench_log benches_powerup powerup 1.0 bench_comparator_clipped.spice \
+        {floor_level 0.6 top_level 1}]
+    set values [lakesizer::ngspice::values $log]
+    list [format %g [dict get $values ok]] [dict exists $values ready_us] [dict exists $values idd_ratio] \
+        [regexp {OUT stayed high after the ramp} $log]
+} -result {0 0 1 1}
 
 cleanupTests

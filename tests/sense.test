@@ -9,20 +9,42 @@ switch_ff = 1.000000e+00
 }
 
 # MEASUREMENT METHOD
-test sense-1.0 {a plain 50 fF capacitor reads back its own value} -constraints {ngspice kit} -body {
+test sense-1.0 {a plain 50 fF capacitor reads back its own value at two temperatures run side by side} -constraints {ngspice kit} -body {
     set folder [scratch_folder sense]
-    set row [lindex [lakesizer::sense::run_corners $folder {tt 1.0} "ccheck SENSE 0 50f" {}] 0]
-    lassign $row process vdd vtest total switch capacitor
+    set rows [lakesizer::sense::run_corners $folder {
+        warm {process tt vdd 1.0 temp 27 passive nom}
+        cold {process ss vdd 1.2 temp -40 passive high}
+    } "ccheck SENSE 0 50f" {}]
     # Q = C VTEST, so the charge over VTEST is C itself
-    list $process [expr {abs($capacitor - 50.0) < 1.0}] [expr {$switch > 0 && $switch < 5}]
-} -result {tt 1 1}
+    lmap row $rows {
+        list [dict get $row corner] [dict get $row temp] [dict get $row passive] \
+            [expr {abs([dict get $row comparator_ff] - 50.0) < 1.0}] \
+            [expr {[dict get $row switch_ff] > 0 && [dict get $row switch_ff] < 5}] \
+            [file exists [file join $folder [dict get $row corner] [dict get $row corner].log]]
+    }
+} -result {{warm 27 nom 1 1 1} {cold -40 high 1 1 1}}
 
 test sense-1.1 {the deck holds SENSE through the switch and ramps it to VTEST} -body {
-    set deck [lakesizer::sense::deck ss 1.2 "ccheck SENSE 0 50f" {}]
+    set deck [lakesizer::sense::deck ss 1.2 27 "ccheck SENSE 0 50f" {}]
     list [regexp {xswitch SENSE RST VSS VSS sky130_fd_pr__nfet_01v8_lvt} $deck] \
         [regexp {vsense SENSE 0 pwl\(0 0 2e-06 0 5.2e-05 \{vtest\}\)} $deck] \
         [regexp {param vdd=1.2 vtest=0.3} $deck]
 } -result {1 1 1}
+
+test sense-1.2 {the deck runs at its own temperature} -body {
+    set deck [lakesizer::sense::deck ss 1.2 -40 "ccheck SENSE 0 50f" {}]
+    list [lindex [split $deck \n] 0] [regexp -line {^\.temp -40$} $deck] [regexp {\.temp 27} $deck]
+} -result {{SENSE charge at ss 1.2 V -40 C} 1 0}
+
+test sense-1.3 {a temperature that is not a number fails} -body {
+    lakesizer::sense::deck ss 1.2 cold "" {}
+} -returnCodes error -result {temperature cold is not a number}
+
+test sense-1.4 {the eight corners carry the names and temperatures of the sign-off corners} -body {
+    dict map {name row} $lakesizer::sense::corners {
+        list [dict get $row temp] [dict get $row passive]
+    }
+} -result {tt_1v0 {27 nom} tt_1v2 {27 nom} ss_1v0 {27 nom} ss_1v2 {27 nom} ff_1v0 {27 nom} ff_1v2 {27 nom} ff_1v0_85c {85 low} ss_1v2_m40c {-40 high}}
 
 # LOG
 test sense-2.0 {the comparator share is the total less the switch} -body {
@@ -49,19 +71,100 @@ test sense-2.5 {missing log file fails naming it} -body {
     lakesizer::sense::load_log [file join $project build tests no_such_sense.log]
 } -returnCodes error -match glob -result {SENSE charge log */no_such_sense.log is missing}
 
-test sense-2.6 {corner list that is not pairs fails} -body {
-    lakesizer::sense::run_corners [file join $project build tests sense_pairs] {tt 1.0 ss} "" {}
-} -returnCodes error -result {corners must be pairs of process and supply, not 'tt 1.0 ss'}
+# CORNER ROWS
+foreach {case corners message} {
+    odd {tt_1v0 {process tt vdd 1.0 temp 27 passive nom} ss}
+        {corners must be a dict of name and corner row, not 'tt_1v0 {process tt vdd 1.0 temp 27 passive nom} ss'}
+    no_temp {tt_1v0 {process tt vdd 1.0 passive nom}}
+        {corner tt_1v0 has no temp}
+    bad_supply {tt_1v0 {process tt vdd -1.0 temp 27 passive nom}}
+        {corner tt_1v0 has supply '-1.0', not a positive number}
+    bad_passive {tt_1v0 {process tt vdd 1.0 temp 27 passive typical}}
+        {corner tt_1v0 has passive corner 'typical', not one of nom, low, high}
+    bad_name {{tt 1v0} {process tt vdd 1.0 temp 27 passive nom}}
+        {corner name 'tt 1v0' is not made of letters, digits and underscores}
+} {
+    test sense-2.6-$case "a bad corner row fails before ngspice starts ($case)" -body {
+        lakesizer::sense::run_corners [file join $project build tests sense_corners] $corners "" {}
+    } -returnCodes error -result $message
+}
 
 # TABLE
-test sense-3.0 {table rows keep their corner order} -body {
+proc sense_row {corner vtest total switch} {
+    dict merge [dict create corner $corner] [dict get $lakesizer::sense::corners $corner] \
+        [dict create vtest_v $vtest total_ff $total switch_ff $switch comparator_ff [expr {$total - $switch}]]
+}
+
+proc read_lines {path} {
+    split [string trim [lakesizer::files::read_text $path table]] \n
+}
+
+# A copy of charges_inside.tsv with one change
+proc changed_charges {from to} {
+    set text [lakesizer::files::read_text [case_path charges_inside.tsv] case]
+    set changed [string map [list $from $to] $text]
+    if {$changed eq $text} {
+        error "charges_inside.tsv holds no '$from'"
+    }
+    lakesizer::files::write_text [file join [scratch_folder sense_charges] charges.tsv] $changed
+}
+
+test sense-3.0 {table rows keep their corner order and name their corner} -body {
     set folder [scratch_folder sense_table]
-    set path [lakesizer::sense::write_table {{tt 1.0 0.25 60 1 59} {ff 1.2 0.3 55.5 0.9 54.6}} \
-        [file join $folder sense_charge.tsv]]
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    list [llength $lines] [lindex $lines 1] [lindex $lines 3]
-} -result [list 4 "process\tvdd\tvtest_v\ttotal_ff\tswitch_ff\tcomparator_ff" "ff\t1.2\t0.3\t55.50\t0.90\t54.60"]
+    set path [lakesizer::sense::write_table [list [sense_row tt_1v0 0.25 60 1] \
+        [sense_row ss_1v2_m40c 0.3 15.5 0.9]] [file join $folder sense_charge.tsv]]
+    set lines [read_lines $path]
+    list [llength $lines] [string match "# generated by lakesizer sense*" [lindex $lines 0]] \
+        [lindex $lines 1] [lindex $lines 3]
+} -result [list 4 1 "corner\tprocess\tvdd\ttemp\tpassive\tvtest_v\ttotal_ff\tswitch_ff\tcomparator_ff" \
+    "ss_1v2_m40c\tss\t1.2\t-40\thigh\t0.3\t15.50\t0.90\t14.60"]
+
+test sense-3.1 {a row without its passive corner is refused} -body {
+    lakesizer::sense::write_table [list [dict remove [sense_row tt_1v0 0.25 60 1] passive]] \
+        [file join [scratch_folder sense_table_short] sense_charge.tsv]
+} -returnCodes error -match glob -result {SENSE charge row '*' has no passive}
+
+# CHARGE TABLE READER
+test sense-4.0 {the eight rows read back in corner order} -body {
+    set rows [lakesizer::sense::load_table [case_path charges_inside.tsv]]
+    list [dict keys $rows] [dict get $rows ff_1v0_85c comparator_ff] [dict get $rows ss_1v2_m40c passive]
+} -result {{tt_1v0 tt_1v2 ss_1v0 ss_1v2 ff_1v0 ff_1v2 ff_1v0_85c ss_1v2_m40c} 51.50 high}
+
+test sense-4.1 {rows in reverse order read the same} -body {
+    expr {[lakesizer::sense::load_table [case_path charges_reordered.tsv]] eq
+        [lakesizer::sense::load_table [case_path charges_inside.tsv]]}
+} -result 1
+
+test sense-4.2 {a written table reads back} -body {
+    set rows [dict values [lakesizer::sense::load_table [case_path charges_inside.tsv]]]
+    set path [lakesizer::sense::write_table $rows [file join [scratch_folder sense_round] sense_charge.tsv]]
+    dict map {corner row} [lakesizer::sense::load_table $path] {dict get $row comparator_ff}
+} -result {tt_1v0 30.00 tt_1v2 30.00 ss_1v0 29.00 ss_1v2 31.00 ff_1v0 33.00 ff_1v2 32.00 ff_1v0_85c 51.50 ss_1v2_m40c 10.00}
+
+test sense-4.3 {a missing table fails naming it} -body {
+    lakesizer::sense::load_table [case_path charges_none.tsv]
+} -returnCodes error -match glob -result {SENSE charge table */charges_none.tsv is missing}
+
+test sense-4.4 {a garbled number fails naming the file, line and column} -body {
+    lakesizer::sense::load_table [case_path charges_garbled.tsv]
+} -returnCodes error -match glob \
+    -result {SENSE charge table */charges_garbled.tsv line 5: comparator_ff '29,00' is not a number}
+
+foreach {case from to message} {
+    short_line "\t1.20\t33.00" "\t1.20 33.00" {line 7 has 8 fields, the header has 9}
+    no_crossing "ff_1v0_85c\tff\t1.0\t85\tlow\t0.25\t52.70\t1.20\t51.50\n" "" {has no row of corner ff_1v0_85c}
+    no_binding "ss_1v2\tss\t1.2\t27\tnom\t0.3\t32.20\t1.20\t31.00\n" "" {has no row of corner ss_1v2}
+    negative "\t11.20\t1.20\t10.00" "\t11.20\t1.20\t-10.00" {line 10: comparator_ff of ss_1v2_m40c is -10.00 fF, a negative charge}
+    twice "tt_1v2\ttt\t1.2" "tt_1v0\ttt\t1.2" {line 4: corner tt_1v0 is listed twice}
+    unknown "tt_1v2\ttt\t1.2" "tt_1v3\ttt\t1.2" {line 4: corner 'tt_1v3' is not one of *}
+    wrong_passive "\t85\tlow" "\t85\tnom" {line 9: corner ff_1v0_85c has passive nom, not low}
+    wrong_temp "\t-40\thigh" "\t27\thigh" {line 10: corner ss_1v2_m40c has temp 27, not -40}
+    no_column "\tcomparator_ff\n" "\tcomparator\n" {has no column comparator_ff}
+    infinite "\t29.00\n" "\tInf\n" {line 5: comparator_ff 'Inf' is not a number}
+} {
+    test sense-4.5-$case "a bad charge table fails naming the file and the fault ($case)" -body {
+        lakesizer::sense::load_table [changed_charges $from $to]
+    } -returnCodes error -match glob -result "SENSE charge table */sense_charges/charges.tsv $message"
+}
 
 cleanupTests

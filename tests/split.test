@@ -9,8 +9,10 @@ set sizes {
             MPT {model pfet_01v8_lvt w 4 l 2 units 2 d TAIL g BP s VDD b VDD role tail}
             MP1 {model pfet_01v8_lvt w 8 l 2 units 1 d MIR g INP s TAIL b TAIL role pair}
             MP2 {model pfet_01v8_lvt w 8 l 2 units 1 d X g INN s TAIL b TAIL role pair}
-            MN1 {model nfet_01v8_lvt w 4 l 1 units 1 d MIR g MIR s VSS b VSS role mirror}
-            MN2 {model nfet_01v8_lvt w 4 l 1 units 1 d X g MIR s VSS b VSS role mirror}
+            MN1 {model nfet_01v8_lvt w 4 l 1 units 1 d MIR g NB s VSS b VSS role sink}
+            MN2 {model nfet_01v8_lvt w 4 l 1 units 1 d X g NB s VSS b VSS role sink}
+            ML1 {model nfet_01v8_lvt w 4 l 4 units 1 d FOLD g FOLD s VDD b VDD role load}
+            ML2 {model nfet_01v8_lvt w 4 l 4 units 1 d OUT g FOLD s VDD b VDD role load}
             MNB {model nfet_01v8_lvt w 1 l 4 units 1 d IBIAS g IBIAS s VSS b VSS role bias}
             MN3 {model nfet_01v8_lvt w 1 l 2 units 1 d OUT g X s VSS b VSS role stage2}
         }
@@ -20,9 +22,11 @@ set sizes {
 set spec {
     cells {
         comparator {
+            ibias 1
             roles {
-                pair   {device pfet_01v8_lvt l 2 gm_id 10}
-                mirror {device nfet_01v8_lvt l 1 gm_id 15}
+                pair {device pfet_01v8_lvt l 2 gm_id 10 ratio 0.5 units {MP1 1 MP2 1}}
+                sink {device nfet_01v8_lvt l 1 gm_id 5 ratio 1 units {MN1 1 MN2 1}}
+                load {device nfet_01v8_lvt l 4 gm_id 4 ratio 0.5 units {ML1 1 ML2 1}}
             }
         }
     }
@@ -34,15 +38,29 @@ proc full {trips nominal draws} {
 
 # PREDICTION
 test split-1.0 {prediction matches the hand calculation} -body {
+    # gm of one device at balance: pair 10 * 0.5 = 5, sink 5 * 1 = 5, load 4 * 0.5 = 2 uS
     # sigma_pair = 12 / sqrt(8 * 2 * 1) = 3 mV
-    # sigma_mirror = 2 / sqrt(4 * 1 * 1) * 15 / 10 = 1.5 mV
-    # share = 9 / (9 + 2.25) = 0.8
+    # sigma_sink = 2 / sqrt(4 * 1 * 1) * 5 / 5 = 1 mV
+    # sigma_load = 6 / sqrt(4 * 4 * 1) * 2 / 5 = 0.6 mV
+    # share = 9 / (9 + 1 + 0.36) = 0.868726
     set predicted [lakesizer::split::predict $spec $sizes comparator \
         [lakesizer::split::load_pelgrom [case_path pelgrom_split.tsv]]]
-    lmap key {sigma_pair_mv sigma_mirror_mv share} {
+    lmap key {sigma_pair_mv sigma_sink_mv sigma_load_mv sigma_all_mv share} {
         format %.6f [dict get $predicted $key]
     }
-} -result {3.000000 1.500000 0.800000}
+} -result {3.000000 1.000000 0.600000 3.218695 0.868726}
+
+test split-1.7 {a larger sink error lowers the share, whichever role carries it} -body {
+    set pelgrom [lakesizer::split::load_pelgrom [case_path pelgrom_split.tsv]]
+    set wider $spec
+    dict set wider cells comparator roles sink gm_id 10
+    set first [lakesizer::split::predict $wider $sizes comparator $pelgrom]
+    set swapped $spec
+    dict set swapped cells comparator roles load gm_id 8
+    set second [lakesizer::split::predict $swapped $sizes comparator $pelgrom]
+    # sink at 2 mV and load at 0.6 mV, then sink at 1 mV and load at 1.2 mV
+    list [format %.6f [dict get $first share]] [format %.6f [dict get $second share]]
+} -result {0.673653 0.786713}
 
 test split-1.1 {missing Pelgrom length fails naming device, length and what is there} -body {
     lakesizer::split::predict $spec $sizes comparator \

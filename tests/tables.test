@@ -158,10 +158,10 @@ test tables-branch-3 {branch stops where gm/ID fails to fall} -body {
 
 test tables-branch-4 {lookup on a curve that bends over at low VGS uses the upper branch} -body {
     set rows {
-        "nfet_01v8_lvt\t1\t0\t0.6\t0\t1e-12\t10\t50\t0.2\t0.45\t1e-15\t1e-16\t1e-18\t9e-16"
-        "nfet_01v8_lvt\t1\t0\t0.6\t0.1\t2e-12\t20\t50\t0.2\t0.45\t1e-15\t1e-16\t1e-18\t9e-16"
-        "nfet_01v8_lvt\t1\t0\t0.6\t0.2\t1e-11\t28\t50\t0.2\t0.45\t1e-15\t1e-16\t1e-18\t9e-16"
-        "nfet_01v8_lvt\t1\t0\t0.6\t0.3\t1e-10\t18\t50\t0.2\t0.45\t1e-15\t1e-16\t1e-18\t9e-16"
+        "nfet_01v8_lvt\t1\t0\t0.6\t0\t1e-12\t10\t50\t0.2\t0.45\t1e-15\t1e-16\t1e-18\t9e-16\t0.1"
+        "nfet_01v8_lvt\t1\t0\t0.6\t0.1\t2e-12\t20\t50\t0.2\t0.45\t1e-15\t1e-16\t1e-18\t9e-16\t0.1"
+        "nfet_01v8_lvt\t1\t0\t0.6\t0.2\t1e-11\t28\t50\t0.2\t0.45\t1e-15\t1e-16\t1e-18\t9e-16\t0.1"
+        "nfet_01v8_lvt\t1\t0\t0.6\t0.3\t1e-10\t18\t50\t0.2\t0.45\t1e-15\t1e-16\t1e-18\t9e-16\t0.1"
     }
     set text "# signs kit\n[join $lakesizer::tables::columns \t]\n[join [lmap row $rows {subst $row}] \n]\n"
     set bent [lakesizer::tables::load [makeFile $text bent.tsv]]

@@ -1,0 +1,48 @@
+set spec {
+    block headroomblock
+    kit sky130A
+    supply {min 1.0 max 1.2}
+    corners {tt ss ff}
+    temperatures {27}
+    devices {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}
+    cells {
+        capsensor_comparator {
+            ports {VDD VSS INP INN IBIAS OUT}
+            ibias 1
+            budget {net VDD current 5}
+            roles {
+                bias_n       {device nfet_01v8_lvt l 4 gm_id 16 ratio 0.3333 units {MNB1 3 MNB2 1}}
+                cascode_bias {device nfet_03v3_nvt l 0.58 gm_id 12 ratio 1 units {MNCB 1}}
+                bias_p       {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.3333 units {MPB1 1}}
+                tail         {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.3333 units {MPT 4}}
+                pair         {device pfet_01v8_lvt l 2 gm_id 17 ratio 0.1667 units {MP1 4 MP2 4}}
+                sink         {device nfet_01v8_lvt l 4 gm_id 16 ratio 0.3333 units {MN1 5 MN2 5}}
+                cascode      {device nfet_01v8_lvt l 1 gm_id 24 ratio 1 units {MC1 1 MC2 1}}
+                load         {device pfet_01v8_lvt l 2 gm_id 10 ratio 0.25 units {ML1 4 ML2 4}}
+                stage2_n     {device nfet_01v8_lvt l 4 gm_id 16 ratio 0.3333 units {MN3 1}}
+                stage2_p     {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.3333 units {MP3 1}}
+                inverter_n   {device nfet_01v8_lvt l 1 w 1 units {MN4 1}}
+                inverter_p   {device pfet_01v8_lvt l 2 w 2 units {MP4 1}}
+            }
+            nets {
+                MNCB {d IBIAS g IBIAS s NB b VSS}
+                MNB1 {d NB g NB s VSS b VSS}
+                MNB2 {d BP g NB s VSS b VSS}
+                MPB1 {d BP g BP s VDD b VDD}
+                MPT  {d TAIL g BP s VDD b VDD}
+                MP1  {d A g INP s TAIL b TAIL}
+                MP2  {d B g INN s TAIL b TAIL}
+                MN1  {d A g NB s VSS b VSS}
+                MN2  {d B g NB s VSS b VSS}
+                MC1  {d FOLD g IBIAS s A b VSS}
+                MC2  {d X g IBIAS s B b VSS}
+                ML1  {d FOLD g FOLD s VDD b VDD}
+                ML2  {d X g FOLD s VDD b VDD}
+                MN3  {d Y g X s VSS b VSS}
+                MP3  {d Y g BP s VDD b VDD}
+                MN4  {d OUT g Y s VSS b VSS}
+                MP4  {d OUT g Y s VDD b VDD}
+            }
+        }
+    }
+}

@@ -2,7 +2,7 @@
 
 lake-sizer sizes SKY130 low-threshold analog cells for a supply of 1.0 to 1.2 V. A design starts as a spec dict (`designs/NAME/spec.tcl`). The tool sweeps the kit's devices in ngspice to build its own gm/ID, gm/gds and ID/W tables, sizes each device role by gm/ID from those tables, and writes SPICE netlists and Magic Tcl layout scripts. Magic turns the scripts into layouts, and `signoff` checks them and measures every row of the specification on the extracted netlists.
 
-The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, is built and passes its rows of the specification after extraction (`reports/capsensor_comparator.md`). The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
+The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, has a folded first stage and is built, DRC and LVS clean, and meets its offset, current, SENSE charge and power-up rows after extraction. Its delay and its area are not met yet and stand in `signoff/pending` with their attempts (`reports/capsensor_comparator.md`). The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
 
 ## Commands
 
@@ -19,15 +19,17 @@ On this machine (8 cores), in clean clones, `make` took 3 min 26 s (15 min 14 s 
 
 | target | output |
 |---|---|
-| `make tables` | `build/tables/CORNER_27.tsv`, one ngspice process a corner |
+| `make tables` | `build/tables/CORNER_27.tsv` for tt, ss and ff, and `ff_85.tsv` and `ss_-40.tsv` for the two crossings, one ngspice process a table |
 | `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length |
 | `make sizes` | `build/capsensor/sizes.tcl` |
+| `make headroom` | `build/capsensor/headroom.tsv`, the saturation margin of every device of the comparator's first stage at the six binding corners and the two crossings, with SENSE at 0 V and at VTEST, from node voltages solved on the tables. It fails when a margin is below zero, and the netlists and layouts are not written until it passes. |
 | `make views` | rewrites the committed `cells/` and `layout/` from fresh sizes, built in `build/views/` first so that a failure leaves them as they were, and the W/4 fault patch made from them |
 | `make gds` | `build/layout/CELL.gds` and `.mag` from the committed layout scripts |
-| `make equations` | `build/capsensor/equations.tsv`, equations 4.5 and 4.6 solved, with the steps of each capacitor unit at the kit's passive corners |
-| `make sense` | `build/capsensor/sense_charge.tsv`, the charge that the comparator takes on SENSE |
+| `make equations` | `build/capsensor/equations.tsv`, equations 4.5 and 4.6 solved, with the steps of each capacitor unit at the kit's passive corners, and `build/capsensor/trim.tsv`, the trim beside C2 that centres the two crossings in the window of pulse_step_5ff. It fails when no trim leaves a margin at both crossings. |
+| `make sense` | `build/capsensor/sense_charge.tsv`, the charge that the comparator takes on SENSE at the six binding corners and the two crossings, one ngspice process a corner |
 | `make split` | `build/capsensor/offset_split.tsv`, the pair's share of the offset variance; fails below 0.85 |
 | `make signoff` | `signoff run` on every configuration |
+| `make check-sense` | `lakesizer sense-check` after `make signoff`, which fails unless the extracted SENSE charge at tt 1.0 V lies within 0.8 to 1.6 times the schematic one of `make sense` |
 | `make unit` | the tcltest suite alone |
 | `make benchmark` | `build/tables/benchmark.txt`, a table built in one deck against one run per bias point |
 
@@ -68,4 +70,4 @@ Every sign-off run empties `build/signoff/NAME/` first and then keeps there its 
 | `tests/` | tcltest suite, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `doc/`, `reports/` | design review table, reports |
 
-The tool uses the tcllib packages cmdline, math::statistics and tcltest as tcllib 2.0 ships them.
+The tool uses the tcllib packages cmdline, csv, math::statistics and tcltest as tcllib 2.0 ships them.

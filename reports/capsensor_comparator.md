@@ -1,13 +1,15 @@
 # capsensor_comparator
 
-The comparator of the capacitance-to-time sensor compares SENSE (INP) with VTEST (INN) at VDD/4 and drives OUT high while SENSE is above VTEST. It has a pfet_01v8_lvt input pair in its own n-well tied to the common source (TAIL), an nfet_01v8_lvt current-mirror load, an nMOS common-source second stage with a pMOS current-source load, and an output inverter. IBIAS (1 uA into the pin) feeds an nMOS diode that is mirrored to a pMOS diode, which biases the tail and the second-stage load.
+The comparator of the capacitance-to-time sensor compares SENSE (INP) with VTEST (INN) at VDD/4 and drives OUT high while SENSE is above VTEST. Its first stage is folded. The pfet_01v8_lvt pair MP1 and MP2 sits in its own n-well tied to the common source (TAIL), and its drains A and B fold into nMOS sinks MN1 and MN2, each carrying about 1.25 times the tail, through the nMOS cascodes MC1 and MC2. A pMOS mirror (ML1 as diode at FOLD, ML2 at X) forms the top load. X drives an nMOS common-source second stage with a pMOS current-source load, and an inverter drives OUT.
+
+IBIAS (1 uA into the pin) flows through the native diode MNCB (nfet_03v3_nvt) and then the nMOS diode MNB1, so the cascode gates (the IBIAS node) sit one native VGS above the sink gates (NB) and cost no VDD current. The native is sized so that A stays near 0.2 V when SENSE is at 0 V and all of the tail flows through MP1, the state in which the SENSE-side cascode carries the least current. MNB2 feeds the pMOS diode MPB1, which biases the tail and the second-stage load.
 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.0 to 1.2 V |
 | INP | input | SENSE, the divider node |
 | INN | input | VTEST |
-| IBIAS | input | 1 uA into an nMOS diode |
+| IBIAS | input | 1 uA into the native diode |
 | OUT | output | high while INP is above INN |
 
 ## Sizes
@@ -16,92 +18,126 @@ The comparator of the capacitance-to-time sensor compares SENSE (INP) with VTEST
 
 | device | role | W per unit / L (um) | units | gm/ID (1/V) | current per device |
 |---|---|---|---|---|---|
-| MNB1 | bias, nMOS diode | 1 / 4 | 2 | 13.6 | 1 uA (IBIAS) |
-| MNB2 | bias, nMOS mirror | 1 / 4 | 1 | 13.6 | 0.5 uA |
-| MPB1 | bias, pMOS diode | 8.87 / 2 | 1 | 16 | 0.5 uA |
-| MPT | tail | 8.87 / 2 | 7 | 16 | 3.5 uA |
-| MP1, MP2 | input pair | 6 / 2 | 4 each | 15.25 | 1.75 uA |
-| MN1, MN2 | mirror load | 5.97 / 11 | 2 each | 14.6 | 1.75 uA |
-| MN3 | second stage | 1.2 / 2 | 1 | 18 | 0.5 uA |
-| MP3 | second-stage load | 8.87 / 2 | 1 | 16 | 0.5 uA |
+| MNCB | cascode bias, native diode | 0.42 / 0.6 | 1 | 12 | 1 uA (IBIAS) |
+| MNB1, MNB2 | bias, nMOS diode and mirror | 5.62 / 20 | 3, 1 | 16 | 1 uA, 0.33 uA |
+| MPB1 | bias, pMOS diode | 5.91 / 2 | 1 | 16 | 0.33 uA |
+| MPT | tail | 5.85 / 2 | 4 | 16 | 1.33 uA |
+| MP1, MP2 | input pair | 4.6 / 2 | 4 each | 17 | 0.67 uA |
+| MN1, MN2 | sinks | 5.62 / 20 | 5 each | 16 | 1.67 uA |
+| MC1, MC2 | cascodes | 8.84 / 0.5 | 1 each | 24.5 | 1 uA |
+| ML1, ML2 | top-load mirror | 7.5 / 20 | 4 each | 10 | 1 uA |
+| MN3, MP3 | second stage and its load | 1.09 / 4, 5.91 / 2 | 1 | 16 | 0.33 uA |
 | MN4, MP4 | inverter | 1 / 0.5, 2 / 0.5 | 1 | | |
 
-The plan asked for a mirror at low gm/ID. At VDD/4 common mode that does not work at ff 1.0 V. The pfet_01v8_lvt threshold moves about 90 mV between corners while the nfet_01v8_lvt threshold moves about 20 mV, so a mirror at gm/ID 11.6 leaves the pair with about 80 mV across it at ff 1.0 V, and the first-stage gain falls to 3. The mirror therefore sits at moderate inversion with L of 11 um. In moderate inversion the mirror's share of the offset is set by its area, not by its gm/ID, so the pair still holds more than 90 % of the variance. The cost is the large gate capacitance on MIR, which sets the delay.
+Currents are those of the spec at balance. The sinks sit at gm/ID 16, near the top of the 12 to 17 of the plan. At gm/ID 12 an ngspice operating point left them up to 12 mV below their saturation voltage with SENSE at VTEST at every binding corner, and at L 20 um their offset referred to the input is lower at gm/ID 16 (0.74 mV) than at gm/ID 12 (0.82 mV), at twice the gate area. The sinks and loads sit at L 20 um, the longest length that the kit's model bins cover, which is why their gate area is large.
 
-The table is swept at a reference width of 10 um. The kit's models move with W below about 7 um, so the table figures of the narrower units are approximate (`lakesizer:stage:table_width` in `signoff/pending`). The currents do not depend on this, because each is set by a mirror of equal units.
+## Headroom
+
+`lakesizer headroom` (`make headroom`) solves the node voltages of the first stage from the tables at the six binding corners and at the two crossings (ff at 1.0 V and 85 C, ss at 1.2 V and -40 C), with SENSE at 0 V and at VTEST, and checks every device's |VDS| against the model's saturation voltage, which the tables now hold as the column vdsat. The output side is checked where X crosses the second stage's threshold, because below that point the comparator has decided. The netlist and layout are not written until the check passes. Least margins of the committed sizes (`make headroom` in this issue's work):
+
+| corner | least margin (V) | device and SENSE |
+|---|---|---|
+| tt_1v0 | 0.107 | MN1, VTEST |
+| tt_1v2 | 0.109 | MN2, VTEST |
+| ss_1v0 | 0.019 | MC1, VTEST |
+| ss_1v2 | 0.129 | MN1, VTEST |
+| ff_1v0 | 0.089 | MN1, VTEST |
+| ff_1v2 | 0.090 | MN2, VTEST |
+| ff_1v0_85c | 0.001 | MP1, 0 V |
+| ss_1v2_m40c | 0.095 | MC1, VTEST |
+
+An ngspice operating point of the schematic at tt 1.0 V with INP at 0 V gives TAIL, A, FOLD, NB and the IBIAS node within 24 mV of the table solution (run by hand with the sizes of that moment). At ff_1v0_85c the same comparison gives MP1 a margin of 14 mV with SENSE at 0 V against 1 mV from the tables, and the smallest margin of any device in the .op at the eight corners is that one. The check takes every branch current from the spec ratios, not the mirrored current at each device's VDS, which is listed as `lakesizer:check:headroom_currents`.
 
 ## Sign-off figures
 
-All figures below come from `signoff run signoff/capsensor.toml` as `make test` runs it in `.ci/run`, on the extracted netlist (`build/signoff/capsensor/report.json`).
+Figures below come from `signoff run signoff/capsensor.toml` in this issue's work, on the extracted netlist (`build/signoff/capsensor/spec/values.csv`). The first design's figures are those of the previous report (commit d7682e8), and its SENSE charge after extraction was measured with the new sense bench through `signoff sim` before the redesign.
 
-| figure | result | limit | corners |
+| figure | first design (mirror-load pair) | folded first stage | limit |
 |---|---|---|---|
-| offset sigma (comparator_offset_sigma) | 1.756 to 1.771 mV | 3 mV | all six, 40 samples, seeds 1 to 40 |
-| delay at 10 mV overdrive (comparator_delay) | 372.6 ns | 500 ns | ss_1v0 |
-| VDD current, IBIAS not counted (comparator_current, project row) | 4.53 uA | 5 uA | tt_1v2 |
-| W/4 fault (comparator_pair_w4) | caught, 3.560 to 3.659 mV | | all six, 40 samples |
-| DRC (KLayout deck and Magic full rules) | no violation | | |
-| LVS | 12 devices and 6 ports match | | |
-| area | 1875.6 um2 | budget 2,000 um2 | |
-| extracted wiring capacitance | 198.8 fF | | |
+| offset sigma, 40 samples, six corners (comparator_offset_sigma) | 1.756 to 1.771 mV | 2.798 to 2.869 mV | 3 mV |
+| delay at 10 mV overdrive, ss_1v0, extracted (comparator_delay) | 372.6 ns | 2145.5 ns | 500 ns, plan target 300 ns |
+| delay, same bench on the schematic | 280.5 ns | 1676.8 ns | |
+| VDD current at tt_1v2, IBIAS not counted (comparator_current) | 4.53 uA | 3.92 uA | 5 uA |
+| area (comparator_area) | 1875.6 um2 | 9106.5 um2 | 4000 um2 |
+| power-up at ss_1v0 and ff_1v2 (comparator_powerup) | not run | ok at both | 1 |
+| W/4 fault (comparator_pair_w4) | caught, 3.560 to 3.659 mV | caught, 4.417 to 4.500 mV | must fail |
+| DRC and LVS | clean, 12 devices | clean, 17 devices | |
 
-The delay is the slower edge (the rising one) for INP stepping from VDD/4 on the far side of VTEST to 10 mV past it, which is how SENSE approaches VTEST in the sensor. It is 280.5 ns on the schematic (`signoff sim signoff/capsensor.toml overdrive --schematic --corner ss_1v0`). The rise comes from the drain junctions that the layout adds to MIR and X (the schematic carries no junction area) and from wiring. The budget of the plan was 300 ns, so 72 ns of that budget is missed while the row holds with 127 ns of margin.
-
-## Offset split
-
-`lakesizer split` (`make split`) puts 40 copies of the comparator into one deck at each corner's `_mm` section with seed 1, each in its own servo loop, and reads every trip point from one operating point. A second deck gives every device but the pair a huge `mult`, so that only the pair's mismatch is left while the bias point stays the same. Both decks draw the same numbers for the pair, so the share is taken sample by sample. The prediction uses the tool's own Pelgrom coefficients (`build/tables/pelgrom_tt.tsv`, 200 samples, seed 17) and the spec's gm/ID, and neglects the second stage.
-
-| corner | sigma, all devices (mV) | sigma, pair only (mV) | pair share | predicted share |
-|---|---|---|---|---|
-| tt 1.0 V | 2.250 | 2.153 | 0.916 | 0.908 |
-| tt 1.2 V | 2.249 | 2.152 | 0.915 | 0.908 |
-| ss 1.0 V | 2.264 | 2.167 | 0.916 | 0.908 |
-| ss 1.2 V | 2.261 | 2.165 | 0.917 | 0.908 |
-| ff 1.0 V | 2.245 | 2.151 | 0.918 | 0.908 |
-| ff 1.2 V | 2.243 | 2.145 | 0.915 | 0.908 |
-
-These are schematic figures from other draws than the sign-off run, so the sigmas differ from the table above by more than their own spread would suggest at first sight. A sigma from 40 samples has a relative spread of about 11 %, and the sign-off run sits near the low end of it. `make split` fails when a corner falls below a share of 0.85.
-
-## Pelgrom coefficients
-
-`lakesizer pelgrom` (`make pelgrom`), tt_mm, seed 17, 200 samples a group, |VGS| and |VDS| of 0.6 V. The kit has no current-factor mismatch term, so the offset comes from the thresholds alone.
-
-| device | L (um) | W (um) | sigma VT (mV) | A_VT (mV um) | A_dVT of a pair (mV um) |
-|---|---|---|---|---|---|
-| nfet_01v8_lvt | 0.5 | 8 | 2.96 | 5.92 | 8.37 |
-| nfet_01v8_lvt | 2 | 2 | 2.49 | 4.98 | 7.04 |
-| nfet_01v8_lvt | 4 | 1 | 2.63 | 5.26 | 7.43 |
-| nfet_01v8_lvt | 11 | 0.5 | 2.51 | 5.88 | 8.32 |
-| pfet_01v8_lvt | 0.5 | 8 | 4.87 | 9.75 | 13.78 |
-| pfet_01v8_lvt | 2 | 2 | 5.35 | 10.69 | 15.12 |
+The delay and the area are listed in `signoff/pending` with their attempts. The delay is set by the top-load mirror. Its gate node FOLD carries the gate area of ML1 and ML2 (2 x 4 x 7.5/20 um, about 3.4 pF), which the 85 % pair share needs. While SENSE sits at 0 V the SENSE-side cascode carries only about 0.2 of the tail, and after the step it must carry about 0.75, so ML2 copies a current that changes by 0.55 of the tail through a time constant C/gm of about 500 ns at ss 1.0 V. X only turns once the copied current is within the 10 mV signal (about 3 % of that change) of its end value, which takes about three time constants. A load small enough for 500 ns leaves the top load with about 1.1 mV of input-referred offset, and the pair share then falls to about 0.75. Static top sources on a bias node with a small mirror for the rest reached 258 to 330 ns on the schematic, but with a mirror small enough for that speed its offset alone was about 4 mV, and a larger mirror brought the delay back to 773 ns. A top load with a common-mode loop was not tried.
 
 ## SENSE charge
 
-`lakesizer sense` (`make sense`) holds SENSE at 0 V through an nfet_01v8_lvt switch, releases it and ramps it to VTEST in 50 us, the slope it has in the sensor. The charge that the ramp source delivers, less that of the switch alone, is divided by VTEST. The switch is a stand-in (W 1 um, L 0.5 um), not the sensor's reset switch.
+`lakesizer sense` (`make sense`) holds SENSE at 0 V through an nfet_01v8_lvt switch, releases it and ramps it to VTEST in 50 us, the slope it has in the sensor. The charge that the ramp source delivers, less that of the switch alone, is divided by VTEST. It now runs at the six binding corners and the two crossings, each at its own temperature, in parallel. The sign-off bench `benches/sense.sp` does the same on the extracted comparator (project row comparator_sense_charge, 10 to 45 fF at all eight corners).
 
-| corner | tt 1.0 V | tt 1.2 V | ss 1.0 V | ss 1.2 V | ff 1.0 V | ff 1.2 V |
-|---|---|---|---|---|---|---|
-| comparator charge over VTEST (fF) | 84.2 | 74.7 | 51.6 | 45.1 | 130.8 | 118.2 |
+| corner | first design, schematic (fF) | first design, extracted (fF) | folded, schematic (fF) | folded, extracted (fF) |
+|---|---|---|---|---|
+| tt_1v0 | 84.2 | 94.9 | 19.4 | 28.2 |
+| tt_1v2 | 74.7 | 85.3 | 16.8 | 25.5 |
+| ss_1v0 | 51.6 | 61.8 | 18.5 | 27.2 |
+| ss_1v2 | 45.1 | 55.2 | 15.8 | 24.5 |
+| ff_1v0 | 130.8 | 141.9 | 20.9 | 29.8 |
+| ff_1v2 | 118.2 | 129.3 | 18.2 | 27.0 |
+| ff_1v0_85c | 186.8 | 198.5 | 28.2 | 37.3 |
+| ss_1v2_m40c | not run | 31.7 | 12.5 | 20.9 |
 
-The plan expected about 40 fF. MP1 is in triode while SENSE is near 0 V and TAIL is held by the mirror, so its gate sees the whole channel, longest at ff 1.0 V. In exploratory runs during sizing, which are not kept in the project, longer pairs at equal area took more charge (L 3 um: 93, 65 and 135 fF at tt, ss and ff 1.0 V; L 4 um: 100, 82 and 134 fF), so the pair stays at L 2 um. The drawn C2 of the capacitor pair must be centred on these figures (finding N1 in `doc/design_review.rst`).
+The pair stays in saturation from SENSE at 0 V to VTEST, so its channel charge follows SENSE through the bootstrapped well instead of loading it, and the spread over the eight corners falls from 32 to 199 fF to 20.9 to 37.3 fF after extraction. The extracted figures hold about 9 fF more than the schematic ones, mostly the wiring of INP. `lakesizer sense-check` (`make check-sense`) compares the extracted figure at tt_1v0 with the schematic one and fails outside 0.8 to 1.6 times, which catches a factor of 2 either way.
+
+## Power-up
+
+`benches/powerup.sp` ramps VDD from 0 V in 10 us with IBIAS present from the start and INP 50 mV below VTEST, then steps INP 50 mV above VTEST at 20 us and back at 25 us (project row comparator_powerup, at ss_1v0 and ff_1v2, in the sign-off run).
+
+| corner | OUT follows both steps | OUT low at the end of the ramp | VDD current at 30 us over the operating-point current | OUT peak during the ramp |
+|---|---|---|---|---|
+| ss_1v0 | yes | yes | 3.069 / 3.070 uA | 0.12 V |
+| ff_1v2 | yes | yes | 3.026 / 3.027 uA | 0.20 V |
+
+## Divider and trim
+
+`lakesizer equations -charges build/capsensor/sense_charge.tsv` (`make equations`) takes the schematic charges above, 20 fF of wiring, and the 62.5 fF MIM unit with eight units in C1 and seven in C2, and centres the two crossings in the window of pulse_step_5ff with a trim beside C2:
+
+| item | result |
+|---|---|
+| trim beside C2 | 16.23 fF, a 2.699 um square of cap_mim_m3_1 |
+| margin at ss_1v2_m40c (cap high) | 7.35 ns (step 207.4 ns) |
+| margin at ff_1v0_85c (cap low) | 7.35 ns (step 292.6 ns) |
+| 5 fF step at the six binding corners | 242.4 to 244.9 ns |
+
+The extracted charges are 8 to 9 fF higher, much of it the wiring that the 20 fF figure already stands for. The trim is sized again from the extracted sensor once the capacitor pair exists.
+
+## Offset split
+
+`lakesizer split` (`make split`) puts 40 copies of the comparator into one deck at each corner's `_mm` section with seed 1, each in its own servo loop, and reads every trip point from one operating point. A second deck gives every device but the pair a huge `mult`, so that only the pair's mismatch is left. The prediction now refers the sinks and the top load to the input by their gm over the pair's gm, from the tool's own Pelgrom coefficients (`build/tables/pelgrom_tt.tsv`, 200 samples, seed 17) and the spec's gm/ID.
+
+| corner | sigma, all devices (mV) | sigma, pair only (mV) | pair share | predicted share |
+|---|---|---|---|---|
+| tt 1.0 V | 2.700 | 2.668 | 0.976 | 0.860 |
+| tt 1.2 V | 2.696 | 2.666 | 0.978 | 0.860 |
+| ss 1.0 V | 2.741 | 2.681 | 0.957 | 0.860 |
+| ss 1.2 V | 2.724 | 2.679 | 0.967 | 0.860 |
+| ff 1.0 V | 2.669 | 2.662 | 0.995 | 0.860 |
+| ff 1.2 V | 2.673 | 2.660 | 0.990 | 0.860 |
+
+The prediction gives the pair 2.27 mV, the sinks 0.74 mV and the top load 0.55 mV. With 40 paired samples the measured share scatters by about 0.1 around the expected one, and these draws put it above it. The pair alone measures 2.67 mV against the predicted 2.27 mV, so the total of about 2.7 to 2.9 mV sits closer to the 3 mV limit than the 2.45 mV that the sizing aimed at.
+
+## Offset bench
+
+The offset bench now finds the trip point with a servo: INP is driven from OUT through a gain of -1000, so one operating point settles at the input where OUT is at VDD/2. On the extracted comparator at tt_1v0, sample 1, it gives -4.4880 mV against -4.4852 mV from the two DC sweeps it replaces, in 0.4 s instead of 17.6 s. A comparator that cannot trip within 150 mV prints no offset, which voids the run.
 
 ## Crossings
 
-The shortest benches were run once, outside CI, on the extracted comparator at the crossings of the specification's ranges, with `signoff sim` on a scratch configuration that was not kept. Offset figures are 10 samples, seeds 1 to 10, so they are not comparable with the 40-sample row.
+The shortest benches were run once, outside CI, on the extracted comparator with `signoff sim signoff/capsensor.toml offset overdrive comparator_supply sense --samples 0`, at the corners ss_1v2_m40c and ff_1v0_85c with `--at vdd=1.0` or `--at vdd=1.2`. The offset is that of the comparator without mismatch.
 
-| crossing | delay (ns) | offset sigma, 10 samples (mV) | offset without mismatch (mV) |
-|---|---|---|---|
-| ss, -40 C, 1.0 V | 417.6 | 2.42 | +0.40 |
-| tt, -40 C, 1.0 V | 332.6 | 2.40 | +0.15 |
-| tt, 85 C, 1.0 V | 320.9 | 2.37 | -1.11 |
-| ff, 85 C, 1.0 V | 219.0 | 2.56 | -6.32 |
-| ff, 85 C, 1.2 V | 291.9 | 2.38 | -2.44 |
+| crossing | delay (ns) | offset without mismatch (mV) | VDD current (uA) | SENSE charge (fF) |
+|---|---|---|---|---|
+| ss, -40 C, 1.0 V | 2310.5 | +3.42 | 3.85 | 24.7 |
+| ff, 85 C, 1.0 V | 2354.1 | -0.29 | 3.86 | 37.3 |
+| ff, 85 C, 1.2 V | 2713.9 | -1.04 | 3.89 | 34.4 |
 
-Every crossing meets the delay and offset limits. At ff, 85 C and 1.0 V the comparator has a systematic offset of -6.3 mV, most likely because the first-stage gain is low there and the second stage's own trip point shows at the input. The sigma row does not see it. In the sensor it moves the crossing edge of every pulse of a sample by about the same time, so the step is not affected to first order, but the base pulse moves by about 1.3 us (200 ns a millivolt at 1.0 V). The VDD current at ff, 85 C and 1.2 V is 4.80 uA, within the budget that applies at tt 1.2 V only.
+The systematic offset at ff, 85 C and 1.0 V is -0.29 mV, against -6.3 mV for the first design, because the folded stage keeps its gain there. The delay misses the 500 ns of comparator_delay at every crossing, for the reason given above.
 
 ## Tables and benchmark
 
-`lakesizer tables` builds one table a corner in one ngspice process (tt, ss and ff at 27 C, 9,387 rows each, 8 to 12 s each in the CI run). `make benchmark` times the same against one ngspice run per bias point, side by side in one run:
+`lakesizer tables` builds one table a corner in one ngspice process: tt, ss and ff at 27 C, and ff at 85 C and ss at -40 C for the crossings. The grid now holds VDS from 0.05 V and VSB up to 0.6 V (for the native at NB), and the model's vdsat, 16,092 rows a table. The benchmark below is from the earlier grid (commit d7682e8) and was not run again.
 
 | item | result |
 |---|---|
@@ -112,4 +148,4 @@ Every crossing meets the delay and offset limits. At ff, 85 C and 1.0 V the comp
 
 ## CI time
 
-The last `.ci/run` on a clean clone of main (commit d7682e8), with the shared lock beside it, took 4 minutes 27 s on 8 cores (15.2 core-minutes of user time). The sign-off run with its fault took about 2 minutes of that. On 2 cores we estimate about 9 minutes from the user time, which was not run.
+{{CI}}

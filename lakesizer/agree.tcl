@@ -2,12 +2,9 @@ package require csv
 
 namespace eval lakesizer::agree {
     variable row comparator_sense_charge
-    variable columns {corner process vdd temp passive vtest_v total_ff switch_ff comparator_ff}
-
-    # The extracted comparator carries its own wiring on INP (12.8 fF on the
-    # first layout, which raised the charge by 13% at tt 1.0 V). On the folded
-    # comparator, 27 fF at tt 1.0 V on the schematic, that wiring alone would
-    # give a ratio near 1.4. Extraction adds capacitance and removes none, so
+    # The extracted comparator carries its own wiring on INP, which puts the
+    # folded comparator at 28.2 fF against 19.4 fF on the schematic at tt
+    # 1.0 V (ratio 1.45). Extraction adds capacitance and removes none, so
     # the low side is held closer. Both bounds still fail a factor of 2.
     variable bounds {0.8 1.6}
 }
@@ -71,44 +68,11 @@ proc lakesizer::agree::signoff_figure {path row corner} {
 
 # The comparator's charge at one corner, from the table of lakesizer sense
 proc lakesizer::agree::schematic_figure {path corner} {
-    variable columns
-    set text [lakesizer::files::read_text $path "SENSE charge table"]
-    set header ""
-    set found {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* [string trim $line]]} {
-            continue
-        }
-        set fields [split $line \t]
-        if {$header eq ""} {
-            set header $fields
-            if {$header ne $columns} {
-                error "SENSE charge table $path line $number has columns '[join $header { }]',\
-                    expected '[join $columns { }]'"
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} {
-            error "SENSE charge table $path line $number: [llength $fields] fields, expected [llength $columns]"
-        }
-        if {[lindex $fields 0] eq $corner} {
-            lappend found [list $number [lindex $fields end]]
-        }
-    }
-
-    if {$header eq ""} {
-        error "SENSE charge table $path has no header"
-    }
-    if {[llength $found] == 0} {
+    set rows [lakesizer::sense::load_table $path]
+    if {![dict exists $rows $corner]} {
         error "SENSE charge table $path has no corner $corner"
     }
-    if {[llength $found] > 1} {
-        error "SENSE charge table $path holds corner $corner [llength $found] times"
-    }
-    lassign [lindex $found 0] number value
-    return [charge $value "SENSE charge table $path line $number"]
+    return [charge [dict get $rows $corner comparator_ff] "SENSE charge table $path, corner $corner"]
 }
 
 # A charge in fF, which must be a positive number because it divides

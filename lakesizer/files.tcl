@@ -11,6 +11,43 @@ proc lakesizer::files::read_text {path what} {
     return $text
 }
 
+# Rows of a tab-separated table whose first line that is neither blank nor a
+# comment names the columns. Returns a list of {line row}, row a dict of
+# column -> field. what names the table in the errors.
+proc lakesizer::files::table_rows {text what columns} {
+    set header {}
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$header eq ""} {
+            foreach column $columns {
+                if {$column ni $fields} {
+                    error "$what has no column $column"
+                }
+            }
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$what line $number has [llength $fields] fields, the header has [llength $header]"
+        }
+        set row [dict create]
+        foreach column $header value $fields {
+            dict set row $column $value
+        }
+        lappend rows [list $number $row]
+    }
+    if {$header eq ""} {
+        error "$what holds no header line"
+    }
+    return $rows
+}
+
 # Writes through a temporary file, so a failed run never leaves half a file
 proc lakesizer::files::write_text {path text} {
     lindex [write_all [list $path $text]] 0

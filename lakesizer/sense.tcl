@@ -1,5 +1,3 @@
-package require csv
-
 namespace eval lakesizer::sense {
     variable corners {
         tt_1v0      {process tt vdd 1.0 temp 27 passive nom}
@@ -220,31 +218,9 @@ proc lakesizer::sense::load_table {path} {
     set what "SENSE charge table $path"
     set text [lakesizer::files::read_text $path "SENSE charge table"]
 
-    set header {}
     set found [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        set fields [csv::split $line \t]
-        if {$header eq ""} {
-            foreach column $columns {
-                if {$column ni $fields} {
-                    error "$what has no column $column"
-                }
-            }
-            set header $fields
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            error "$what line $number has [llength $fields] fields, the header has [llength $header]"
-        }
-        set row [dict create]
-        foreach column $header value $fields {
-            dict set row $column $value
-        }
+    foreach item [lakesizer::files::table_rows $text $what $columns] {
+        lassign $item number row
 
         # CORNER
         set name [dict get $row corner]
@@ -280,9 +256,6 @@ proc lakesizer::sense::load_table {path} {
         dict set found $name $row
     }
 
-    if {$header eq ""} {
-        error "$what holds no header line"
-    }
     set result [dict create]
     foreach name [dict keys $corners] {
         if {![dict exists $found $name]} {

@@ -362,30 +362,9 @@ proc lakesizer::split::measure {sizes cell folder {given {}} {selection ""}} {
 # Returns a dict of device -> l -> a_dvt (mV um)
 proc lakesizer::split::load_pelgrom {path} {
     set text [lakesizer::files::read_text $path "Pelgrom table"]
-
-    set header {}
     set table [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        set fields [split $line \t]
-        if {$header eq ""} {
-            set header $fields
-            foreach column {device l a_dvt} {
-                if {$column ni $header} {
-                    error "Pelgrom table $path has no column $column"
-                }
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            error "Pelgrom table $path line $number has [llength $fields] fields,\
-                the header has [llength $header]"
-        }
-        set row [dict create {*}[join [lmap column $header value $fields {list $column $value}]]]
+    foreach item [lakesizer::files::table_rows $text "Pelgrom table $path" {device l a_dvt}] {
+        lassign $item number row
         foreach column {l a_dvt} {
             set value [dict get $row $column]
             if {![string is double -strict $value] || $value <= 0} {

@@ -56,4 +56,21 @@ test files-2.2 {an odd option list fails} -body {
     lakesizer::files::merge_options {samples 40} {samples} test
 } -returnCodes error -result {test options must be pairs of name and value}
 
+# TABLE ROWS
+test files-4.0 {rows keep their line numbers, comments and blank lines skipped} -body {
+    lakesizer::files::table_rows "# note\na\tb\n\n1\t2\n3\t4\n" "table t" {a}
+} -result {{4 {a 1 b 2}} {5 {a 3 b 4}}}
+
+test files-4.1 {a table without a header line fails} -body {
+    lakesizer::files::table_rows "# only a note\n" "table t" {a}
+} -returnCodes error -result {table t holds no header line}
+
+test files-4.2 {a missing column fails naming it} -body {
+    lakesizer::files::table_rows "a\tc\n1\t2\n" "table t" {a b}
+} -returnCodes error -result {table t has no column b}
+
+test files-4.3 {a short line fails naming its line} -body {
+    lakesizer::files::table_rows "a\tb\n1\t2\n3\n" "table t" {a}
+} -returnCodes error -result {table t line 3 has 1 fields, the header has 2}
+
 cleanupTests

@@ -46,7 +46,7 @@ Currents are those of the spec at balance. The sinks sit at gm/ID 16, near the t
 | ff_1v0_85c | 0.001 | MP1, 0 V |
 | ss_1v2_m40c | 0.095 | MC1, VTEST |
 
-An ngspice operating point of the schematic at tt 1.0 V with INP at 0 V gives TAIL, A, FOLD, NB and the IBIAS node within 24 mV of the table solution (run by hand with the sizes of that moment). At ff_1v0_85c the same comparison gives MP1 a margin of 14 mV with SENSE at 0 V against 1 mV from the tables, and the smallest margin of any device in the .op at the eight corners is that one. The check takes every branch current from the spec ratios, not the mirrored current at each device's VDS, which is listed as `lakesizer:check:headroom_currents`.
+An ngspice operating point of the schematic at tt 1.0 V with INP at 0 V gives TAIL, A, FOLD, NB and the IBIAS node within 24 mV of the table solution (a scratch deck with the sizes of that moment, not kept). At ff_1v0_85c the same comparison gives MP1 a margin of 14 mV with SENSE at 0 V against 1 mV from the tables, and the smallest margin of any device in the .op at the eight corners is that one. The check takes every branch current from the spec ratios, not the mirrored current at each device's VDS, which is listed as `lakesizer:check:headroom_currents`.
 
 ## Sign-off figures
 

@@ -255,8 +255,10 @@ Found while building the folded stage
        2.1 us after extraction. Static top sources with a small mirror are
        fast but leave the mirror's offset too large.
      - high
-     - None yet. A top load with a common-mode loop, which keeps the large
-       devices on a static bias node, is the next candidate.
+     - None yet. A top load with a common-mode loop keeps the large devices
+       on a node that differential signals do not move. A first schematic
+       try of it was fast at tt and ff but not at ss 1.0 V (2.76 us),
+       because its clamps were too wide for the supply.
      - ``signoff/pending`` (comparator_delay) with the three attempts.
    * - N4
      - Units of L 20 um in one row put diffusion more than 15 um from the

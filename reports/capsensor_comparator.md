@@ -2,7 +2,7 @@
 
 The comparator of the capacitance-to-time sensor compares SENSE (INP) with VTEST (INN) at VDD/4 and drives OUT high while SENSE is above VTEST. Its first stage is folded. The pfet_01v8_lvt pair MP1 and MP2 sits in its own n-well tied to the common source (TAIL), and its drains A and B fold into nMOS sinks MN1 and MN2, each carrying about 1.25 times the tail, through the nMOS cascodes MC1 and MC2. A pMOS mirror (ML1 as diode at FOLD, ML2 at X) forms the top load. X drives an nMOS common-source second stage with a pMOS current-source load, and an inverter drives OUT.
 
-IBIAS (1 uA into the pin) flows through the native diode MNCB (nfet_03v3_nvt) and then the nMOS diode MNB1, so the cascode gates (the IBIAS node) sit one native VGS above the sink gates (NB) and cost no VDD current. The native is sized so that A stays near 0.2 V when SENSE is at 0 V and all of the tail flows through MP1, the state in which the SENSE-side cascode carries the least current. MNB2 feeds the pMOS diode MPB1, which biases the tail and the second-stage load.
+IBIAS (1 uA into the pin) flows through the native diode MNCB (nfet_03v3_nvt) and then the nMOS diode MNB1, so the cascode gates (the IBIAS node) sit one native VGS above the sink gates (NB) and cost no VDD current. The native is sized so that A stays near 0.2 V when SENSE is at 0 V and all of the tail flows through MP1, the state in which the SENSE-side cascode carries the least current. A replica of the cascode at that current stacked on the sink diode would hold A at the sink diode's VGS, about 0.5 V, which is above TAIL at ff 85 C with SENSE at 0 V (about 0.3 V), so the level shift comes from a native device instead. MNB2 feeds the pMOS diode MPB1, which biases the tail and the second-stage load.
 
 | pin | direction | function |
 |---|---|---|
@@ -63,7 +63,7 @@ Figures below come from `signoff run signoff/capsensor.toml` in this issue's wor
 | W/4 fault (comparator_pair_w4) | caught, 3.560 to 3.659 mV | caught, 4.417 to 4.500 mV | must fail |
 | DRC and LVS | clean, 12 devices | clean, 17 devices | |
 
-The delay and the area are listed in `signoff/pending` with their attempts. The delay is set by the top-load mirror. Its gate node FOLD carries the gate area of ML1 and ML2 (2 x 4 x 7.5/20 um, about 3.4 pF), which the 85 % pair share needs. While SENSE sits at 0 V the SENSE-side cascode carries only about 0.2 of the tail, and after the step it must carry about 0.75, so ML2 copies a current that changes by 0.55 of the tail through a time constant C/gm of about 500 ns at ss 1.0 V. X only turns once the copied current is within the 10 mV signal (about 3 % of that change) of its end value, which takes about three time constants. A load small enough for 500 ns leaves the top load with about 1.1 mV of input-referred offset, and the pair share then falls to about 0.75. Static top sources on a bias node with a small mirror for the rest reached 258 to 330 ns on the schematic, but with a mirror small enough for that speed its offset alone was about 4 mV, and a larger mirror brought the delay back to 773 ns. A top load with a common-mode loop was not tried.
+The delay and the area are listed in `signoff/pending` with their attempts. The delay is set by the top-load mirror. Its gate node FOLD carries the gate area of ML1 and ML2 (2 x 4 x 7.5/20 um, about 3.4 pF), which the 85 % pair share needs. While SENSE sits at 0 V the SENSE-side cascode carries only about 0.2 of the tail, and after the step it must carry about 0.75, so ML2 copies a current that changes by 0.55 of the tail through a time constant C/gm of about 500 ns at ss 1.0 V. X only turns once the copied current is within the 10 mV signal (about 3 % of that change) of its end value, which takes about three time constants. A load small enough for 500 ns leaves the top load with about 1.1 mV of input-referred offset, and the pair share then falls to about 0.75. Static top sources on a bias node with a small mirror for the rest reached 258 to 330 ns on the schematic, but with a mirror small enough for that speed its offset alone was about 4 mV, and a larger mirror brought the delay back to 773 ns. A first try at a top load with a common-mode loop (the top gates on the average of FOLD and X through ideal 4 MOhm resistors, pMOS diode clamps between the two nodes and a differential second stage) gave 202 ns at ff 85 C 1.0 V and 821 ns at tt 1.0 V on the schematic, but 2.76 us at ss 1.0 V. There the 0.6 V clamps let X fall onto its cascode while SENSE sits at 0 V, and the common mode recovers only through the resistors and the top gates, about 14 us. Tighter clamps and resistors built from the device set are the next step.
 
 ## SENSE charge
 

@@ -255,10 +255,11 @@ Found while building the folded stage
        2.1 us after extraction. Static top sources with a small mirror are
        fast but leave the mirror's offset too large.
      - high
-     - None yet. A top load with a common-mode loop keeps the large devices
-       on a node that differential signals do not move. A first schematic
-       try of it was fast at tt and ff but not at ss 1.0 V (2.76 us),
-       because its clamps were too wide for the supply.
+     - None committed yet. A top load with a common-mode loop keeps the
+       large devices on a node that differential signals do not move. Built
+       from the device set it gave 210 to 217 ns at ss 1.0 V on the
+       schematic, but its measured pair share at seed 1 was 0.62 to 0.71
+       against a prediction of 0.88, below the 0.85 gate.
      - ``signoff/pending`` (comparator_delay) with the three attempts.
    * - N4
      - Units of L 20 um in one row put diffusion more than 15 um from the
@@ -274,4 +275,13 @@ Found while building the folded stage
      - Sinks at gm/ID 16, which also lowers their offset referred to the
        input at L 20 um.
      - ``make headroom`` and the report's sizes.
-
+   * - N6
+     - The pair share that ``make split`` gates at 0.85 comes from 40
+       paired samples. The cross term between the pair's draws and the
+       other devices' draws moves it by about 0.1 to 0.15, and two designs
+       predicted at 0.86 and 0.88 measured 0.96 to 0.99 and 0.62 to 0.71
+       at the same seed.
+     - medium
+     - None. The gate is kept as it is, and the prediction is printed
+       beside the measurement.
+     - ``signoff/pending`` (``lakesizer:check:split_spread``).

@@ -117,6 +117,8 @@ The extracted charges are 8 to 9 fF higher, much of it the wiring that the 20 fF
 | ff 1.0 V | 2.669 | 2.662 | 0.995 | 0.860 |
 | ff 1.2 V | 2.673 | 2.660 | 0.990 | 0.860 |
 
+A run of the same tool with 200 copies a deck (`lakesizer split -samples 200 -seed 1`, not part of `make`) gives a pair share of 0.918 to 0.957, with 2.46 to 2.48 mV for the pair alone and 2.52 to 2.59 mV for all devices, so the committed comparator's share lies above the prediction, not only at the 40 draws of the gate.
+
 The prediction gives the pair 2.27 mV, the sinks 0.74 mV and the top load 0.55 mV. With 40 paired samples the measured share scatters by about 0.1 to 0.15 around the expected one, and these draws put it above it (`lakesizer:check:split_spread`). The pair alone measures 2.67 mV against the predicted 2.27 mV, so the total of about 2.7 to 2.9 mV sits closer to the 3 mV limit than the 2.45 mV that the sizing aimed at.
 
 ## Offset bench

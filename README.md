@@ -15,7 +15,7 @@ On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project 
 
 PDK_ROOT must be set to the folder that holds sky130A before `make` or `lakesizer` is run. Machines of the `chip` kind set it to `/opt/pdk`. The tool stops with a message when it is not set, and only `.ci/run` falls back to `/opt/pdk` on its own.
 
-On this machine (8 cores), in a clean clone of commit 7da4c69, `.ci/run`, which runs `make test`, took 4 min 41 s (12 min 5 s of user time) while other simulations shared the machine. The sign-off run with its planted fault takes about a minute of that. `make` alone was last timed on commit be2d2bd (3 min 26 s), before the folded comparator.
+On this machine (8 cores), in a clean clone of commit ace640c, `.ci/run`, which runs `make test`, took 4 min 18 s (12 min 53 s of user time). The sign-off run with its planted fault takes about a minute of that. `make` alone was last timed on commit be2d2bd (3 min 26 s), before the folded comparator.
 
 | target | output |
 |---|---|

@@ -150,4 +150,4 @@ The systematic offset at ff, 85 C and 1.0 V is -0.29 mV, against -6.3 mV for the
 
 ## CI time
 
-The `.ci/run` on a clean clone of main at commit 7da4c69, with the shared lock beside it, took 4 minutes 41 s on 8 cores (12 min 5 s of user time), while other simulations shared the machine. The sign-off run with its fault took about a minute of that, after the offset bench moved to the servo. With the swept offset bench the sign-off run alone took 15 min 47 s and 120 core-minutes (run of this issue's work before the change). On 2 cores we estimate 7 to 8 minutes from the user time, which was not run.
+The `.ci/run` on a clean clone of main at commit ace640c, with the shared lock beside it, took 4 minutes 18 s on 8 cores (12 min 53 s of user time). The sign-off run with its fault took about a minute of that, after the offset bench moved to the servo. With the swept offset bench the sign-off run alone took 15 min 47 s and 120 core-minutes (run of this issue's work before the change). On 2 cores we estimate 7 to 8 minutes from the user time, which was not run.

@@ -225,4 +225,46 @@ test layout-run-2 {a script that stops leaves no layout behind} -constraints mag
     file delete -force $folder
 } -result {1 0 0}
 
+# TAPS BETWEEN UNITS
+proc long_units {count length} {
+    set devices {}
+    for {set i 0} {$i < $count} {incr i} {
+        dict set devices M$i [dict create model nfet_01v8_lvt w 2 l $length units 1 \
+            d A g NB s VSS b VSS role sink$i]
+    }
+    return $devices
+}
+
+test layout-taps-1 {units of L 20 um get a tap between every two} -body {
+    set devices [long_units 4 20]
+    lakesizer::layout::breaks $devices [dict keys $devices]
+} -result {1 2 3}
+
+test layout-taps-2 {short units get a tap only past 24 um of run, 16 just inside and 17 just past} -body {
+    # a unit of L 0.5 um takes 1.43 um, so 16 of them run 22.88 um and 17 run 24.31 um
+    set inside [long_units 16 0.5]
+    set past [long_units 17 0.5]
+    list [lakesizer::layout::breaks $inside [dict keys $inside]] \
+        [lakesizer::layout::breaks $past [dict keys $past]]
+} -result {{} 16}
+
+test layout-taps-3 {every diffusion strip of a row of long units lies within 15 um of a tap} -body {
+    set devices [long_units 3 20]
+    set record [lakesizer::layout::arrange $devices [list {n thin VSS} [dict keys $devices] {}]]
+    set taps {}
+    set strips {}
+    foreach item [dict get $record items] {
+        if {[lindex $item 0] eq "tap"} {
+            lappend taps [lindex $item 1]
+        } else {
+            lappend strips [expr {[lindex $item 1] - 10145}] [expr {[lindex $item 1] + 10145}]
+        }
+    }
+    set far 0
+    foreach strip $strips {
+        set far [expr {max($far, [tcl::mathfunc::min {*}[lmap tap $taps {expr {abs($tap - $strip)}}]])}]
+    }
+    list [llength $taps] [expr {$far < 15000}]
+} -result {4 1}
+
 cleanupTests

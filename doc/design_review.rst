@@ -255,12 +255,16 @@ Found while building the folded stage
        2.1 us after extraction. Static top sources with a small mirror are
        fast but leave the mirror's offset too large.
      - high
-     - None committed yet. A top load with a common-mode loop keeps the
-       large devices on a node that differential signals do not move. Built
-       from the device set it gave 210 to 217 ns at ss 1.0 V on the
-       schematic, but its measured pair share at seed 1 was 0.62 to 0.71
-       against a prediction of 0.88, below the 0.85 gate.
-     - ``signoff/pending`` (comparator_delay) with the three attempts.
+     - None committed. A top load with a common-mode loop keeps the large
+       devices on a node that differential signals do not move. Built from
+       the device set it gave 206 to 217 ns at ss 1.0 V on the schematic,
+       but 747.3 ns after extraction, an output that stays low through the
+       step 10 us after the VDD ramp, and a pair share of 0.785 to 0.860 at
+       200 samples. At L 20 um
+       the sinks alone refer 0.7 to 0.8 mV to the input, which leaves a
+       faster top load no offset to spend.
+     - ``signoff/pending`` (comparator_delay) with the six attempts, and
+       the attempt-6 table in ``reports/capsensor_comparator.md``.
    * - N4
      - Units of L 20 um in one row put diffusion more than 15 um from the
        row's end taps, which Magic's latch-up rules LU.2 and LU.3 reject.

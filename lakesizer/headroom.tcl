@@ -132,10 +132,14 @@ proc lakesizer::headroom::solve {table part vdd sense balance} {
     set tail [dict get $part tail current]
     set pair [expr {$balance ? $tail / 2.0 : $tail}]
     set folded [expr {[dict get $part sink_sense current] - $pair}]
-    set other [expr {[dict get $part sink_test current] - $tail / 2.0}]
-    if {$folded <= 0 || $other <= 0} {
-        error [format "sinks carry %.3g uA, no more than the pair's %.3g uA, so the folded branch is off" \
-            [expr {[dict get $part sink_sense current] * 1e6}] [expr {$pair * 1e6}]]
+    set other [expr {[dict get $part sink_test current] - ($tail - $pair)}]
+    foreach side {sense test} carried [list $pair [expr {$tail - $pair}]] left [list $folded $other] {
+        if {$left <= 0} {
+            set sink [dict get $part sink_$side]
+            error [format "sink %s carries %.3g uA, no more than the %.3g uA of its pair device,\
+                so the folded branch is off" [dict get $sink name] [expr {[dict get $sink current] * 1e6}] \
+                [expr {$carried * 1e6}]]
+        }
     }
     set stage [dict get $part stage2_p current]
 

@@ -63,7 +63,24 @@ Figures below come from `signoff run signoff/capsensor.toml` in this issue's wor
 | W/4 fault (comparator_pair_w4) | caught, 3.560 to 3.659 mV | caught, 4.417 to 4.500 mV | must fail |
 | DRC and LVS | clean, 12 devices | clean, 17 devices | |
 
-The delay and the area are listed in `signoff/pending` with their attempts. The delay is set by the top-load mirror. Its gate node FOLD carries the gate area of ML1 and ML2 (2 x 4 x 7.5/20 um, about 3.4 pF), which the 85 % pair share needs. While SENSE sits at 0 V the SENSE-side cascode carries only about 0.2 of the tail, and after the step it must carry about 0.75, so ML2 copies a current that changes by 0.55 of the tail through a time constant C/gm of about 500 ns at ss 1.0 V. X only turns once the copied current is within the 10 mV signal (about 3 % of that change) of its end value, which takes about three time constants. A load small enough for 500 ns leaves the top load with about 1.1 mV of input-referred offset, and the pair share then falls to about 0.75. Static top sources on a bias node with a small mirror for the rest reached 258 to 330 ns on the schematic, but with a mirror small enough for that speed its offset alone was about 4 mV, and a larger mirror brought the delay back to 773 ns. A first try at a top load with a common-mode loop (the top gates on the average of FOLD and X through ideal 4 MOhm resistors, pMOS diode clamps between the two nodes and a differential second stage) gave 202 ns at ff 85 C 1.0 V and 821 ns at tt 1.0 V on the schematic, but 2.76 us at ss 1.0 V. There the 0.6 V clamps let X fall onto its cascode while SENSE sits at 0 V, and the common mode recovers only through the resistors and the top gates, about 14 us. The same loop built from the device set then met the delay on the schematic. Its top gates sit on a node G set by two nfet_01v8_lvt diodes (4/0.5 um) from FOLD and X at about 10 nA each into a stacked 0.42/20 um sink on NB, pfet_01v8_lvt clamps (3/0.5 um, each well on its own source) limit FOLD against X to about 0.38 V, and a differential nMOS second stage compares FOLD with X. On the schematic it gave 210 and 217 ns at ss 1.0 V and 148 to 246 ns at all eight corners, with the systematic offset within 2 mV and the table headroom check passing once the native was shortened to 0.59 um. It was not committed, because `make split` measured a pair share of 0.62 to 0.71 at seed 1 against a prediction of 0.88. A run with the mismatch of groups of devices switched on one at a time (tt 1.0 V, seed 1, 40 samples) gave 2.19 mV for the pair alone, 2.56 mV with the sinks and top load, 0.3 mV for the bias devices and cascodes, and 0.06 to 0.2 mV for the second stage once it was drawn at 6/4 um. With 40 samples the cross term between the pair's draws and the others' moves the measured share by about 0.1 to 0.15 either way, so the committed comparator's 0.96 to 0.99 and this variant's 0.62 to 0.71 both sit within that spread of their predictions (`lakesizer:check:split_spread`). The loop with more area in the sinks and top load is the next step.
+The delay and the area are listed in `signoff/pending` with their attempts. The delay is set by the top-load mirror. Its gate node FOLD carries the gate area of ML1 and ML2 (2 x 4 x 7.5/20 um, about 3.4 pF), which the 85 % pair share needs. While SENSE sits at 0 V the SENSE-side cascode carries only about 0.2 of the tail, and after the step it must carry about 0.75, so ML2 copies a current that changes by 0.55 of the tail through a time constant C/gm of about 500 ns at ss 1.0 V. X only turns once the copied current is within the 10 mV signal (about 3 % of that change) of its end value, which takes about three time constants. A load small enough for 500 ns leaves the top load with about 1.1 mV of input-referred offset, and the pair share then falls to about 0.75. Static top sources on a bias node with a small mirror for the rest reached 258 to 330 ns on the schematic, but with a mirror small enough for that speed its offset alone was about 4 mV, and a larger mirror brought the delay back to 773 ns. A first try at a top load with a common-mode loop (the top gates on the average of FOLD and X through ideal 4 MOhm resistors, pMOS diode clamps between the two nodes and a differential second stage) gave 202 ns at ff 85 C 1.0 V and 821 ns at tt 1.0 V on the schematic, but 2.76 us at ss 1.0 V. There the 0.6 V clamps let X fall onto its cascode while SENSE sits at 0 V, and the common mode recovers only through the resistors and the top gates, about 14 us. The same loop built from the device set then met the delay on the schematic. Its top gates sit on a node G set by two nfet_01v8_lvt diodes (4/0.5 um) from FOLD and X at about 10 nA each into a stacked 0.42/20 um sink on NB, pfet_01v8_lvt clamps (3/0.5 um, each well on its own source) limit FOLD against X to about 0.38 V, and a differential nMOS second stage compares FOLD with X. On the schematic it gave 210 and 217 ns at ss 1.0 V and 148 to 246 ns at all eight corners, with the systematic offset within 2 mV and the table headroom check passing once the native was shortened to 0.59 um. It was not committed, because `make split` measured a pair share of 0.62 to 0.71 at seed 1 against a prediction of 0.88. A run with the mismatch of groups of devices switched on one at a time (tt 1.0 V, seed 1, 40 samples) gave 2.19 mV for the pair alone, 2.56 mV with the sinks and top load, 0.3 mV for the bias devices and cascodes, and 0.06 to 0.2 mV for the second stage once it was drawn at 6/4 um. With 40 samples the cross term between the pair's draws and the others' moves the measured share by about 0.1 to 0.15 either way, so the committed comparator's 0.96 to 0.99 and this variant's 0.62 to 0.71 both sit within that spread of their predictions (`lakesizer:check:split_spread`). We later found that the 0.3 mV of that group came from the cascodes (L 0.5 um), not from the bias devices (0.01 mV).
+
+The sixth attempt took that loop through layout and sign-off. Its spec and headroom changes are not in the repository. The cascodes went to L 1 um, which halved their part of the offset (0.26 to 0.13 mV at tt 1.0 V and 0.44 to 0.23 mV at ff 1.2 V, 40 samples), because a cascode's threshold error moves its source and the pair and sink currents follow through their output conductance. The loads went to gm/ID 12 (4 x 13.64/20 um a side) with 8/0.5 um cm_sense diodes, and the second stage to 2/1 um. On the schematic the delay at ss 1.0 V was 206 ns rising and 214 ns falling. `signoff run signoff/capsensor.toml` on its extracted layout, with the committed comparator beside it:
+
+| figure | attempt 6 | committed |
+|---|---|---|
+| delay at ss 1.0 V, extracted | 747.3 ns | 2145.5 ns |
+| offset sigma, six corners, 40 samples | 2.42 to 2.68 mV | 2.798 to 2.869 mV |
+| SENSE charge, eight corners | 21.7 to 37.2 fF | 20.9 to 37.3 fF |
+| current at tt 1.2 V | 3.87 uA | 3.92 uA |
+| power-up at ss_1v0 and ff_1v2 | fails at both | met |
+| area | 14,355 um2 | 9,106.5 um2 |
+| pair share, `lakesizer split`, 40 samples, seed 1 | 0.62 to 0.73 | 0.957 to 0.995 |
+| pair share, 200 samples, seed 1 | 0.785 to 0.860 | 0.918 to 0.957 |
+
+Power-up fails because OUT stays low through the 50 mV steps, with 1.77 uA drawn from VDD at 30 us against 3.87 uA at the operating point. G carries about 18 pF of top-load gate and is moved only by the cm_sense diodes, which carry about 5 nA each. The extracted delay is three times the schematic's, and we did not separate the clamps' own wells on FOLD and X from the wiring. At ff the first-stage gain falls to 11 at 1.2 V and 3.3 at 85 C 1.0 V, because ML1 and ML2 sit close to triode there (0.67 uS of output conductance at ff 1.2 V), so the second stage's mismatch reaches the input. With a 6/4 um second stage the share at ff was 0.864 to 0.868 (200 samples, sinks at gm/ID 17), but the schematic delay at ss 1.0 V was 410 to 580 ns. A third device in the cm_sink stack, smaller clamps or wider cm_sense diodes raise the gain, and each costs delay (370 to 650 ns on the schematic at ss 1.0 V).
+
+The sinks set the limit of the share. At L 20 um, the end of the kit's model bins, their input-referred offset stays between 0.7 and 0.8 mV at any gm/ID from 12 to 17 (predicted from the Pelgrom table, 0.80 mV measured at gm/ID 16), because in moderate inversion their area grows about as the square of gm/ID while their gain to the input grows as gm/ID. Only a longer sink lowers it. A series stack of two sinks (and of the bias devices they mirror) dropped the first-stage gain to 28 at tt 1.0 V and 6.6 at ff 1.2 V on the schematic. The stack needs more drain voltage than a single sink, and the cascode bias leaves MN1 only 7 mV of headroom margin at ff 85 C 1.0 V as it is. With the pair at about 2.35 mV (200 samples), an 85 % share lets the rest add about 1.0 mV, and the sinks alone take 0.8 mV of it. A smaller pair would raise that allowance, but the offset row's 3 mV leaves little room for it. We therefore keep the mirror-load comparator.
 
 ## SENSE charge
 

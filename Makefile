@@ -15,10 +15,19 @@ CONFIGS := signoff/capsensor.toml
 .PHONY: all test unit tables pelgrom sizes headroom sense split equations views fresh gds signoff check-sense pending benchmark clean
 .DELETE_ON_ERROR:
 
-all: equations sense split signoff
+all: tables equations sense split signoff
 
 # CHARACTERISATION
-tables: $(TABLES) $(CROSSING_TABLES)
+# Besides the sizing corners and the crossings, every process section of the
+# kit's library gets a table at 27 C. The sections are read from the library
+# when the rule runs, and a second make builds the tables side by side with
+# one single-threaded ngspice each.
+TABLE_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
+
+tables:
+	@sections="$$($(LAKESIZER) tables -sections 1)" && \
+	$(MAKE) --no-print-directory -j$(TABLE_JOBS) -Otarget $$(printf '%s\n' $(TABLES) $(CROSSING_TABLES) \
+		$$(printf 'build/tables/%s_27.tsv ' $$sections) | sort -u)
 
 build/tables/%_27.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
 	$(LAKESIZER) tables -spec $(SPEC) -corner $* -temp 27 -out build/tables
@@ -68,6 +77,37 @@ split: build/capsensor/offset_split.tsv
 build/capsensor/offset_split.tsv: $(SIZES) $(SPEC) $(PELGROM) lakesizer/split.tcl
 	$(LAKESIZER) split -sizes $(SIZES) -spec $(SPEC) -pelgrom $(PELGROM) -out $@
 
+# PREDICTION
+PREDICTED := build/capsensor/predicted.tsv
+
+.PHONY: predict
+predict: $(PREDICTED)
+
+$(PREDICTED) reports/capsensor_predicted.md &: $(SIZES) $(TABLES) $(PELGROM) $(SPEC) \
+		build/capsensor/sense_charge.tsv lakesizer/predict.tcl lakesizer/headroom.tcl lakesizer/tables.tcl \
+		lakesizer/split.tcl lakesizer/sense.tcl
+	$(LAKESIZER) predict -spec $(SPEC) -sizes $(SIZES) -tables build/tables \
+		-charges build/capsensor/sense_charge.tsv -pelgrom $(PELGROM) \
+		-out $(PREDICTED) -report reports/capsensor_predicted.md
+
+# PREDICTED AGAINST MEASURED
+SIGNOFF_REPORT := build/signoff/capsensor/report.json
+# More options of that run, such as -j 2
+SIGNOFF_ARGS ?=
+
+.PHONY: check-predicted
+
+# Sign-off empties its folder as it starts and writes report.json last, so the
+# copies that a fault runs in hold no report. Only then is one made here, from
+# the spec rows alone.
+$(SIGNOFF_REPORT):
+	signoff run signoff/capsensor.toml --only spec $(SIGNOFF_ARGS)
+
+check-predicted: $(PREDICTED) build/capsensor/offset_split.tsv $(SIGNOFF_REPORT)
+	$(LAKESIZER) compare -predicted $(PREDICTED) -signoff $(SIGNOFF_REPORT) \
+		-values build/signoff/capsensor/spec/values.csv -split build/capsensor/offset_split.tsv \
+		-netlist cells/capsensor_comparator.spice -out reports/capsensor_measured_vs_predicted.md
+
 # Sign-off compares these with the committed views ([[rebuilt]])
 fresh: $(FRESH)
 
@@ -109,7 +149,7 @@ pending:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: pending unit sense split equations signoff check-sense
+test: pending unit sense split equations signoff check-sense check-predicted
 	@$(MAKE) --no-print-directory pending
 
 benchmark:

@@ -24,17 +24,25 @@ namespace eval lakesizer::size {
 # fixed unit width w in um in place of gm_id and current.
 
 proc lakesizer::size::number {value} {
-    string is double -strict $value
+    lakesizer::spec::number $value
 }
 
 proc lakesizer::size::positive {value} {
-    expr {[string is double -strict $value] && $value > 0}
+    expr {[number $value] && $value > 0}
 }
 
 # Checks the keys that a cell entry holds, so a spec can still load while
 # its cells carry only device and l. The complete check is part of sizing.
 proc lakesizer::size::validate_cell {cell entry where} {
     set at "$where: cell $cell"
+    foreach key [dict keys $entry] {
+        if {$key ni {ports ibias budget roles nets}} {
+            error "$at: key $key is unknown"
+        }
+    }
+    if {[dict exists $entry ports]} {
+        check_ports [dict get $entry ports] $at
+    }
     foreach key {ibias} {
         if {[dict exists $entry $key] && ![positive [dict get $entry $key]]} {
             error "$at: key $key is '[dict get $entry $key]', not a positive number"
@@ -56,12 +64,41 @@ proc lakesizer::size::validate_cell {cell entry where} {
             check_units $settings "$at role $role"
         }
     }
+    check_nets $entry $at
+}
+
+proc lakesizer::size::net_name {name} {
+    regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name
+}
+
+proc lakesizer::size::check_ports {ports at} {
+    if {[catch {llength $ports} count] || $count == 0} {
+        error "$at: key ports must be a list of port names"
+    }
+    set seen {}
+    foreach port $ports {
+        if {![net_name $port]} {
+            error "$at: key ports holds '$port', not a net name"
+        }
+        if {$port in $seen} {
+            error "$at: key ports names $port twice"
+        }
+        lappend seen $port
+    }
 }
 
 proc lakesizer::size::check_budget {entry at} {
     set budget [dict get $entry budget]
     if {[catch {dict size $budget}] || ![dict exists $budget net] || ![dict exists $budget current]} {
         error "$at: key budget must be a dict with net and current"
+    }
+    foreach key [dict keys $budget] {
+        if {$key ni {net current}} {
+            error "$at: key budget $key is unknown"
+        }
+    }
+    if {![net_name [dict get $budget net]]} {
+        error "$at: key budget net is '[dict get $budget net]', not a net name"
     }
     if {![positive [dict get $budget current]]} {
         error "$at: key budget current is '[dict get $budget current]', not a positive number"
@@ -73,9 +110,75 @@ proc lakesizer::size::check_units {settings at} {
     if {[catch {dict size $units}] || [dict size $units] == 0} {
         error "$at: key units must be a dict of device name and unit count"
     }
+    set twice [lakesizer::spec::repeated $units]
+    if {$twice ne ""} {
+        error "$at: key units names device $twice twice"
+    }
     dict for {name count} $units {
+        if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
+            error "$at: device name $name is not letters and digits"
+        }
         if {![string is integer -strict $count] || $count < 1} {
             error "$at: device $name has $count units, not a whole number of 1 or more"
+        }
+    }
+}
+
+# Devices of the roles' units against the nets: one nets entry for every
+# device, with exactly d, g, s and b, and every nets entry in one role. A
+# cell with neither nets nor units has nothing to check yet.
+proc lakesizer::size::check_nets {entry at} {
+    if {[dict exists $entry nets]} {
+        set nets [dict get $entry nets]
+        if {![lakesizer::spec::is_dict $nets]} {
+            error "$at: key nets must be a dict of device name and terminals"
+        }
+        set twice [lakesizer::spec::repeated $nets]
+        if {$twice ne ""} {
+            error "$at: key nets names device $twice twice"
+        }
+    }
+
+    set placed [dict create]
+    dict for {role settings} [dict get $entry roles] {
+        if {![dict exists $settings units]} {
+            if {[dict exists $entry nets]} {
+                error "$at role $role: key units is missing"
+            }
+            continue
+        }
+        foreach name [dict keys [dict get $settings units]] {
+            if {[dict exists $placed $name]} {
+                error "$at role $role: device $name is also in role [dict get $placed $name]"
+            }
+            if {![dict exists $entry nets] || ![dict exists [dict get $entry nets] $name]} {
+                error "$at role $role: device $name has no entry in nets"
+            }
+            dict set placed $name $role
+        }
+    }
+    if {![dict exists $entry nets]} {
+        return
+    }
+    dict for {name terminals} $nets {
+        if {![dict exists $placed $name]} {
+            error "$at: device $name of nets is in no role"
+        }
+        if {![lakesizer::spec::is_dict $terminals] || [lakesizer::spec::repeated $terminals] ne ""} {
+            error "$at: device $name has terminals '$terminals' in nets, not a dict of d, g, s and b"
+        }
+        foreach key [dict keys $terminals] {
+            if {$key ni {d g s b}} {
+                error "$at: device $name has terminal $key in nets, not one of d, g, s and b"
+            }
+        }
+        foreach key {d g s b} {
+            if {![dict exists $terminals $key]} {
+                error "$at: device $name has no terminal $key in nets"
+            }
+            if {![net_name [dict get $terminals $key]]} {
+                error "$at: device $name has $key net '[dict get $terminals $key]' in nets, not a net name"
+            }
         }
     }
 }
@@ -89,9 +192,7 @@ proc lakesizer::size::check_cell {cell entry} {
         }
     }
     validate_cell $cell $entry spec
-    check_budget $entry $at
 
-    set placed [dict create]
     dict for {role settings} [dict get $entry roles] {
         set here "$at role $role"
         foreach key {device l units} {
@@ -99,7 +200,6 @@ proc lakesizer::size::check_cell {cell entry} {
                 error "$here: key $key is missing"
             }
         }
-        check_units $settings $here
         if {![dict exists $settings w]} {
             if {![dict exists $settings gm_id]} {
                 error "$here: key gm_id is missing"
@@ -109,25 +209,6 @@ proc lakesizer::size::check_cell {cell entry} {
             }
             if {[dict exists $settings current] && [dict exists $settings ratio]} {
                 error "$here: keys current and ratio are both given"
-            }
-        }
-        foreach name [dict keys [dict get $settings units]] {
-            if {[dict exists $placed $name]} {
-                error "$here: device $name is also in role [dict get $placed $name]"
-            }
-            if {![dict exists $entry nets $name]} {
-                error "$here: device $name has no entry in nets"
-            }
-            dict set placed $name $role
-        }
-    }
-    dict for {name terminals} [dict get $entry nets] {
-        if {![dict exists $placed $name]} {
-            error "$at: device $name of nets is in no role"
-        }
-        foreach key {d g s b} {
-            if {![dict exists $terminals $key]} {
-                error "$at: device $name has no terminal $key in nets"
             }
         }
     }

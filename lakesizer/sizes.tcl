@@ -27,7 +27,7 @@ proc lakesizer::sizes::load {path} {
 }
 
 # One check of a sized cell for every writer of it: keys, model, unit count,
-# length bin, width range, the 10 nm grid, net names and ports
+# the kit's length bins, width range, the 10 nm grid, net names and ports
 proc lakesizer::sizes::check_cell {sizes cell} {
     variable widest
     if {![dict exists $sizes $cell]} {
@@ -67,7 +67,7 @@ proc lakesizer::sizes::check_cell {sizes cell} {
             }
         }
         set model [dict get $device model]
-        if {![dict exists $lakesizer::spec::lengths $model]} {
+        if {$model ni $lakesizer::spec::devices} {
             error "device $name of $cell has unknown model $model"
         }
         set units [dict get $device units]
@@ -85,19 +85,29 @@ proc lakesizer::sizes::check_cell {sizes cell} {
             }
         }
 
-        # RANGES
-        set ranges [dict create \
-            l [dict get $lakesizer::spec::lengths $model] \
-            w [list $lakesizer::size::narrowest [dict get $widest $model]]]
-        dict for {key range} $ranges {
-            lassign $range least most
-            set value [dict get $device $key]
-            if {$value < $least - 1e-9} {
-                error "device $name of $cell has $key $value, below the $least um minimum of $model"
+        # LENGTH BINS AND WIDTH RANGE
+        set length [dict get $device l]
+        lassign [lakesizer::spec::length_fault $model $length] fault bound other
+        switch -- $fault {
+            below {
+                error "device $name of $cell has l $length, below the [format %g $bound] um minimum of $model"
             }
-            if {$value > $most + 1e-9} {
-                error "device $name of $cell has $key $value, above the $most um maximum of $model"
+            above {
+                error "device $name of $cell has l $length, above the [format %g $bound] um maximum of $model"
             }
+            gap {
+                error "device $name of $cell has l $length, in the gap from [format %g $bound] to\
+                    [format %g $other] um between the kit's bins of $model"
+            }
+        }
+        set width [dict get $device w]
+        set least $lakesizer::size::narrowest
+        set most [dict get $widest $model]
+        if {$width < $least - 1e-9} {
+            error "device $name of $cell has w $width, below the $least um minimum of $model"
+        }
+        if {$width > $most + 1e-9} {
+            error "device $name of $cell has w $width, above the $most um maximum of $model"
         }
 
         foreach key {d g s b} {

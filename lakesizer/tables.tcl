@@ -4,8 +4,8 @@ namespace eval lakesizer::tables {
         pfet_01v8_lvt {subckt sky130_fd_pr__pfet_01v8_lvt type p floor 0}
         nfet_03v3_nvt {subckt sky130_fd_pr__nfet_03v3_nvt type n floor -0.4}
     }
-    # The native device is in moderate inversion at VGS 0 (its threshold is
-    # near -0.19 V), so its rows start at the floor above rather than 0 V.
+    # The native device is in moderate inversion at VGS 0 (about 1 uA/um at
+    # tt), so its rows start at the floor above rather than 0 V.
     # The kit's models move with W up to about 7 um (pfet_01v8_lvt at L 2 um
     # shifts its threshold by 60 mV from W 1 to 7 um), so values per um taken
     # at this width hold for units of 7 um and wider only.
@@ -20,6 +20,7 @@ namespace eval lakesizer::tables {
     variable optional {vdsat}           ;# tables written before it may lack the column
     variable quantities {id gm gds gmbs vth cgg cgs cgd cgb vdsat}
     variable signs kit
+    variable boltzmann 8.617333262e-5   ;# k/q in V/K
 }
 
 # GRID AND DECK
@@ -254,6 +255,105 @@ proc lakesizer::tables::width_check {corner temperature device length width fold
     return $worst
 }
 
+# SECTIONS
+
+# Process sections of the kit's library, mismatch and Monte Carlo aside
+proc lakesizer::tables::sections {} {
+    set processes [lakesizer::corners::processes [lakesizer::corners::sections]]
+    if {[llength $processes] == 0} {
+        error "kit library [lakesizer::kit::library] holds no process section"
+    }
+    return $processes
+}
+
+proc lakesizer::tables::check_section {corner} {
+    set processes [sections]
+    if {$corner ni $processes} {
+        error "corner $corner is not a process section of [lakesizer::kit::library]\
+            (sections [join $processes {, }])"
+    }
+}
+
+# ROW CHECK
+
+# Tcl takes nan and inf for numbers, and nan compares false both ways
+proc lakesizer::tables::finite {value} {
+    expr {[string is double -strict $value] && ![catch {expr {double($value)}} number]
+          && abs($number) < Inf}
+}
+
+# Fails unless every device and length has a curve at every VSB and VDS of
+# the grid, and every row carries a positive current, a gm/ID above 0 and at
+# most q/kT, and a threshold inside the swept VGS. The current must also rise
+# from the bottom of each curve to its top.
+proc lakesizer::tables::check_rows {rows instances grid temperature where} {
+    variable columns
+    variable boltzmann
+    set limit [expr {1.0 / ($boltzmann * ($temperature + 273.15))}]
+    foreach name {device l vsb vds vgs id_w gm_id vth} {
+        set at($name) [lsearch -exact $columns $name]
+    }
+
+    # CURVES
+    set curves [dict create]
+    foreach row $rows {
+        set key [list [lindex $row $at(device)] [rounded [lindex $row $at(l)]] \
+            [rounded [lindex $row $at(vsb)]] [rounded [lindex $row $at(vds)]]]
+        dict lappend curves $key $row
+    }
+    foreach instance $instances {
+        lassign $instance device length
+        set sign [polarity $device]
+        foreach vds [dict get $grid vds] {
+            foreach vsb [dict get $grid vsb] {
+                set key [list $device [rounded $length] [rounded [expr {$sign * $vsb}]] \
+                    [rounded [expr {$sign * $vds}]]]
+                if {![dict exists $curves $key] || [llength [dict get $curves $key]] < 2} {
+                    error "$where: $device l [lindex $key 1] has no curve at vsb [lindex $key 2] vds [lindex $key 3]"
+                }
+            }
+        }
+    }
+
+    # ROWS
+    dict for {key curve} $curves {
+        lassign $key device length vsb vds
+        set sign [polarity $device]
+        set ordered [lsort -real -index 0 [lmap row $curve {
+            list [expr {$sign * [lindex $row $at(vgs)]}] $row
+        }]]
+        set bottom [lindex $ordered 0 0]
+        set top [lindex $ordered end 0]
+        foreach row $curve {
+            set id_w [lindex $row $at(id_w)]
+            set gm_id [lindex $row $at(gm_id)]
+            set vth [lindex $row $at(vth)]
+            set here "$where: $device l $length vsb $vsb vds $vds vgs [lindex $row $at(vgs)]"
+            foreach name {id_w gm_id vth} {
+                if {![finite [set $name]]} {
+                    error "$here: $name \"[set $name]\" is not a finite number"
+                }
+            }
+            if {$id_w <= 0} {
+                error "$here: id_w $id_w is not a positive current density"
+            }
+            if {$gm_id <= 0 || $gm_id > $limit} {
+                error "$here: gm_id $gm_id is outside 0 to [format %.4g $limit] 1/V (q/kT)"
+            }
+            if {$sign * $vth < $bottom || $sign * $vth > $top} {
+                error "$here: vth $vth is outside the swept VGS\
+                    ([rounded [expr {$sign * $bottom}]] to [rounded [expr {$sign * $top}]] V)"
+            }
+        }
+        set first [lindex $ordered 0 1 $at(id_w)]
+        set last [lindex $ordered end 1 $at(id_w)]
+        if {$last <= $first} {
+            error "$where: $device l $length vsb $vsb vds $vds: id_w falls from $first\
+                to $last A/um over the VGS sweep"
+        }
+    }
+}
+
 # BUILD
 
 # lengths is a dict of device -> list of L in um, for example
@@ -281,6 +381,7 @@ proc lakesizer::tables::build {corner temperature lengths outdir args} {
     if {![string is double -strict $temperature]} {
         error "temperature $temperature is not a number"
     }
+    check_section $corner
 
     set name "${corner}_[format %g $temperature]"
     set folder [file join $outdir run_$name]
@@ -289,6 +390,7 @@ proc lakesizer::tables::build {corner temperature lengths outdir args} {
     set start [clock milliseconds]
     set rows [sweep $folder $corner $temperature $instances $grid]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    check_rows $rows $instances $grid $temperature "table $corner [format %g $temperature] C"
 
     set path [file join $outdir $name.tsv]
     file mkdir $outdir

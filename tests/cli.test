@@ -147,7 +147,11 @@ test cli-corner-mismatch {pelgrom refuses a corner whose _mm section the library
     set folder [scratch_folder cli_corner_mm]
     set kit [file join $folder kit sky130A libs.tech combined]
     file mkdir $kit
-    file copy [case_path library_two_sections.spice] $kit/sky130.lib.spice
+    # Spec load reads the length bins from the tt section's model files
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
+    set library [lakesizer::files::read_text [case_path library_two_sections.spice] case]
+    lakesizer::files::write_text $kit/sky130.lib.spice \
+        [string map [list ".endl tt" ".include $models\n.endl tt"] $library]
     set text [lakesizer::files::read_text [case_path spec_minimal.tcl] case]
     lakesizer::files::write_text $folder/spec.tcl [string map {{corners {tt ss ff}} {corners {tt ss}}} $text]
     set saved $::env(PDK_ROOT)

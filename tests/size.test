@@ -136,11 +136,11 @@ test size-4.3 {cell without a budget fails} -body {
 
 test size-4.4 {device of a role without nets fails} -body {
     sized {nets MN2} -unset
-} -returnCodes error -result {cell testcomparator role mirror: device MN2 has no entry in nets}
+} -returnCodes error -result {spec: cell testcomparator role mirror: device MN2 has no entry in nets}
 
 test size-4.5 {device in two roles fails} -body {
     sized {roles output units} {MN4 1 MN2 1}
-} -returnCodes error -result {cell testcomparator role output: device MN2 is also in role mirror}
+} -returnCodes error -result {spec: cell testcomparator role output: device MN2 is also in role mirror}
 
 test size-4.6 {gm/ID that is not a number fails naming the key} -body {
     sized {roles pair gm_id} high
@@ -159,6 +159,14 @@ test size-4.9 {spec load checks the sizing keys that are present} -body {
     dict set spec cells testcomparator roles pair gm_id -3
     lakesizer::spec::validate $spec test
 } -returnCodes error -result {test: cell testcomparator role pair: key gm_id is '-3', not a positive number}
+
+test size-4.11 {a nets entry with an extra terminal fails at sizing} -body {
+    sized {nets MN4 w} X
+} -returnCodes error -result {spec: cell testcomparator: device MN4 has terminal w in nets, not one of d, g, s and b}
+
+test size-4.12 {a current of Inf fails naming the key} -body {
+    sized {roles pair current} Inf
+} -returnCodes error -result {spec: cell testcomparator role pair: key current is 'Inf', not a positive number}
 
 test size-4.10 {missing table folder fails naming the table} -body {
     lakesizer::size::design $base [file join $project build tests no_tables]

@@ -59,6 +59,90 @@ test sizes-2.3 {nfet_03v3_nvt at 0.49 um fails} -body {
     changed {testmirror devices MF1 l} 0.49
 } -returnCodes error -result {device MF1 of testmirror has l 0.49, below the 0.5 um minimum of nfet_03v3_nvt}
 
+test sizes-2.4 {each outer edge of the kit's bins passes, and 10 nm past it fails} -body {
+    set results {}
+    foreach {path inside outside} {
+        {testinverter devices MN1 l} {0.15 20.2} {0.14 20.21}
+        {testinverter devices MP1 l} {0.35 20.2} {0.34 20.21}
+        {testmirror devices MF1 l}   {0.5 0.9}   {0.49 0.91}
+    } {
+        foreach length $inside {
+            lappend results [changed $path $length]
+        }
+        foreach length $outside {
+            catch {changed $path $length} message
+            lappend results $message
+        }
+    }
+    join $results \n
+} -result [join {
+    ok ok
+    {device MN1 of testinverter has l 0.14, below the 0.15 um minimum of nfet_01v8_lvt}
+    {device MN1 of testinverter has l 20.21, above the 20.2 um maximum of nfet_01v8_lvt}
+    ok ok
+    {device MP1 of testinverter has l 0.34, below the 0.35 um minimum of pfet_01v8_lvt}
+    {device MP1 of testinverter has l 20.21, above the 20.2 um maximum of pfet_01v8_lvt}
+    ok ok
+    {device MF1 of testmirror has l 0.49, below the 0.5 um minimum of nfet_03v3_nvt}
+    {device MF1 of testmirror has l 0.91, above the 0.9 um maximum of nfet_03v3_nvt}
+} \n]
+
+test sizes-2.5 {a 40 um device, which ngspice would reject, stops at sizes load} -body {
+    set text [lakesizer::files::read_text [case_path sizes_two_cells.tcl] case]
+    lakesizer::sizes::load [sizes_file long.tcl [string map {{w 2 l 4 units 2 d OUT} {w 2 l 40 units 2 d OUT}} $text]]
+} -returnCodes error -match glob \
+    -result {sizes file */long.tcl: device MN2 of testmirror has l 40, above the 20.2 um maximum of nfet_01v8_lvt}
+
+# A kit whose tt and ss sections take the nfet_01v8_lvt bins with a gap
+proc gap_kit {} {
+    set root [file join $::project build tests sizes kit]
+    set folder [file join $root sky130A libs.tech combined]
+    file delete -force $root
+    file mkdir $folder
+    file copy [case_path library_gap_bins.spice] $folder/sky130.lib.spice
+    file copy [case_path models_gap_bins.spice] $folder/models_gap_bins.spice
+    return $root
+}
+
+test sizes-2.6 {a length in a gap between the kit's bins fails, the edges of the gap pass} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [gap_kit]
+    set one [dict create testnfet [dict create ports {A B} devices [dict create \
+        MN1 {model nfet_01v8_lvt w 2 l 1 units 1 d A g A s B b B}]]]
+} -body {
+    set results {}
+    foreach length {1 1.01 1.99 2} {
+        dict set one testnfet devices MN1 l $length
+        if {[catch {lakesizer::sizes::check_cell $one testnfet} message]} {
+            lappend results $message
+        } else {
+            lappend results ok
+        }
+    }
+    join $results \n
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result [join {
+    ok
+    {device MN1 of testnfet has l 1.01, in the gap from 1 to 2 um between the kit's bins of nfet_01v8_lvt}
+    {device MN1 of testnfet has l 1.99, in the gap from 1 to 2 um between the kit's bins of nfet_01v8_lvt}
+    ok
+} \n]
+
+test sizes-2.7 {spec load names both ranges around a gap} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [gap_kit]
+    set spec [lakesizer::files::read_text [case_path spec_minimal.tcl] case]
+    set spec [lindex $spec 2]
+    dict set spec devices nfet_01v8_lvt
+    dict set spec corners {tt ss}
+    dict set spec cells testcell roles {load {device nfet_01v8_lvt l 1.5}}
+} -body {
+    lakesizer::spec::validate $spec test
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {test: cell testcell role load: key l is 1.5 um, outside 0.15 to 1 or 2 to 20.2 um for nfet_01v8_lvt}
+
 # WIDTH RANGE AND GRID
 test sizes-3.0 {a width of 0.1 um fails} -body {
     changed {testinverter devices MN1 w} 0.1

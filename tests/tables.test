@@ -210,5 +210,255 @@ test tables-polarity-2 {an unknown device has no polarity} -body {
     lakesizer::tables::polarity pfet_01v8_hvt
 } -returnCodes error -match glob -result {unknown device pfet_01v8_hvt*}
 
+# SECTIONS
+
+# A kit folder whose combined library is the given case, or no library at all
+proc fake_kit {name {library ""}} {
+    global scratch
+    set root [file join $scratch $name]
+    set folder [file join $root sky130A libs.tech combined]
+    file mkdir $folder
+    if {$library ne ""} {
+        file copy -force [file join [file dirname $::subset] $library] [file join $folder sky130.lib.spice]
+    }
+    return $root
+}
+
+set tool [file join [file dirname [file dirname [file normalize [info script]]]] bin lakesizer]
+
+# Exit status and output of one lakesizer run, stdout and stderr together
+proc run_tool {args} {
+    set log [file join $::scratch tool.out]
+    set status 0
+    try {
+        exec [info nameofexecutable] $::tool {*}$args >& $log
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set output [string trim [lakesizer::files::read_text $log "lakesizer output"]]
+    file delete $log
+    list $status $output
+}
+
+test tables-section-1 {process sections come from the kit's library, mismatch and Monte Carlo aside} -body {
+    list [lakesizer::tables::sections] \
+        [expr {[lakesizer::tables::sections] eq [lakesizer::corners::processes [lakesizer::corners::sections]]}]
+} -result {{tt sf ff ss fs ll hh hl lh} 1}
+
+test tables-section-2 {a mismatch section is refused before ngspice starts} -body {
+    set folder [file join $scratch mismatch_section]
+    list [catch {lakesizer::tables::build tt_mm 27 {nfet_01v8_lvt 1} $folder} message] $message \
+        [file exists $folder]
+} -match glob -result {1 {corner tt_mm is not a process section of */sky130.lib.spice (sections tt, sf, ff, ss, fs, ll, hh, hl, lh)} 0}
+
+test tables-section-3 {a library without the section fails naming both} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [fake_kit two_sections library_two_sections.spice]
+} -body {
+    set folder [file join $scratch two_sections_out]
+    list [catch {lakesizer::tables::build ff 27 {nfet_01v8_lvt 1} $folder} message] $message \
+        [file exists $folder]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+    file delete -force [file join $scratch two_sections]
+} -match glob -result {1 {corner ff is not a process section of */two_sections/sky130A/libs.tech/combined/sky130.lib.spice (sections tt, ss)} 0}
+
+test tables-section-4 {a kit folder without the library fails naming the file} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [fake_kit no_library]
+} -body {
+    lakesizer::tables::build tt 27 {nfet_01v8_lvt 1} [file join $scratch no_library_out]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+    file delete -force [file join $scratch no_library]
+} -returnCodes error -match glob -result {kit library */no_library/sky130A/libs.tech/combined/sky130.lib.spice is missing}
+
+test tables-section-5 {lakesizer tables prints the sections and refuses a bad -sections value} -body {
+    list [run_tool tables -sections 1] [run_tool tables -sections 2]
+} -result {{0 {tt
+sf
+ff
+ss
+fs
+ll
+hh
+hl
+lh}} {1 {lakesizer: tables option -sections is 2, not 0 or 1}}}
+
+test tables-section-6 {lakesizer tables refuses a section the library lacks and writes nothing} -body {
+    set folder [file join $scratch cli_section]
+    lassign [run_tool tables -spec [file join [file dirname [file dirname $tool]] designs capsensor spec.tcl] \
+        -corner tt_mm -out $folder] status output
+    list $status [string match "lakesizer: corner tt_mm is not a process section of *" $output] \
+        [file exists $folder]
+} -result {1 1 0}
+
+# ROW CHECK
+
+# One table row in column order. Columns the check does not read get
+# plausible filler.
+proc row {device l vsb vds vgs id_w gm_id vth} {
+    set values [dict create device $device l $l vsb $vsb vds $vds vgs $vgs id_w $id_w gm_id $gm_id \
+        gm_gds 50 gmb_gm 0.2 vth $vth cgg_w 1e-15 cgs_w 7e-16 cgd_w 1e-18 cgb_w 3e-16 vdsat 0.1]
+    lmap column $lakesizer::tables::columns {dict get $values $column}
+}
+
+proc good_rows {} {
+    list [row nfet_01v8_lvt 1 0 0.6 0 1e-12 30 0.45] \
+        [row nfet_01v8_lvt 1 0 0.6 0.6 1e-7 15 0.45] \
+        [row nfet_01v8_lvt 1 0 0.6 1.2 1e-5 3 0.45] \
+        [row pfet_01v8_lvt 2 0 -0.6 0 1e-13 30 -0.5] \
+        [row pfet_01v8_lvt 2 0 -0.6 -0.6 2e-8 14 -0.5] \
+        [row pfet_01v8_lvt 2 0 -0.6 -1.2 3e-6 4 -0.5]
+}
+
+proc check {rows {temperature 27}} {
+    lakesizer::tables::check_rows $rows {{nfet_01v8_lvt 1 10} {pfet_01v8_lvt 2 10}} \
+        {vds 0.6 vsb 0} $temperature "table tt $temperature C"
+}
+
+# Good rows with the row at index replaced
+proc changed {index args} {
+    lreplace [good_rows] $index $index [row {*}$args]
+}
+
+test tables-rows-1 {rows of an nMOS and a pMOS curve pass} -body {
+    check [good_rows]
+} -result {}
+
+test tables-rows-2 {a device whose curve is missing fails naming it} -body {
+    check [lrange [good_rows] 0 2]
+} -returnCodes error -result {table tt 27 C: pfet_01v8_lvt l 2 has no curve at vsb 0 vds -0.6}
+
+test tables-rows-3 {gm/ID just under q/kT at 27 C passes and just over fails} -body {
+    list [check [changed 0 nfet_01v8_lvt 1 0 0.6 0 1e-12 38.66 0.45]] \
+        [catch {check [changed 0 nfet_01v8_lvt 1 0 0.6 0 1e-12 38.67 0.45]} message] $message
+} -result {{} 1 {table tt 27 C: nfet_01v8_lvt l 1 vsb 0 vds 0.6 vgs 0: gm_id 38.67 is outside 0 to 38.66 1/V (q/kT)}}
+
+test tables-rows-4 {the q/kT limit follows the temperature} -body {
+    set rows [changed 0 nfet_01v8_lvt 1 0 0.6 0 1e-12 45 0.45]
+    list [check $rows -40] [catch {check $rows 27}]
+} -result {{} 1}
+
+test tables-rows-5 {zero gm/ID, zero current and nan fail} -body {
+    lmap rows [list [changed 1 nfet_01v8_lvt 1 0 0.6 0.6 1e-7 0 0.45] \
+                   [changed 1 nfet_01v8_lvt 1 0 0.6 0.6 0 15 0.45] \
+                   [changed 1 nfet_01v8_lvt 1 0 0.6 0.6 1e-7 nan 0.45]] {
+        catch {check $rows} message
+        lindex [split $message :] end
+    }
+} -result {{ gm_id 0 is outside 0 to 38.66 1/V (q/kT)} { id_w 0 is not a positive current density} { gm_id "nan" is not a finite number}}
+
+test tables-rows-6 {a pMOS threshold with the nMOS sign fails} -body {
+    check [changed 4 pfet_01v8_lvt 2 0 -0.6 -0.6 2e-8 14 0.5]
+} -returnCodes error -result {table tt 27 C: pfet_01v8_lvt l 2 vsb 0 vds -0.6 vgs -0.6: vth 0.5 is outside the swept VGS (0 to -1.2 V)}
+
+test tables-rows-7 {a threshold on the end of the sweep passes and just past it fails} -body {
+    list [check [changed 1 nfet_01v8_lvt 1 0 0.6 0.6 1e-7 15 1.2]] \
+        [catch {check [changed 1 nfet_01v8_lvt 1 0 0.6 0.6 1e-7 15 1.201]}]
+} -result {{} 1}
+
+test tables-rows-8 {a current that falls over the sweep fails, one that rises passes} -body {
+    set falling [changed 2 nfet_01v8_lvt 1 0 0.6 1.2 1e-13 3 0.45]
+    list [catch {check $falling} message] $message
+} -result {1 {table tt 27 C: nfet_01v8_lvt l 1 vsb 0 vds 0.6: id_w falls from 1e-12 to 1e-13 A/um over the VGS sweep}}
+
+# SECOND SIMULATION
+
+# Each device at one bias in the kit's signs. The .op deck puts the source
+# away from ground, so the nodes carry the signs that the sweep only implies.
+set points {
+    nfet_01v8_lvt {subckt sky130_fd_pr__nfet_01v8_lvt kind n l 4 vgs 0.6 vds 0.6 vsb 0.2}
+    pfet_01v8_lvt {subckt sky130_fd_pr__pfet_01v8_lvt kind p l 2 vgs -0.6 vds -0.6 vsb -0.2}
+    nfet_03v3_nvt {subckt sky130_fd_pr__nfet_03v3_nvt kind n l 0.6 vgs 0.2 vds 0.6 vsb 0.2}
+}
+
+# Both runs solve the same model at the same bias, so they differ only by
+# ngspice's convergence tolerance (reltol 1e-3) and the table's six digits.
+# 2 % on ID/W and gm/ID and 2 mV on the threshold leave room for that and
+# still catch a factor of two or a flipped sign.
+set tolerance {id_w {relative 0.02} gm_id {relative 0.02} vth {absolute 0.002}}
+
+# Built once, at tt and 27 C, with one length a device
+proc reference_table {} {
+    global scratch points reference
+    if {![info exists reference]} {
+        set lengths [dict map {device point} $points {dict get $point l}]
+        set path [lakesizer::tables::build tt 27 $lengths [file join $scratch second reference] \
+            vds 0.6 vsb {0 0.2}]
+        set reference [lakesizer::tables::load $path]
+    }
+    return $reference
+}
+
+# ID/W, gm/ID and the threshold of one device from its own .op, in the kit's signs
+proc single_op {device width} {
+    global scratch points
+    dict with points $device {}
+    set source [expr {$kind eq "p" ? 1.5 : 0.3}]
+    set vector "@m.xm.m$subckt"
+    set lines [list "single $device at one bias" ".lib [lakesizer::kit::library] tt" ".temp 27" \
+        "vs s 0 $source" \
+        "vg g 0 [expr {$source + $vgs}]" \
+        "vd d 0 [expr {$source + $vds}]" \
+        "vb b 0 [expr {$source - $vsb}]" \
+        "xm d g s b $subckt w=$width l=$l" \
+        ".control" "save $vector\[id\] $vector\[gm\] $vector\[vth\]" "op"]
+    foreach quantity {id gm vth} {
+        lappend lines "let $quantity = $vector\[$quantity\]"
+    }
+    lappend lines "print id gm vth" ".endc" ".end"
+    set log [lakesizer::ngspice::run [file join $scratch second op_$device] op [join $lines \n]]
+    set values [lakesizer::ngspice::values $log]
+    foreach quantity {id gm vth} {
+        if {![dict exists $values $quantity]} {
+            error "no $quantity in the .op log of $device"
+        }
+    }
+    set id [expr {abs([dict get $values id])}]
+
+    # ngspice gives a pMOS threshold as a positive magnitude
+    set vth [dict get $values vth]
+    if {$kind eq "p"} {
+        set vth [expr {-$vth}]
+    }
+    dict create id_w [expr {$id / $width}] gm_id [expr {[dict get $values gm] / $id}] vth $vth
+}
+
+proc verdict {name table op} {
+    lassign [dict get $::tolerance $name] kind limit
+    set difference [expr {abs($table - $op)}]
+    if {$kind eq "relative"} {
+        set difference [expr {$difference / abs($op)}]
+    }
+    expr {$difference <= $limit ? "ok" : "$name table $table op $op"}
+}
+
+test tables-verdict-1 {2 % on ID/W passes just inside and fails just past, either side} -body {
+    list [verdict id_w 1.0199e-7 1e-7] [verdict id_w 0.9801e-7 1e-7] \
+        [verdict id_w 1.0201e-7 1e-7] [verdict id_w 0.9799e-7 1e-7]
+} -result {ok ok {id_w table 1.0201e-7 op 1e-7} {id_w table 0.9799e-7 op 1e-7}}
+
+test tables-verdict-2 {2 mV on the threshold, and a flipped sign} -body {
+    list [verdict vth -0.5219 -0.5200] [verdict vth -0.5221 -0.5200] [verdict vth 0.52 -0.52]
+} -result {ok {vth table -0.5221 op -0.5200} {vth table 0.52 op -0.52}}
+
+test tables-verdict-3 {a factor of two in gm/ID fails} -body {
+    verdict gm_id 30 15
+} -result {gm_id table 30 op 15}
+
+foreach device [dict keys $points] {
+    test tables-op-$device "table entries of $device at tt agree with its own .op" -constraints ngspice -body {
+        set table [reference_table]
+        dict with points $device {}
+        set op [single_op $device [dict get $table meta width]]
+        lmap name {id_w gm_id vth} {
+            verdict $name [lakesizer::tables::lookup $table $device $l $vsb $vds vgs $vgs $name] \
+                [dict get $op $name]
+        }
+    } -result {ok ok ok}
+}
+file delete -force [file join $scratch second]
+
 cleanupTests
 file delete -force $scratch

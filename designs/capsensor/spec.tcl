@@ -54,3 +54,19 @@ dict set spec divider vramp vdd             ;# V, or vdd for a sawtooth from 0 V
 dict set spec divider base_pulse 50e-6      ;# s
 dict set spec divider sensitivity 5e7       ;# s/F (50 ns/fF)
 dict set spec divider step {5e-15 2e-15}    ;# F
+
+# PREDICTION TOLERANCES
+# ratio R passes a measurement within a factor R of the prediction, either
+# way and with the same sign; abs A passes a difference of at most A in the
+# figure's unit
+dict set spec tolerances id           {ratio 1.25}  ;# uA
+dict set spec tolerances vgs          {abs 0.03}    ;# V
+dict set spec tolerances vds          {abs 0.05}    ;# V
+dict set spec tolerances vth          {abs 0.03}    ;# V
+dict set spec tolerances vov          {abs 0.03}    ;# V
+dict set spec tolerances node         {abs 0.05}    ;# V
+dict set spec tolerances offset_sigma {ratio 1.3}   ;# mV
+dict set spec tolerances pair_share   {abs 0.1}
+dict set spec tolerances delay        {ratio 2}     ;# ns
+dict set spec tolerances current      {ratio 1.15}  ;# uA
+dict set spec tolerances sense_charge {ratio 1.6}   ;# fF

@@ -32,8 +32,12 @@ First review
        signs, converted when the table is written. Predicted bias points
        carry the signed threshold.
      - ``tests/tables.test`` (tables-sign-1 to tables-sign-3, tables-signs-1
-       and -2). The predicted-versus-measured check and its fault are open
-       (``lakesizer:stage:compare``, ``lakesizer:fault:pfet_threshold_sign``).
+       and -2, and tables-op-DEVICE, which hold one ID/W, gm/ID and threshold
+       entry of each device type against its own ``.op``).
+       ``make check-predicted`` holds every device's signed threshold and
+       VGS minus threshold at the trip point against an ngspice ``.op`` at
+       the six binding corners, and the planted fault
+       ``pfet_threshold_sign`` is caught by it in the sign-off run.
    * - R2
      - Base and stepped pulses from different mismatch draws give a step
        sigma of 400 to 570 ns at ss 1.0 V.
@@ -86,8 +90,10 @@ First review
      - medium
      - Larger units, the effective C2 centred near 490 fF, and crossing
        corners named as a transistor section plus a passive corner.
-     - Not built yet (``lakesizer:cell:capacitor_pair``). See S1, which
-       changes the unit size.
+     - The spec validator accepts a transistor section with res and cap
+       both low or both high (``tests/spec.test``, spec-6.4 and on). The
+       array is not built yet (``lakesizer:cell:capacitor_pair``). See S1,
+       which changes the unit size.
    * - R9
      - With 100 fC per event and 300 ns of dead time, the rate bends 6.4 %
        from its line at 100 nA.

@@ -1,6 +1,6 @@
 # lake-sizer
 
-lake-sizer sizes SKY130 low-threshold analog cells for a supply of 1.0 to 1.2 V. A design starts as a spec dict (`designs/NAME/spec.tcl`). The tool sweeps the kit's devices in ngspice to build its own gm/ID, gm/gds and ID/W tables, sizes each device role by gm/ID from those tables, and writes SPICE netlists and Magic Tcl layout scripts. Magic turns the scripts into layouts, and `signoff` checks them and measures every row of the specification on the extracted netlists.
+lake-sizer sizes SKY130 low-threshold analog cells for a supply of 1.0 to 1.2 V. A design starts as a spec dict (`designs/NAME/spec.tcl`). The tool sweeps the kit's devices in ngspice to build its own gm/ID, gm/gds and ID/W tables, sizes each device role by gm/ID from those tables, and writes SPICE netlists and Magic Tcl layout scripts. It predicts the comparator's bias points and figures from the same tables and holds every prediction against an ngspice measurement. Magic turns the scripts into layouts, and `signoff` checks them and measures every row of the specification on the extracted netlists.
 
 The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, has a folded first stage and is built, DRC and LVS clean, and meets its offset, current, SENSE charge and power-up rows after extraction. Its delay and its area are not met yet and stand in `signoff/pending` with their attempts (`reports/capsensor_comparator.md`). The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
 
@@ -9,17 +9,17 @@ The first proof block is the capacitance-to-time sensor of Design of Integrated 
 | command | what it does |
 |---|---|
 | `make` | main job: tables, Pelgrom coefficients, sizes, netlists, layouts, the divider equations, the SENSE charge, the offset split, and `signoff run` on every configuration |
-| `make test` | every test: the tcltest suite, the main job, and the pending list printed before and after |
+| `make test` | every test: the tcltest suite, the main job, the predicted-against-measured check, and the pending list printed before and after |
 
 On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project uses from Debian (make, patch, diffutils, rsync, tcl, tcllib) and then runs `make test` with an empty HOME.
 
 PDK_ROOT must be set to the folder that holds sky130A before `make` or `lakesizer` is run. Machines of the `chip` kind set it to `/opt/pdk`. The tool stops with a message when it is not set, and only `.ci/run` falls back to `/opt/pdk` on its own.
 
-On this machine (8 cores), in a clean clone of commit ace640c, `.ci/run`, which runs `make test`, took 4 min 18 s (12 min 53 s of user time). The sign-off run with its planted fault takes about a minute of that. `make` alone was last timed on commit be2d2bd (3 min 26 s), before the folded comparator.
+On this machine (8 cores), in a clean clone of commit 96d8f84, `.ci/run`, which runs `make test`, took 10 min 34 s (26 min 46 s of user time). The sign-off run's two planted faults take about 4.5 minutes of that, because the threshold-sign fault rebuilds the tables and runs a sign-off of its own. `make` alone was last timed on commit be2d2bd (3 min 26 s), before the folded comparator.
 
 | target | output |
 |---|---|
-| `make tables` | `build/tables/CORNER_27.tsv` for tt, ss and ff, and `ff_85.tsv` and `ss_-40.tsv` for the two crossings, one ngspice process a table |
+| `make tables` | `build/tables/SECTION_27.tsv` for every transistor section of the kit's library (tt, sf, ff, ss, fs, ll, hh, hl and lh), and `ff_85.tsv` and `ss_-40.tsv` for the two crossings, one ngspice process a table, up to eight side by side. Sizing reads tt, and the headroom check tt, ss, ff and the crossings. |
 | `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length |
 | `make sizes` | `build/capsensor/sizes.tcl` |
 | `make headroom` | `build/capsensor/headroom.tsv`, the saturation margin of every device of the comparator's first stage at the six binding corners and the two crossings, with SENSE at 0 V and at VTEST, from node voltages solved on the tables. It fails when a margin is below zero, and the netlists and layouts are not written until it passes. |
@@ -29,6 +29,8 @@ On this machine (8 cores), in a clean clone of commit ace640c, `.ci/run`, which 
 | `make sense` | `build/capsensor/sense_charge.tsv`, the charge that the comparator takes on SENSE at the six binding corners and the two crossings, one ngspice process a corner |
 | `make split` | `build/capsensor/offset_split.tsv`, the pair's share of the offset variance; fails below 0.85 |
 | `make signoff` | `signoff run` on every configuration |
+| `make predict` | `build/capsensor/predicted.tsv` and `reports/capsensor_predicted.md`: every device's current, VGS, VDS, signed threshold and VGS minus threshold and the node voltages at the trip point of the six binding corners, the offset and pair share, the delay at ss 1.0 V, the supply current and the SENSE charge, each with its equation or table and its tolerance from the spec |
+| `make check-predicted` | `lakesizer compare`: each predicted figure against its measurement (an `.op` of the schematic at the trip point, `make split`, or the sign-off run's `report.json`), written to `reports/capsensor_measured_vs_predicted.md`. It fails on a figure outside its tolerance unless `signoff/pending` lists it, on a missing or garbled measurement, and on a sign-off report made from other inputs than the tree's. |
 | `make check-sense` | `lakesizer sense-check` after `make signoff`, which fails unless the extracted SENSE charge at tt 1.0 V lies within 0.8 to 1.6 times the schematic one of `make sense` |
 | `make unit` | the tcltest suite alone |
 | `make benchmark` | `build/tables/benchmark.txt`, a table built in one deck against one run per bias point |

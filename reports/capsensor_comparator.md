@@ -154,6 +154,20 @@ The shortest benches were run once, outside CI, on the extracted comparator with
 
 The systematic offset at ff, 85 C and 1.0 V is -0.29 mV, against -6.3 mV for the first design, because the folded stage keeps its gain there. The delay misses the 500 ns of comparator_delay at every crossing, for the reason given above.
 
+## Predicted against measured
+
+`make predict` writes 592 figures for the committed comparator from the tables: the current, VGS, VDS, signed threshold and VGS minus threshold of all 17 devices and ten node voltages at the trip point of each binding corner, and the cell figures below. `make check-predicted` pairs each with its measurement (an ngspice `.op` of the schematic on the offset bench's servo, `make split`, or the sign-off run) and writes `reports/capsensor_measured_vs_predicted.md`. In the run that wrote the committed report, 545 figures lie within the spec's tolerance and 47 miss. Each miss is listed in `signoff/pending` under `lakesizer:predict:` with its reason.
+
+| figure | predicted | measured | tolerance |
+|---|---|---|---|
+| offset sigma, six corners | 2.451 mV | 2.798 to 2.869 mV | ratio 1.3 |
+| pair share, six corners | 0.860 | 0.957 to 0.995 (40 samples) | abs 0.1, five corners listed |
+| delay at ss 1.0 V | 1312.2 ns | 2146 ns | ratio 2 |
+| current at tt 1.2 V | 4.0 uA | 3.919 uA | ratio 1.15 |
+| SENSE charge, eight corners | 12.45 to 28.17 fF | 20.91 to 37.31 fF | ratio 1.6, ss_1v2_m40c listed |
+
+The bias-point misses come from the tables' 10 um reference width. The native MNCB (0.42 um) is predicted about 50 mV high in VGS and threshold, and the pair and the inverter's pMOS about 35 to 60 mV high in threshold magnitude. The cascodes' VDS carry the node errors of X and B. A threshold read with the wrong sign misses by about 0.8 V at every pMOS device, and the planted fault `pfet_threshold_sign` is caught that way in the sign-off run.
+
 ## Tables and benchmark
 
 `lakesizer tables` builds one table a corner in one ngspice process: tt, ss and ff at 27 C, and ff at 85 C and ss at -40 C for the crossings. The grid now holds VDS from 0.05 V and VSB up to 0.6 V (for the native at NB), and the model's vdsat, 16,092 rows a table. The benchmark below is from the earlier grid (commit d7682e8) and was not run again.
@@ -167,4 +181,4 @@ The systematic offset at ff, 85 C and 1.0 V is -0.29 mV, against -6.3 mV for the
 
 ## CI time
 
-The `.ci/run` on a clean clone of main at commit ace640c, with the shared lock beside it, took 4 minutes 18 s on 8 cores (12 min 53 s of user time). The sign-off run with its fault took about a minute of that, after the offset bench moved to the servo. With the swept offset bench the sign-off run alone took 15 min 47 s and 120 core-minutes (run of this issue's work before the change). On 2 cores we estimate 7 to 8 minutes from the user time, which was not run.
+The `.ci/run` on a clean clone of main at commit 96d8f84, with the shared lock beside it, took 10 min 34 s on 8 cores (26 min 46 s of user time). The sign-off run's faults check took 268 s of that, most of it for `pfet_threshold_sign`, whose patched copy rebuilds the tables, sizes, SENSE charge and offset split and runs its own sign-off of the spec rows before `lakesizer compare` fails. Before the prediction stage (commit d0b052f) the same run took 4 min 13 s (12 min 17 s of user time). With the swept offset bench of an earlier build the sign-off run alone took 15 min 47 s and 120 core-minutes. On 2 cores we estimate about 15 minutes from the user time, which was not run.

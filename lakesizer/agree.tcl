@@ -1,5 +1,3 @@
-package require csv
-
 namespace eval lakesizer::agree {
     variable row comparator_sense_charge
     # The extracted comparator carries its own wiring on INP, which puts the
@@ -14,43 +12,19 @@ namespace eval lakesizer::agree {
 # The extracted figure of a row at one corner, from signoff's spec/values.csv.
 # report.json keeps only the worst corner of a row, so it is not read.
 proc lakesizer::agree::signoff_figure {path row corner} {
-    set text [lakesizer::files::read_text $path "sign-off figures"]
-    set header ""
     set extracted {}
     set schematic 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
+    foreach entry [lakesizer::compare::signoff_lines $path] {
+        if {[dict get $entry row] ne $row || [dict get $entry where] ne $corner} {
             continue
         }
-        set fields [::csv::split $line]
-        if {$header eq ""} {
-            set header $fields
-            foreach name {row where value netlist} {
-                set column($name) [lsearch -exact $header $name]
-                if {$column($name) < 0} {
-                    error "sign-off figures $path have no column $name"
-                }
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            error "sign-off figures $path line $number: [llength $fields] fields, expected [llength $header]"
-        }
-        if {[lindex $fields $column(row)] ne $row || [lindex $fields $column(where)] ne $corner} {
-            continue
-        }
-        if {[lindex $fields $column(netlist)] ne "layout"} {
+        if {[dict get $entry netlist] ne "layout"} {
             incr schematic
             continue
         }
-        lappend extracted [list $number [lindex $fields $column(value)]]
+        lappend extracted $entry
     }
 
-    if {$header eq ""} {
-        error "sign-off figures $path are empty"
-    }
     if {[llength $extracted] == 0 && $schematic} {
         error "sign-off figures $path hold $row at $corner only from the schematic, not the extracted netlist"
     }
@@ -60,8 +34,8 @@ proc lakesizer::agree::signoff_figure {path row corner} {
     if {[llength $extracted] > 1} {
         error "sign-off figures $path hold $row at $corner [llength $extracted] times"
     }
-    lassign [lindex $extracted 0] number value
-    return [charge $value "sign-off figures $path line $number"]
+    set entry [lindex $extracted 0]
+    return [charge [dict get $entry value] "sign-off figures $path line [dict get $entry line]"]
 }
 
 # SCHEMATIC FIGURE

@@ -335,15 +335,12 @@ proc lakesizer::compare::check_inputs {report root} {
     }
 }
 
-# Per-corner figures of the asked spec rows from spec/values.csv, as a dict of
-# row -> corner -> {value unit line}. The corner is the first word of where.
-# Figures of the extracted netlist are taken, and a row that the file holds
-# only from the schematic is refused.
-proc lakesizer::compare::signoff_values {path rows} {
+# Lines of signoff's spec/values.csv as dicts of row, where, value, unit,
+# netlist and line, after the header and field counts are checked
+proc lakesizer::compare::signoff_lines {path} {
     set text [lakesizer::files::read_text $path "sign-off figures"]
     set header ""
-    set found [dict create]
-    set schematic [dict create]
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -364,26 +361,42 @@ proc lakesizer::compare::signoff_values {path rows} {
         if {[llength $fields] != [llength $header]} {
             error "sign-off figures $path line $number: [llength $fields] fields, expected [llength $header]"
         }
-        set row [lindex $fields $column(row)]
+        set entry [dict create line $number]
+        foreach name {row where value unit netlist} {
+            dict set entry $name [lindex $fields $column($name)]
+        }
+        lappend lines $entry
+    }
+    if {$header eq ""} {
+        error "sign-off figures $path are empty"
+    }
+    return $lines
+}
+
+# Per-corner figures of the asked spec rows from spec/values.csv, as a dict of
+# row -> corner -> {value unit line}. The corner is the first word of where.
+# Figures of the extracted netlist are taken, and a row that the file holds
+# only from the schematic is refused.
+proc lakesizer::compare::signoff_values {path rows} {
+    set found [dict create]
+    set schematic [dict create]
+    foreach entry [signoff_lines $path] {
+        dict with entry {}
         if {$row ni $rows} {
             continue
         }
-        if {![regexp {^([^\s,]+)} [lindex $fields $column(where)] -> corner]} {
-            error "sign-off figures $path line $number: where '[lindex $fields $column(where)]' names no corner"
+        if {![regexp {^([^\s,]+)} $where -> corner]} {
+            error "sign-off figures $path line $line: where '$where' names no corner"
         }
-        if {[lindex $fields $column(netlist)] ne "layout"} {
+        if {$netlist ne "layout"} {
             dict set schematic $row 1
             continue
         }
         if {[dict exists $found $row $corner]} {
             error "sign-off figures $path hold $row at $corner twice (lines\
-                [dict get $found $row $corner line] and $number)"
+                [dict get $found $row $corner line] and $line)"
         }
-        dict set found $row $corner [dict create value [lindex $fields $column(value)] \
-            unit [lindex $fields $column(unit)] line $number]
-    }
-    if {$header eq ""} {
-        error "sign-off figures $path are empty"
+        dict set found $row $corner [dict create value $value unit $unit line $line]
     }
     foreach row $rows {
         if {[dict exists $found $row]} {

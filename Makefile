@@ -149,7 +149,7 @@ pending:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: pending unit sense split equations signoff check-sense check-predicted
+test: pending unit tables sense split equations signoff check-sense check-predicted
 	@$(MAKE) --no-print-directory pending
 
 benchmark:

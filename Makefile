@@ -3,19 +3,20 @@ LAKESIZER := $(TCLSH) bin/lakesizer
 SPEC := designs/capsensor/spec.tcl
 CORNERS := tt ss ff
 TABLES := $(CORNERS:%=build/tables/%_27.tsv)
-CROSSING_TABLES := build/tables/ff_85.tsv build/tables/ss_-40.tsv
+CROSSING_TABLES := build/tables/ff_85.tsv build/tables/ss_-40.tsv build/tables/ss_85.tsv
 PELGROM := build/tables/pelgrom_tt.tsv
 SIZES := build/capsensor/sizes.tcl
 HEADROOM := build/capsensor/headroom.tsv
+STATE := build/capsensor/comparator_state.tsv
 CELLS := capsensor_comparator
 FRESH := $(CELLS:%=build/views/cells/%.spice) $(CELLS:%=build/views/layout/%.tcl)
 GDS := $(CELLS:%=build/layout/%.gds)
 CONFIGS := signoff/capsensor.toml
 
-.PHONY: all test unit tables pelgrom sizes headroom sense split equations views fresh gds signoff check-sense pending benchmark clean
+.PHONY: all test unit tables pelgrom sizes headroom state sense split equations views fresh gds signoff check-sense check-met check-trim pending benchmark clean
 .DELETE_ON_ERROR:
 
-all: tables equations sense split signoff
+all: tables equations sense split state signoff
 
 # CHARACTERISATION
 # Besides the sizing corners and the crossings, every process section of the
@@ -32,12 +33,15 @@ tables:
 build/tables/%_27.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
 	$(LAKESIZER) tables -spec $(SPEC) -corner $* -temp 27 -out build/tables
 
-# The two crossings run at their own temperature
+# The crossings run at their own temperature
 build/tables/ff_85.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
 	$(LAKESIZER) tables -spec $(SPEC) -corner ff -temp 85 -out build/tables
 
 build/tables/ss_-40.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
 	$(LAKESIZER) tables -spec $(SPEC) -corner ss -temp -40 -out build/tables
+
+build/tables/ss_85.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
+	$(LAKESIZER) tables -spec $(SPEC) -corner ss -temp 85 -out build/tables
 
 pelgrom: $(PELGROM)
 
@@ -49,12 +53,12 @@ equations: build/capsensor/equations.tsv
 
 # The effective C2 is centred at 490 fF, under the solved 500 fF, because the
 # step rises faster at cap-low than it falls at cap-high. The trim beside C2,
-# its margins and the steps at the eight SENSE charge corners are written to
-# build/capsensor/trim.tsv, a second table beside equations.tsv.
+# its margins and the steps at every SENSE charge point and passive corner
+# are written to build/capsensor/trim.tsv, a second table beside equations.tsv.
 build/capsensor/equations.tsv: $(SPEC) build/capsensor/sense_charge.tsv signoff/capsensor.limits.toml \
-		lakesizer/equations.tcl lakesizer/sense.tcl lakesizer/spec.tcl
+		signoff/capsensor.toml lakesizer/equations.tcl lakesizer/sense.tcl lakesizer/spec.tcl
 	$(LAKESIZER) equations -spec $(SPEC) -parasitic 50e-15 -target 490e-15 -units "62.5 100 125" \
-		-charges build/capsensor/sense_charge.tsv -out $@
+		-charges build/capsensor/sense_charge.tsv -config signoff/capsensor.toml -out $@
 
 # SIZING AND VIEWS
 sizes: $(SIZES)
@@ -64,8 +68,17 @@ $(SIZES): $(TABLES) $(PELGROM) $(SPEC) lakesizer/size.tcl
 
 headroom: $(HEADROOM)
 
-$(HEADROOM): $(SIZES) $(TABLES) $(CROSSING_TABLES) $(SPEC) lakesizer/headroom.tcl lakesizer/tables.tcl
-	$(LAKESIZER) headroom -spec $(SPEC) -sizes $(SIZES) -tables build/tables -out $@
+# The follower state at SENSE = 0 V and the trip point of every corner, from
+# the tables, are written beside the margins
+$(HEADROOM) $(STATE) &: $(SIZES) $(TABLES) $(CROSSING_TABLES) $(SPEC) lakesizer/headroom.tcl lakesizer/tables.tcl \
+		lakesizer/sense.tcl
+	$(LAKESIZER) headroom -spec $(SPEC) -sizes $(SIZES) -tables build/tables -out $(HEADROOM) -state $(STATE)
+
+# The same state from an ngspice .op of the schematic at every corner
+state: build/capsensor/comparator_state_op.tsv
+
+build/capsensor/comparator_state_op.tsv: $(SIZES) lakesizer/state.tcl lakesizer/sense.tcl lakesizer/netlist.tcl
+	$(LAKESIZER) state -sizes $(SIZES) -cell capsensor_comparator -out $@
 
 sense: build/capsensor/sense_charge.tsv
 
@@ -103,9 +116,16 @@ SIGNOFF_ARGS ?=
 $(SIGNOFF_REPORT):
 	signoff run signoff/capsensor.toml --only spec $(SIGNOFF_ARGS)
 
-check-predicted: $(PREDICTED) build/capsensor/offset_split.tsv $(SIGNOFF_REPORT)
+# Schematic delay at ss 1.0 V, the second measurement of the predicted delay
+SCHEMATIC_DELAY := build/signoff/capsensor.sim.overdrive/spec/values.csv
+
+$(SCHEMATIC_DELAY): cells/capsensor_comparator.spice benches/overdrive.sp
+	signoff sim signoff/capsensor.toml overdrive --corner ss_1v0 --schematic
+
+check-predicted: $(PREDICTED) build/capsensor/offset_split.tsv $(SIGNOFF_REPORT) $(SCHEMATIC_DELAY)
 	$(LAKESIZER) compare -predicted $(PREDICTED) -signoff $(SIGNOFF_REPORT) \
 		-values build/signoff/capsensor/spec/values.csv -split build/capsensor/offset_split.tsv \
+		-schematic-values $(SCHEMATIC_DELAY) \
 		-netlist cells/capsensor_comparator.spice -out reports/capsensor_measured_vs_predicted.md
 
 # Sign-off compares these with the committed views ([[rebuilt]])
@@ -141,6 +161,18 @@ check-sense: signoff build/capsensor/sense_charge.tsv
 	$(LAKESIZER) sense-check -values build/signoff/capsensor/spec/values.csv \
 		-table build/capsensor/sense_charge.tsv -corner tt_1v0
 
+# The trim sized again from the extracted SENSE charge of the sign-off run,
+# at the binding combinations chosen from the schematic charge points
+check-trim: signoff build/capsensor/sense_charge.tsv
+	$(LAKESIZER) equations -spec $(SPEC) -parasitic 50e-15 -target 490e-15 -units "62.5 100 125" \
+		-charges build/capsensor/sense_charge.tsv -config signoff/capsensor.toml \
+		-extracted build/signoff/capsensor/spec/values.csv -out build/capsensor/equations.tsv \
+		-trim-out build/capsensor/trim_extracted.tsv
+
+# Rows that a landed sign-off run has met must still pass and stay off the pending list
+check-met: signoff
+	$(LAKESIZER) met -list signoff/met -report $(SIGNOFF_REPORT) -pending signoff/pending
+
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
@@ -149,7 +181,7 @@ pending:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: pending unit tables sense split equations signoff check-sense check-predicted
+test: pending unit tables sense split state equations signoff check-met check-sense check-trim check-predicted
 	@$(MAKE) --no-print-directory pending
 
 benchmark:

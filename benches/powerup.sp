@@ -27,6 +27,16 @@ tran 10n 30u
 meas tran vdd_end find v(VDD) at=30u
 let half = vdd_end/2
 meas tran glitch_v max v(OUT) from=0 to=10u
+meas tran glitch_at max_at v(OUT) from=0 to=10u
+let glitch_at_us = glitch_at*1e6
+
+* GLITCH LENGTH
+* OUT counts as high while it is above half of the supply it has at that
+* moment and the supply is above 0.3 V, where an inverter downstream can
+* switch. glitch_us is the time it spends there before SENSE first steps up.
+let high = (v(OUT) gt 0.5*v(VDD)) and (v(VDD) gt 0.3)
+meas tran glitch_s integ high from=0 to=20u
+let glitch_us = glitch_s*1e6
 meas tran out_ramp_end find v(OUT) at=10u
 meas tran out_lowest min v(OUT) from=10u to=20u
 meas tran out_low find v(OUT) at=19.9u
@@ -34,7 +44,7 @@ meas tran out_high find v(OUT) at=24.9u
 meas tran out_end find v(OUT) at=30u
 meas tran idd_end avg i(vdd) from=29u to=30u
 let idd_end_ua = -idd_end*1e6
-print glitch_v out_low out_high out_end idd_end_ua
+print glitch_v glitch_at_us glitch_us out_low out_high out_end idd_end_ua
 
 let ok = 0
 if out_low < half and out_high > half

@@ -15,6 +15,9 @@ namespace eval lakesizer::compare {
         current      comparator_current
         sense_charge comparator_sense_charge
     }
+    variable schematic_rows {
+        delay comparator_delay
+    }
     variable binding {tt_1v0 tt_1v2 ss_1v0 ss_1v2 ff_1v0 ff_1v2}
     variable cell_figures [list offset_sigma $binding pair_share $binding delay ss_1v0 current tt_1v2 \
         sense_charge [dict keys $lakesizer::sense::corners]]
@@ -205,8 +208,10 @@ proc lakesizer::compare::listed {pending figure item} {
 
 # EVALUATION
 
-# measured is a dict of {corner figure item} -> {value run where}. Returns the
-# judged rows and the problems, each of which fails the comparison.
+# measured is a dict of {corner figure item} -> list of {value run where},
+# and a figure with several measurements is judged against each of them.
+# Returns the judged rows and the problems, each of which fails the
+# comparison.
 proc lakesizer::compare::evaluate {rows measured pending} {
     set results {}
     set problems {}
@@ -217,37 +222,39 @@ proc lakesizer::compare::evaluate {rows measured pending} {
         set item [dict get $row item]
         set name "$corner $figure $item"
         set key [list $corner $figure $item]
-        if {![dict exists $measured $key]} {
+        if {![dict exists $measured $key] || [llength [dict get $measured $key]] == 0} {
             dict set row result "no measurement"
             dict set row run ""
             lappend results $row
             lappend problems "$name has no measurement"
             continue
         }
-        set measure [dict get $measured $key]
-        set value [dict get $measure value]
-        dict set row run [dict get $measure run]
-        dict set row measured $value
-        if {![lakesizer::sense::is_number $value]} {
-            dict set row result "not a number"
-            lappend results $row
-            lappend problems "$name: measurement '$value' from [dict get $measure where] is not a number"
-            continue
-        }
+        foreach measure [dict get $measured $key] {
+            set judged $row
+            set value [dict get $measure value]
+            dict set judged run [dict get $measure run]
+            dict set judged measured $value
+            if {![lakesizer::sense::is_number $value]} {
+                dict set judged result "not a number"
+                lappend results $judged
+                lappend problems "$name: measurement '$value' from [dict get $measure where] is not a number"
+                continue
+            }
 
-        set judged [judge [dict get $row predicted] $value [dict get $row tolerance]]
-        set row [dict merge $row [dict remove $judged pass]]
-        if {[dict get $judged pass]} {
-            dict set row result pass
-        } elseif {[set pending_key [listed $pending $figure $item]] ne ""} {
-            dict set row result "listed miss"
-            dict set row pending $pending_key
-            dict incr covered $pending_key
-        } else {
-            dict set row result miss
-            lappend problems [miss_text $row]
+            set judgement [judge [dict get $row predicted] $value [dict get $row tolerance]]
+            set judged [dict merge $judged [dict remove $judgement pass]]
+            if {[dict get $judgement pass]} {
+                dict set judged result pass
+            } elseif {[set pending_key [listed $pending $figure $item]] ne ""} {
+                dict set judged result "listed miss"
+                dict set judged pending $pending_key
+                dict incr covered $pending_key
+            } else {
+                dict set judged result miss
+                lappend problems [miss_text $judged]
+            }
+            lappend results $judged
         }
-        lappend results $row
     }
 
     dict for {key reason} $pending {
@@ -256,6 +263,15 @@ proc lakesizer::compare::evaluate {rows measured pending} {
         }
     }
     return [dict create results $results problems $problems]
+}
+
+# Measurements of found added to those of measured, keeping both where a
+# figure has more than one
+proc lakesizer::compare::gather {measured found} {
+    dict for {key measures} $found {
+        dict lappend measured $key {*}$measures
+    }
+    return $measured
 }
 
 proc lakesizer::compare::miss_text {row {label MISS}} {
@@ -268,7 +284,7 @@ proc lakesizer::compare::miss_text {row {label MISS}} {
             && [dict get $row ratio] <= 0} {
         append text ", of the wrong sign"
     }
-    return $text
+    return "$text ([dict get $row run])"
 }
 
 proc lakesizer::compare::with_unit {value unit {format %.4g}} {
@@ -375,11 +391,16 @@ proc lakesizer::compare::signoff_lines {path} {
 
 # Per-corner figures of the asked spec rows from spec/values.csv, as a dict of
 # row -> corner -> {value unit line}. The corner is the first word of where.
-# Figures of the extracted netlist are taken, and a row that the file holds
-# only from the schematic is refused.
-proc lakesizer::compare::signoff_values {path rows} {
+# Only figures of the asked netlist kind are taken (layout for the extracted
+# netlist, schematic), and a row that the file holds only from the other
+# kind is refused.
+proc lakesizer::compare::signoff_values {path rows {kind layout}} {
+    set names {layout "the extracted netlist" schematic "the schematic"}
+    if {![dict exists $names $kind]} {
+        error "netlist kind '$kind' is not layout or schematic"
+    }
     set found [dict create]
-    set schematic [dict create]
+    set other [dict create]
     foreach entry [signoff_lines $path] {
         dict with entry {}
         if {$row ni $rows} {
@@ -388,8 +409,8 @@ proc lakesizer::compare::signoff_values {path rows} {
         if {![regexp {^([^\s,]+)} $where -> corner]} {
             error "sign-off figures $path line $line: where '$where' names no corner"
         }
-        if {$netlist ne "layout"} {
-            dict set schematic $row 1
+        if {$netlist ne $kind} {
+            dict set other $row $netlist
             continue
         }
         if {[dict exists $found $row $corner]} {
@@ -402,8 +423,10 @@ proc lakesizer::compare::signoff_values {path rows} {
         if {[dict exists $found $row]} {
             continue
         }
-        if {[dict exists $schematic $row]} {
-            error "sign-off figures $path hold $row only from the schematic, not the extracted netlist"
+        if {[dict exists $other $row]} {
+            set held [dict get $other $row]
+            set held [expr {[dict exists $names $held] ? [dict get $names $held] : "netlist '$held'"}]
+            error "sign-off figures $path hold $row only from $held, not [dict get $names $kind]"
         }
         error "sign-off figures $path have no row $row"
     }
@@ -445,12 +468,87 @@ proc lakesizer::compare::signoff_measurements {rows report_path values_path root
             error "sign-off figures $where give $spec_row in '[dict get $entry unit]',\
                 the prediction is in [dict get $row unit]"
         }
-        dict set measured [list $corner $figure [dict get $row item]] [dict create \
+        dict lappend measured [list $corner $figure [dict get $row item]] [dict create \
             value [dict get $entry value] run signoff where $where]
     }
     set label [format "signoff %s run of %s, %s (verdict %s)" [dict get $report version] \
         [dict get $report name] $report_path [dict get $report verdict]]
     return [dict create measured $measured run [list signoff $label]]
+}
+
+# SCHEMATIC RUN
+
+# Lines of the subcircuit cell in a netlist, each with its words joined by
+# one space, comments and blank lines left out
+proc lakesizer::compare::subcircuit_lines {path cell what} {
+    set text [lakesizer::files::read_text $path $what]
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string match {\**} [lindex $words 0]]} {
+            continue
+        }
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines [join $words]
+        }
+        if {$inside && $keyword eq ".ends"} {
+            return $lines
+        }
+    }
+    error "$what $path holds no whole subcircuit $cell"
+}
+
+# Schematic figures of the predicted rows that a run of signoff sim
+# --schematic measures, from its spec/values.csv. The run keeps its own copy
+# of the netlist in netlists/, which must hold the same subcircuit as the
+# netlist compared here, or the figures belong to another design.
+proc lakesizer::compare::schematic_measurements {rows values_path netlist cell} {
+    variable schematic_rows
+    set wanted {}
+    foreach row $rows {
+        if {[dict exists $schematic_rows [dict get $row figure]]} {
+            lappend wanted [dict get $schematic_rows [dict get $row figure]]
+        }
+    }
+    set values [signoff_values $values_path [lsort -unique $wanted] schematic]
+
+    set run_folder [file dirname [file dirname $values_path]]
+    set copy [file join $run_folder netlists $cell.schematic.spice]
+    set simulated [subcircuit_lines $copy $cell "netlist copy of the schematic run"]
+    if {$simulated ne [subcircuit_lines $netlist $cell netlist]} {
+        error "schematic run $run_folder simulated another $cell than $netlist holds: run signoff sim again"
+    }
+
+    set measured [dict create]
+    set corners {}
+    foreach row $rows {
+        set figure [dict get $row figure]
+        if {![dict exists $schematic_rows $figure]} {
+            continue
+        }
+        set spec_row [dict get $schematic_rows $figure]
+        set corner [dict get $row corner]
+        if {![dict exists $values $spec_row $corner]} {
+            error "schematic figures $values_path have no $spec_row at $corner"
+        }
+        set entry [dict get $values $spec_row $corner]
+        set where "$values_path line [dict get $entry line]"
+        if {[dict get $entry unit] ne [dict get $row unit]} {
+            error "schematic figures $where give $spec_row in '[dict get $entry unit]',\
+                the prediction is in [dict get $row unit]"
+        }
+        dict lappend measured [list $corner $figure [dict get $row item]] [dict create \
+            value [dict get $entry value] run schematic where $where]
+        lappend corners $corner
+    }
+    set label [format "signoff sim --schematic, %s at %s, %s" [join [lsort -unique $wanted] {, }] \
+        [join [lsort -unique $corners] {, }] $values_path]
+    return [dict create measured $measured run [list schematic $label]]
 }
 
 # OFFSET SPLIT
@@ -471,8 +569,8 @@ proc lakesizer::compare::split_measurements {path} {
         if {[dict exists $measured $key]} {
             error "$what holds corner $corner twice"
         }
-        dict set measured $key [dict create value [dict get $row pair_share] run split \
-            where "$path line $number"]
+        dict set measured $key [list [dict create value [dict get $row pair_share] run split \
+            where "$path line $number"]]
         lappend samples [dict get $row samples]
         lappend seeds [dict get $row seed]
     }
@@ -630,7 +728,7 @@ proc lakesizer::compare::op_measurements {corners netlist cell cell_info folder}
         set figures [parse_op $log $cell_info "operating point log $path"]
         dict for {figure items} $figures {
             dict for {item value} $items {
-                dict set measured [list $corner $figure $item] \
+                dict lappend measured [list $corner $figure $item] \
                     [dict create value $value run "op $corner" where $path]
             }
         }
@@ -691,7 +789,9 @@ proc lakesizer::compare::report_text {predicted_path cell evaluation runs pendin
         from an ngspice `.op` of the committed schematic, with INN at VDD/4 and INP on the servo\
         of the offset bench, so that OUT sits at VDD/2. The pair share comes from `make split`,\
         and the offset, delay, current and SENSE charge from the sign-off run on the extracted\
-        netlist. A listed miss is one that `signoff/pending` names with its reason." ""
+        netlist. The delay is judged a second time against the schematic run of `signoff sim\
+        --schematic`, and each run has a row of its own. A listed miss is one that\
+        `signoff/pending` names with its reason." ""
     set count_rows {}
     dict for {result count} $counts {
         lappend count_rows [list $result $count]
@@ -739,11 +839,13 @@ proc lakesizer::compare::report_text {predicted_path cell evaluation runs pendin
 
 # COMMAND
 
-# settings holds predicted, signoff, values, split, netlist, cell, pending,
-# folder and out. Returns the lines to print, and fails after writing the
-# report when any figure misses or lacks a measurement.
+# settings holds predicted, signoff, values, schematic-values, split,
+# netlist, cell, pending, folder and out. Returns the lines to print, and
+# fails after writing the report when any figure misses or lacks a
+# measurement.
 proc lakesizer::compare::run {settings} {
     variable signoff_rows
+    variable schematic_rows
     variable device_figures
     set cell [dict get $settings cell]
     set predicted_path [dict get $settings predicted]
@@ -767,12 +869,17 @@ proc lakesizer::compare::run {settings} {
     if {[llength $signoff_figures]} {
         set found [signoff_measurements $rows [dict get $settings signoff] [dict get $settings values] \
             $lakesizer::root]
-        set measured [dict merge $measured [dict get $found measured]]
+        set measured [gather $measured [dict get $found measured]]
+        lappend runs {*}[dict get $found run]
+    }
+    if {[llength [lmap figure $figures {expr {[dict exists $schematic_rows $figure] ? $figure : [continue]}}]]} {
+        set found [schematic_measurements $rows [dict get $settings schematic-values] $netlist $cell]
+        set measured [gather $measured [dict get $found measured]]
         lappend runs {*}[dict get $found run]
     }
     if {"pair_share" in $figures} {
         set found [split_measurements [dict get $settings split]]
-        set measured [dict merge $measured [dict get $found measured]]
+        set measured [gather $measured [dict get $found measured]]
         lappend runs {*}[dict get $found run]
     }
     set op_corners {}
@@ -786,7 +893,7 @@ proc lakesizer::compare::run {settings} {
     }
     if {[llength $op_corners]} {
         set found [op_measurements $op_corners $netlist $cell $cell_info [dict get $settings folder]]
-        set measured [dict merge $measured [dict get $found measured]]
+        set measured [gather $measured [dict get $found measured]]
         lappend runs {*}[dict get $found runs]
     }
 

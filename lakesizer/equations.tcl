@@ -5,7 +5,7 @@ namespace eval lakesizer::equations {
     variable pair {unit 62.5e-15 n1 8 n2 7}    ;# MIM unit in F, units of C1 and C2
     variable window_row pulse_step_5ff  ;# spec row of the step window
     variable window_step 5e-15          ;# F, the step that row holds
-    variable crossings {floor ss_1v2_m40c ceiling ff_1v0_85c}    ;# held against min and max
+    variable charge_row comparator_sense_charge     ;# sign-off row of the extracted charge
 }
 
 proc lakesizer::equations::positive {name value} {
@@ -390,7 +390,7 @@ proc lakesizer::equations::step_window {path} {
     list [expr {$low * 1e-9}] [expr {$high * 1e-9}]
 }
 
-# CROSSINGS AND TRIM
+# BINDING COMBINATIONS AND TRIM
 
 proc lakesizer::equations::check_pair {c1} {
     variable pair
@@ -402,12 +402,86 @@ proc lakesizer::equations::check_pair {c1} {
     }
 }
 
+# Every charge point (from lakesizer::sense::load_points) at every passive
+# corner, named POINT_PASSIVE, as rows of point, process, vdd, temp,
+# passive and comparator_ff
+proc lakesizer::equations::combinations {points} {
+    variable corners
+    set result [dict create]
+    dict for {point row} $points {
+        foreach passive $corners {
+            set combination [dict create point $point passive $passive]
+            foreach key {process vdd temp comparator_ff} {
+                if {![dict exists $row $key]} {
+                    error "point $point has no $key"
+                }
+                dict set combination $key [dict get $row $key]
+            }
+            dict set result ${point}_$passive $combination
+        }
+    }
+    return $result
+}
+
+# The step grows with the comparator's charge and falls with the MIM factor,
+# so the highest charge at cap-low gives the longest step (the ceiling
+# combination) and the lowest charge at cap-high the shortest (the floor
+# combination). Equal charges go to the point whose name sorts first, so
+# the order of the rows does not change the choice.
+proc lakesizer::equations::binding {points} {
+    if {[dict size $points] == 0} {
+        error "no SENSE charge points to choose the binding combinations from"
+    }
+    set pairs {}
+    dict for {point row} $points {
+        if {![dict exists $row comparator_ff] || ![lakesizer::sense::is_number [dict get $row comparator_ff]]} {
+            error "point $point has no charge that is a number"
+        }
+        lappend pairs [list $point [dict get $row comparator_ff]]
+    }
+    set pairs [lsort -index 0 $pairs]
+    set highest [lindex [lsort -real -decreasing -index 1 $pairs] 0 0]
+    set lowest [lindex [lsort -real -increasing -index 1 $pairs] 0 0]
+    dict create ceiling ${highest}_low floor ${lowest}_high
+}
+
+# Combination of every sign-off corner of a corner list, as combination ->
+# corner
+proc lakesizer::equations::signoff_combinations {corners} {
+    set result [dict create]
+    dict for {name row} $corners {
+        dict set result [lakesizer::sense::point_of $name $row]_[dict get $row passive] $name
+    }
+    return $result
+}
+
+# Text of a combination for messages, such as "ss_1v0_m40c_low (ss, 1.0 V, -40 C, cap low)"
+proc lakesizer::equations::described {name combination} {
+    dict with combination {
+        format "%s (%s, %.1f V, %g C, cap %s)" $name $process $vdd $temp $passive
+    }
+}
+
+# Sign-off corner of each binding combination as a dict of bound ->
+# corner, failing when the list of lakesizer sense holds none
+proc lakesizer::equations::signoff_binding {binding combinations signoff} {
+    set result [dict create]
+    dict for {bound name} $binding {
+        if {![dict exists $signoff $name]} {
+            error "lakesizer::sense::corners holds no sign-off corner of the $bound combination\
+                [described $name [dict get $combinations $name]]"
+        }
+        dict set result $bound [dict get $signoff $name]
+    }
+    return $result
+}
+
 # Effective C1 and C2 (F) and the step (s) for every dc of steps at every
-# corner of a charge table (from lakesizer::sense::load_table), with a square
-# trim of side (um) beside C2, or none for "". The units of C1 and C2 scale
-# with the unit's factor at the corner's passive corner and the trim with a
-# factor for its own size, while the wiring (F) and the comparator's charge
-# do not scale.
+# row of charges (corner or combination -> passive and comparator_ff), with
+# a square trim of side (um) beside C2, or none for "". The units of C1 and
+# C2 scale with the unit's factor at the row's passive corner and the trim
+# with a factor for its own size, while the wiring (F) and the comparator's
+# charge do not scale.
 proc lakesizer::equations::crossing_steps {kit charges wiring ratio tper steps side} {
     variable pair
     set unit [dict get $pair unit]
@@ -442,39 +516,36 @@ proc lakesizer::equations::margin {width window} {
     expr {min($width - $low, $high - $width)}
 }
 
-# Margin of the floor crossing less that of the ceiling crossing
-proc lakesizer::equations::balance {kit charges wiring ratio tper window side} {
-    variable crossings
+# Margin of the floor combination less that of the ceiling combination
+proc lakesizer::equations::balance {kit charges wiring ratio tper window floor ceiling side} {
     variable window_step
     lassign $window low high
-    set table [crossing_steps $kit $charges $wiring $ratio $tper [list $window_step] $side]
-    set floor [lindex [dict get $table [dict get $crossings floor] steps] 0]
-    set ceiling [lindex [dict get $table [dict get $crossings ceiling] steps] 0]
-    expr {($floor - $low) - ($high - $ceiling)}
+    set table [crossing_steps $kit [dict filter $charges key $floor $ceiling] $wiring $ratio $tper \
+        [list $window_step] $side]
+    set shortest [lindex [dict get $table $floor steps] 0]
+    set longest [lindex [dict get $table $ceiling steps] 0]
+    expr {($shortest - $low) - ($high - $longest)}
 }
 
-# Trim beside C2 that puts the floor crossing as far above the window's min
-# as the ceiling crossing is below its max. Every step grows with C2, so the
-# balance of the two margins grows with the trim and is found by bisection on
-# the side of the square. When the floor crossing already has the larger
+# Trim beside C2 that puts the floor combination as far above the window's
+# min as the ceiling combination is below its max. Every step grows with C2,
+# so the balance of the two margins grows with the trim and is found by
+# bisection on the side of the square. When the floor already has the larger
 # margin without a trim, none is drawn, because a trim cannot be negative.
 # Returns a dict of side (um, "" for none), trim (F, nominal) and margins
-# (corner -> s of the 5 fF step at every corner), and fails when any corner
-# is left without a margin above zero.
-proc lakesizer::equations::centre_trim {kit charges wiring ratio tper window} {
+# (row -> s of the 5 fF step at every row of charges), and fails when any
+# row is left without a margin above zero.
+proc lakesizer::equations::centre_trim {kit charges wiring ratio tper window floor ceiling} {
     variable pair
-    variable crossings
     variable window_step
-    set floor [dict get $crossings floor]
-    set ceiling [dict get $crossings ceiling]
-    foreach corner [list $floor $ceiling] {
-        if {![dict exists $charges $corner]} {
-            error "the charges hold no row of the crossing $corner"
+    foreach name [list $floor $ceiling] {
+        if {![dict exists $charges $name]} {
+            error "the charges hold no row of the combination $name"
         }
     }
 
     # BISECTION ON THE SIDE
-    set balance [list balance $kit [dict filter $charges key $floor $ceiling] $wiring $ratio $tper $window]
+    set balance [list balance $kit $charges $wiring $ratio $tper $window $floor $ceiling]
     if {[{*}$balance ""] >= 0} {
         set side ""
     } else {
@@ -499,19 +570,19 @@ proc lakesizer::equations::centre_trim {kit charges wiring ratio tper window} {
 
     # MARGINS
     set table [crossing_steps $kit $charges $wiring $ratio $tper [list $window_step] $side]
-    set margins [dict map {corner values} $table {
+    set margins [dict map {name values} $table {
         margin [lindex [dict get $values steps] 0] $window
     }]
-    set outside [dict keys [dict filter $margins script {corner value} {expr {$value <= 0}}]]
+    set outside [dict keys [dict filter $margins script {name value} {expr {$value <= 0}}]]
     if {[llength $outside]} {
         lassign $window low high
-        set message [format "no trim keeps the %g fF step inside %g to %g ns at both crossings:\
-            the best trim, %.2f fF, leaves a margin of %.2f ns at %s and %.2f ns at %s" \
+        set message [format "no trim keeps the %g fF step inside %g to %g ns at both binding combinations:\
+            the best trim, %.2f fF, leaves a margin of %.2f ns at %s (floor) and %.2f ns at %s (ceiling)" \
             [expr {$window_step * 1e15}] [expr {$low * 1e9}] [expr {$high * 1e9}] [expr {$trim * 1e15}] \
             [expr {[dict get $margins $floor] * 1e9}] $floor [expr {[dict get $margins $ceiling] * 1e9}] $ceiling]
-        set others [lmap corner $outside {
-            if {$corner in [list $floor $ceiling]} continue
-            set corner
+        set others [lmap name $outside {
+            if {$name in [list $floor $ceiling]} continue
+            set name
         }]
         if {[llength $others]} {
             append message ", and the step is outside the window at [join $others {, }]"
@@ -521,19 +592,19 @@ proc lakesizer::equations::centre_trim {kit charges wiring ratio tper window} {
     dict create side $side trim $trim margins $margins
 }
 
-# Header and formatted rows of a crossing table, with a margin column when
-# margins are given
-proc lakesizer::equations::crossing_table {table steps {margins ""}} {
-    set header {corner passive factor charge_ff trim_ff c1_ff c2_eff_ff}
+# Header and formatted rows of the combination table, with the bound that a
+# row sets (ceiling, floor or -) and the sign-off corner that holds it (or -)
+proc lakesizer::equations::combination_table {table combinations steps margins binding signoff} {
+    set header {combination point cap factor charge_ff trim_ff c1_ff c2_eff_ff}
     foreach dc $steps {
         lappend header step_[format %g [expr {$dc * 1e15}]]ff_ns
     }
-    if {$margins ne ""} {
-        lappend header margin_ns
-    }
+    lappend header margin_ns bound signoff
+    set bounds [lreverse $binding]
     set lines [list $header]
-    dict for {corner values} $table {
-        set line [list $corner [dict get $values passive] [format %.4f [dict get $values factor]]]
+    dict for {name values} $table {
+        set line [list $name [dict get $combinations $name point] [dict get $values passive] \
+            [format %.4f [dict get $values factor]]]
         foreach key {charge trim} {
             lappend line [format %.2f [expr {[dict get $values $key] * 1e15}]]
         }
@@ -543,10 +614,216 @@ proc lakesizer::equations::crossing_table {table steps {margins ""}} {
         foreach width [dict get $values steps] {
             lappend line [format %.1f [expr {$width * 1e9}]]
         }
-        if {$margins ne ""} {
-            lappend line [format %.2f [expr {[dict get $margins $corner] * 1e9}]]
-        }
+        lappend line [format %.2f [expr {[dict get $margins $name] * 1e9}]]
+        lappend line [expr {[dict exists $bounds $name] ? [dict get $bounds $name] : "-"}]
+        lappend line [expr {[dict exists $signoff $name] ? [dict get $signoff $name] : "-"}]
         lappend lines $line
     }
     return $lines
+}
+
+# EXTRACTED CHARGES
+
+# Charge in fF of the extracted comparator at every sign-off corner (a dict
+# of corner -> row), read from signoff's spec/values.csv. Returns corner ->
+# charge in the order of corners.
+proc lakesizer::equations::extracted_charges {path corners} {
+    variable charge_row
+    set what "sign-off figures $path"
+    set found [dict get [lakesizer::compare::signoff_values $path [list $charge_row]] $charge_row]
+
+    dict for {corner figure} $found {
+        if {![dict exists $corners $corner]} {
+            error "$what line [dict get $figure line]: $charge_row at $corner, which is no sign-off corner\
+                of lakesizer::sense::corners"
+        }
+    }
+    set missing [lmap corner [dict keys $corners] {
+        if {[dict exists $found $corner]} continue
+        set corner
+    }]
+    if {[llength $missing]} {
+        set noun [expr {[llength $missing] == 1 ? "corner" : "corners"}]
+        error "$what have no extracted $charge_row at the sign-off $noun [join $missing {, }]"
+    }
+
+    set result [dict create]
+    foreach corner [dict keys $corners] {
+        set figure [dict get $found $corner]
+        set where "$what line [dict get $figure line]"
+        if {[dict get $figure unit] ne "fF"} {
+            error "$where: $charge_row at $corner is given in '[dict get $figure unit]', not fF"
+        }
+        dict set result $corner [lakesizer::agree::charge [dict get $figure value] $where]
+    }
+    return $result
+}
+
+# Sign-off rows of a charge table with the extracted charge as comparator_ff
+# and the schematic charge of the row's point as schematic_ff
+proc lakesizer::equations::extracted_rows {signoff extracted} {
+    dict map {corner row} $signoff {
+        dict create point [lakesizer::sense::point_of $corner $row] passive [dict get $row passive] \
+            schematic_ff [dict get $row comparator_ff] comparator_ff [dict get $extracted $corner]
+    }
+}
+
+# Trim centred on the extracted charges of a values file, for a charge table
+# read by lakesizer::sense::read_table. The binding combinations stay those
+# of the schematic points even where the extracted charges would order the
+# corners differently, because the 18 points are measured on the schematic
+# only and the sign-off measures just its ten corners. Returns the dict of
+# centre_trim with binding (bound -> corner) and rows added.
+proc lakesizer::equations::extracted_trim {kit table path wiring ratio tper window} {
+    set points [dict get $table point]
+    set binding [signoff_binding [binding $points] [combinations $points] \
+        [signoff_combinations $lakesizer::sense::corners]]
+    set signoff [dict get $table signoff]
+    set rows [extracted_rows $signoff [extracted_charges $path $signoff]]
+    try {
+        set centred [centre_trim $kit $rows $wiring $ratio $tper $window \
+            [dict get $binding floor] [dict get $binding ceiling]]
+    } on error message {
+        error "extracted charges of $path: $message"
+    }
+    dict merge $centred [dict create binding $binding rows $rows]
+}
+
+# Header and formatted rows of the extracted table, one a sign-off corner
+proc lakesizer::equations::extracted_table {table rows steps margins binding} {
+    set header {corner point cap factor schematic_ff extracted_ff trim_ff c1_ff c2_eff_ff}
+    foreach dc $steps {
+        lappend header step_[format %g [expr {$dc * 1e15}]]ff_ns
+    }
+    lappend header margin_ns bound
+    set bounds [lreverse $binding]
+    set lines [list $header]
+    dict for {corner values} $table {
+        set row [dict get $rows $corner]
+        set line [list $corner [dict get $row point] [dict get $values passive] \
+            [format %.4f [dict get $values factor]] \
+            [format %.2f [dict get $row schematic_ff]] [format %.2f [dict get $row comparator_ff]] \
+            [format %.2f [expr {[dict get $values trim] * 1e15}]]]
+        foreach key {c1 c2} {
+            lappend line [format %.1f [expr {[dict get $values $key] * 1e15}]]
+        }
+        foreach width [dict get $values steps] {
+            lappend line [format %.1f [expr {$width * 1e9}]]
+        }
+        lappend line [format %.2f [expr {[dict get $margins $corner] * 1e9}]]
+        lappend line [expr {[dict exists $bounds $corner] ? [dict get $bounds $corner] : "-"}]
+        lappend lines $line
+    }
+    return $lines
+}
+
+# SIGN-OFF CONFIGURATION
+
+# The [[corner]] entries of a sign-off configuration as a list of dicts of
+# name, process, vdd, temp, res, cap and line, the line of the entry's
+# header. Only those entries are read, and the file's include is not
+# followed. Every line of an entry must be "key = value", the six keys must
+# each be there once, strings quoted and vdd and temp numbers, and res and
+# cap must be passive corners.
+proc lakesizer::equations::config_corners {path} {
+    variable corners
+    set what "sign-off configuration $path"
+    set text [lakesizer::files::read_text $path "sign-off configuration"]
+    set keys {name process vdd temp res cap}
+    set number {[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    set header {^\[(\[?)\s*([A-Za-z0-9_.-]+)\s*\](\]?)\s*(?:#.*)?$}
+
+    set entries {}
+    set entry ""
+    set count 0
+    foreach line [split $text \n] {
+        incr count
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+
+        # TABLE HEADERS
+        if {[string match {\[*} $line]} {
+            set matched [regexp $header $line -> open table close]
+            if {$matched && [string length $open] != [string length $close]} {
+                set matched 0
+            }
+            if {!$matched && ($entry ne "" || [regexp {^\[\[?\s*corner} $line])} {
+                error "$what line $count: '$line' is not a table header"
+            }
+            if {!$matched} {
+                continue
+            }
+            if {$entry ne ""} {
+                lappend entries [config_entry $entry $keys $what]
+            }
+            set entry [expr {$open eq "\[" && $table eq "corner" ? [dict create line $count] : ""}]
+            continue
+        }
+        if {$entry eq ""} {
+            continue
+        }
+
+        # KEYS OF A CORNER ENTRY
+        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(\S.*)$} $line -> key value]} {
+            error "$what line $count: '$line' is not a key = value line of a \[\[corner\]\] entry"
+        }
+        if {[dict exists $entry $key]} {
+            error "$what line $count: the \[\[corner\]\] entry holds $key twice"
+        }
+        switch -- $key {
+            name - process - res - cap {
+                if {![regexp {^"([^"\\]+)"\s*(?:#.*)?$} $value -> value]} {
+                    error "$what line $count: $key is $value, not a quoted string"
+                }
+                if {$key in {res cap} && $value ni $corners} {
+                    error "$what line $count: $key is '$value', not one of [join $corners {, }]"
+                }
+            }
+            vdd - temp {
+                if {![regexp "^($number)\\s*(?:#.*)?\$" $value -> value]} {
+                    error "$what line $count: $key is $value, not a number"
+                }
+            }
+        }
+        dict set entry $key $value
+    }
+    if {$entry ne ""} {
+        lappend entries [config_entry $entry $keys $what]
+    }
+    return $entries
+}
+
+proc lakesizer::equations::config_entry {entry keys what} {
+    foreach key $keys {
+        if {![dict exists $entry $key]} {
+            error "$what line [dict get $entry line]: the \[\[corner\]\] entry has no $key"
+        }
+    }
+    dict filter $entry key {*}$keys line
+}
+
+# Fails unless a corner of the configuration has the process, supply,
+# temperature and cap corner of each binding combination. Returns a dict of
+# bound -> name of that corner.
+proc lakesizer::equations::check_config {path entries binding combinations} {
+    set result [dict create]
+    dict for {bound name} $binding {
+        set combination [dict get $combinations $name]
+        foreach entry $entries {
+            if {[dict get $entry process] eq [dict get $combination process]
+                    && [dict get $entry vdd] == [dict get $combination vdd]
+                    && [dict get $entry temp] == [dict get $combination temp]
+                    && [dict get $entry cap] eq [dict get $combination passive]} {
+                dict set result $bound [dict get $entry name]
+                break
+            }
+        }
+        if {![dict exists $result $bound]} {
+            error "sign-off configuration $path holds no corner of the $bound combination\
+                [described $name $combination]"
+        }
+    }
+    return $result
 }

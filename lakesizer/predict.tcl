@@ -4,7 +4,7 @@ namespace eval lakesizer::predict {
     variable current_corner tt_1v2
     variable vtest_ratio 0.25           ;# INN over VDD
     variable overdrive 0.01             ;# V past INN, as benches/overdrive.sp steps INP
-    variable nodes {TAIL A B FOLD X Y NB IBIAS BP OUT}
+    variable nodes {TAIL A X Y IBIAS OUT}
     variable bias_figures {id vgs vds vth vov}
     variable units {
         id uA vgs V vds V vth V vov V node V
@@ -13,12 +13,11 @@ namespace eval lakesizer::predict {
     variable formats {uA %.4g V %.4f mV %.3f 1 %.4f ns %.1f fF %.2f}
     variable columns {corner figure item predicted unit tolerance source}
     variable node_sources {
-        X   "MN3 at MP3's current with its drain at Y"
+        X   "MP3 at MN3's current with its drain at Y"
         Y   "inverter switching point with OUT at VDD/2"
         OUT "trip point, OUT at VDD/2"
     }
-    variable tolerance 1e-6             ;# V, settling of B and the inverter's switching point
-    variable passes 60
+    variable tolerance 1e-6             ;# V, the inverter's switching point
 }
 
 # TOLERANCES
@@ -152,69 +151,55 @@ proc lakesizer::predict::switching_point {table nmos pmos vdd} {
 }
 
 # Node voltages at the trip point: INN at VDD/4, OUT at VDD/2 and INP where
-# that holds. The first stage comes from the headroom solve with the pair
-# balanced, so its systematic offset is neglected and INP is taken at INN.
-# The solve puts X at the second stage's threshold with Y at mid-supply,
-# and here X is taken again with Y at the inverter's switching point, B
-# following it through the test-side cascode.
+# that holds. IBIAS, TAIL and A come from the headroom solve with the pair
+# balanced, so the systematic offset is neglected and INP is taken at INN.
+# X is taken here with Y at the inverter's switching point.
 proc lakesizer::predict::nodes {table part vdd} {
     variable vtest_ratio
-    variable tolerance
-    variable passes
     set sense [expr {$vdd * $vtest_ratio}]
     set node [lakesizer::headroom::solve $table $part $vdd $sense 1]
+    foreach net {IBIAS TAIL A} {
+        if {![dict exists $node $net]} {
+            error "the headroom solve gives no node $net"
+        }
+    }
 
     # SECOND STAGE AND INVERTER
     set Y [switching_point $table [dict get $part inverter_n] [dict get $part inverter_p] $vdd]
-    set X [lakesizer::headroom::vgs $table [dict get $part stage2_n] \
-        [dict get $part stage2_p current] 0 $Y]
-    set other [expr {[dict get $part sink_test current] - [dict get $part tail current] / 2.0}]
-    set gate [dict get $node NC]
-    set B [dict get $node B]
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        set next [expr {$gate - [lakesizer::headroom::vgs $table [dict get $part cascode_test] \
-            $other $B [expr {$X - $B}]]}]
-        set change [expr {abs($next - $B)}]
-        set B $next
-        if {$change < $tolerance} {
-            break
-        }
-    }
-    if {$change >= $tolerance} {
-        error [format "node B did not settle in %d passes (last change %.3g V)" $passes $change]
-    }
+    set X [expr {$vdd + [lakesizer::headroom::vgs $table [dict get $part stage2_p] \
+        [dict get $part stage2_n current] 0 [expr {$Y - $vdd}]]}]
 
     return [dict create VDD $vdd VSS 0.0 INP $sense INN $sense \
-        TAIL [dict get $node TAIL] A [dict get $node A] B $B FOLD [dict get $node FOLD] X $X Y $Y \
-        NB [dict get $node NB] IBIAS $gate BP [dict get $node BP] OUT [expr {$vdd / 2.0}]]
+        TAIL [dict get $node TAIL] A [dict get $node A] X $X Y $Y \
+        IBIAS [dict get $node IBIAS] OUT [expr {$vdd / 2.0}]]
 }
 
-# Current in A and its source for every device. Branch currents follow the
-# spec's ratios as the headroom check takes them. The inverter has no ratio,
-# so its crowbar current at the switching point comes from the table.
-proc lakesizer::predict::currents {table part node} {
+proc lakesizer::predict::part_name {part key} {
+    dict get $part $key name
+}
+
+# Current in A and its source for every device of the parts. IBIAS flows in
+# the diode whatever its ratio, the tail and the second stage follow the
+# spec's ratios, and the pair and the mirror split the tail evenly. The
+# inverter has no ratio, so its crowbar current at the switching point comes
+# from the table.
+proc lakesizer::predict::currents {table part node ibias} {
     set tail [dict get $part tail current]
     set half [expr {$tail / 2.0}]
+    set stage [dict get $part stage2_n current]
     set found [dict create]
-    foreach key {bias_diode bias_mirror cascode_bias bias_p tail sink_sense sink_test stage2_p} {
-        set device [dict get $part $key]
-        dict set found [dict get $device name] [list [dict get $device current] \
-            "spec [dict get $device role] ratio times units"]
+    dict set found [part_name $part bias_diode] [list $ibias "spec ibias, the bench's IBIAS into the diode"]
+    dict set found [part_name $part tail] [list $tail "spec tail ratio times units"]
+    foreach key {pair_sense pair_test load_diode load_mirror} {
+        dict set found [part_name $part $key] [list $half "half the tail at the trip point"]
     }
-    dict set found [dict get $part stage2_n name] [list [dict get $part stage2_p current] \
-        "spec stage2_p current at the trip point"]
-    foreach side {sense test} {
-        dict set found [dict get $part pair_$side name] [list $half \
-            "spec tail ratio, half the tail at the trip point"]
-        set folded [expr {[dict get $part sink_$side current] - $half}]
-        foreach key [list cascode_$side [expr {$side eq "sense" ? "load_diode" : "load_mirror"}]] {
-            dict set found [dict get $part $key name] [list $folded "spec sink less half the tail"]
-        }
+    foreach key {stage2_n stage2_p} {
+        dict set found [part_name $part $key] [list $stage "spec stage2_n ratio times units"]
     }
     set crowbar [drain_current $table [dict get $part inverter_n] [dict get $node Y] 0 [dict get $node OUT]]
     foreach key {inverter_n inverter_p} {
-        dict set found [dict get $part $key name] [list $crowbar \
-            "table [table_name $table] id_w of MN4 at the switching point"]
+        dict set found [part_name $part $key] [list $crowbar \
+            "table [table_name $table] id_w of [part_name $part inverter_n] at the switching point"]
     }
     return $found
 }
@@ -230,11 +215,14 @@ proc lakesizer::predict::voltage {node net device} {
 # (A, a magnitude), vgs, vds, vsb, vth, vov and the source of id. The
 # threshold is read at the device's own VGS, VDS and VSB, so a reader that
 # gets a pMOS threshold's sign wrong shows here.
-proc lakesizer::predict::bias_point {table part devices vdd} {
+proc lakesizer::predict::bias_point {table part devices vdd ibias} {
     set node [nodes $table $part $vdd]
-    set current [currents $table $part $node]
+    set current [currents $table $part $node $ibias]
     set found [dict create]
     dict for {name device} $devices {
+        if {![dict exists $current $name]} {
+            error "device $name has no predicted current"
+        }
         foreach terminal {d g s b} {
             set $terminal [voltage $node [dict get $device $terminal] $name]
         }
@@ -255,95 +243,117 @@ proc lakesizer::predict::bias_point {table part devices vdd} {
 # Time for a diode-connected mirror to move its current from start to cross
 # when its input steps to final (A, C in F). With gm/ID held at one value,
 # C dI/dt = gm_id I (final - I), whose solution makes ln(I / |final - I|)
-# grow at gm_id final / C.
+# grow at gm_id final / C. A mirror that starts past the crossing takes no
+# time.
 proc lakesizer::predict::settling {capacitance gm_id start final cross} {
     foreach {name value} [list start $start final $final cross $cross] {
         if {$value <= 0} {
-            error [format "mirror current %s is %.3g uA, so FOLD does not settle" $name [expr {$value * 1e6}]]
+            error [format "mirror current %s is %.3g uA, so A does not settle" $name [expr {$value * 1e6}]]
         }
     }
-    if {($cross - $start) * ($final - $cross) <= 0} {
-        error [format "mirror current %.3g uA at the crossing is not between %.3g and %.3g uA" \
-            [expr {$cross * 1e6}] [expr {$start * 1e6}] [expr {$final * 1e6}]]
+    if {($cross - $final) * ($final - $start) >= 0} {
+        error [format "mirror current %.3g uA at the crossing lies beyond its final %.3g uA,\
+            coming from %.3g uA" [expr {$cross * 1e6}] [expr {$final * 1e6}] [expr {$start * 1e6}]]
+    }
+    if {($cross - $start) * ($final - $start) <= 0} {
+        return 0.0
     }
     expr {$capacitance / ($gm_id * $final)
         * (log($cross / abs($final - $cross)) - log($start / abs($final - $start)))}
 }
 
-# Both edges of benches/overdrive.sp in s, as a dict rise and fall. Each
-# edge is the settling of FOLD until ML2 outweighs MC2, then X slewing from
-# its rail to MN3's trip voltage with the signal current, then Y slewing
-# from its rail to the inverter's switching point with the second stage's
-# current. The cascodes and the pair are taken as instant, and junction
-# capacitance is left out because the tables hold none.
-proc lakesizer::predict::delay_edges {table part point vdd} {
+# Both edges of benches/overdrive.sp, as a dict of edge -> dict of the terms
+# mirror, x and y in s. Each edge is A settling through the MP1 diode until
+# the mirror's copy passes MN2's current, then X slewing with the signal
+# current onto MP3's trip voltage, then Y slewing with the second stage's
+# current onto the inverter's switching point. Before the fall INP sat at
+# VDD/2 and MN1 took the whole tail, before the rise SENSE sat at 0 V in the
+# decided state. X starts the rise on TAIL, which follows INP to its trip
+# level within a few ns. The gates and drains of the devices on each node
+# come from the tables at the trip point. Junction capacitance is left out,
+# because the tables hold none, and so is the inverter's own time to move
+# OUT.
+proc lakesizer::predict::delay_edges {table part point decided vdd} {
     variable overdrive
     lassign $point node bias
     set at [dict create]
-    foreach key {pair_sense load_diode load_mirror cascode_sense cascode_test stage2_n stage2_p
-            inverter_n inverter_p} {
-        dict set at $key [dict get $bias [dict get $part $key name]]
+    foreach key {pair_sense pair_test load_diode load_mirror stage2_n stage2_p inverter_n inverter_p} {
+        dict set at $key [dict get $bias [part_name $part $key]]
     }
 
     # CURRENTS
     set tail [dict get $part tail current]
     set half [expr {$tail / 2.0}]
-    set sense_sink [dict get $part sink_sense current]
-    set test_sink [dict get $part sink_test current]
-    set pair [dict get $part pair_sense]
-    set signal [expr {[table_value $table $pair [dict get $at pair_sense] gm_id] * $half * $overdrive}]
+    set signal [expr {[table_value $table [dict get $part pair_sense] [dict get $at pair_sense] gm_id]
+        * $half * $overdrive}]
     set diode [dict get $part load_diode]
     set mirror [dict get $part load_mirror]
     set ratio [expr {([dict get $mirror w] * [dict get $mirror units])
         / ([dict get $diode w] * [dict get $diode units])}]
     set gm_id [table_value $table $diode [dict get $at load_diode] gm_id]
-    set stage [dict get $part stage2_p current]
+    set stage [dict get $part stage2_n current]
+    set gate [expr {[dict get $decided A] - $vdd}]
+    set resting [drain_current $table $diode $gate 0 $gate]
 
     # NODE CAPACITANCES
-    set fold 0.0
-    foreach {key column} {load_diode cgg_w load_mirror cgg_w cascode_sense cgd_w} {
-        set fold [expr {$fold + [capacitance $table [dict get $part $key] [dict get $at $key] $column]}]
-    }
-    set x 0.0
-    foreach {key column} {stage2_n cgg_w load_mirror cgd_w cascode_test cgd_w} {
-        set x [expr {$x + [capacitance $table [dict get $part $key] [dict get $at $key] $column]}]
-    }
-    set y 0.0
-    foreach {key column} {inverter_n cgg_w inverter_p cgg_w stage2_n cgd_w stage2_p cgd_w} {
-        set y [expr {$y + [capacitance $table [dict get $part $key] [dict get $at $key] $column]}]
+    set load [dict create A 0.0 X 0.0 Y 0.0]
+    foreach {net key column} {
+        A load_diode cgg_w A load_mirror cgg_w A pair_sense cgd_w
+        X stage2_p cgg_w X load_mirror cgd_w X pair_test cgd_w
+        Y inverter_n cgg_w Y inverter_p cgg_w Y stage2_p cgd_w Y stage2_n cgd_w
+    } {
+        dict set load $net [expr {[dict get $load $net]
+            + [capacitance $table [dict get $part $key] [dict get $at $key] $column]}]
     }
 
     # EDGES
-    # Before the rise SENSE has sat at 0 V, so MP1 took the whole tail and
-    # X lies on the cascode's source. Before the fall INP sat at VDD/2, so
-    # MP1 was off and ML2 held X at VDD.
     set X [dict get $node X]
+    set Y [dict get $node Y]
     set edges [dict create]
-    dict set edges rise [list [expr {$sense_sink - $tail}] [expr {$sense_sink - $half + $signal / 2}] \
-        [expr {($test_sink - $half - $signal / 2) / $ratio}] [expr {$X - [dict get $node B]}] \
-        [expr {$vdd - [dict get $node Y]}]]
-    dict set edges fall [list $sense_sink [expr {$sense_sink - $half - $signal / 2}] \
-        [expr {($test_sink - $half + $signal / 2) / $ratio}] [expr {$vdd - $X}] [dict get $node Y]]
+    dict set edges rise [list $resting [expr {$half + $signal / 2}] [expr {($half - $signal / 2) / $ratio}] \
+        [expr {$X - [dict get $node TAIL]}] [expr {$vdd - $Y}]]
+    dict set edges fall [list $tail [expr {$half - $signal / 2}] [expr {($half + $signal / 2) / $ratio}] \
+        [expr {$vdd - $X}] $Y]
     set times [dict create]
     dict for {edge values} $edges {
         lassign $values start final cross x_swing y_swing
-        if {[catch {settling $fold $gm_id $start $final $cross} mirror_time]} {
-            error "delay, $edge edge: $mirror_time"
+        if {[catch {settling [dict get $load A] $gm_id $start $final $cross} settled]} {
+            error "delay, $edge edge: $settled"
         }
-        dict set times $edge [expr {$mirror_time + $x * $x_swing / $signal + $y * $y_swing / $stage}]
+        dict set times $edge [dict create mirror $settled \
+            x [expr {[dict get $load X] * $x_swing / $signal}] \
+            y [expr {[dict get $load Y] * $y_swing / $stage}]]
     }
     return $times
 }
 
-# The slower edge of a dict of edge -> time, as {edge time}
+proc lakesizer::predict::edge_total {terms} {
+    tcl::mathop::+ {*}[dict values $terms]
+}
+
+# The slower edge of a dict of edge -> terms, as {edge time}
 proc lakesizer::predict::slower {times} {
     set worst ""
-    dict for {edge time} $times {
+    dict for {edge terms} $times {
+        set time [edge_total $terms]
         if {$worst eq "" || $time > [lindex $worst 1]} {
             set worst [list $edge $time]
         }
     }
     return $worst
+}
+
+proc lakesizer::predict::delay_source {times table part} {
+    lassign [slower $times] edge
+    set parts {}
+    foreach name [list $edge {*}[lsearch -all -inline -not -exact [dict keys $times] $edge]] {
+        set terms [dict get $times $name]
+        lappend parts [format "%s %.1f = A %.1f + X %.1f + Y %.1f ns" $name [expr {[edge_total $terms] * 1e9}] \
+            [expr {[dict get $terms mirror] * 1e9}] [expr {[dict get $terms x] * 1e9}] \
+            [expr {[dict get $terms y] * 1e9}]]
+    }
+    return "table [table_name $table]: A settling through [part_name $part load_diode] at fixed gm/ID,\
+        X and Y slewing, slower edge first; [join $parts {; }]"
 }
 
 # FIGURES
@@ -361,11 +371,12 @@ proc lakesizer::predict::figures {spec sizes cell tables charges pelgrom where} 
     if {![dict exists $entry budget net] || [dict get $entry budget net] ne "VDD"} {
         error "$where: cell $cell has no budget on net VDD, which the current figure sums"
     }
+    set ibias [expr {[dict get $entry ibias] * 1e-6}]
 
     # The offset comes from one Pelgrom table (tt), so it is the same at every corner
     set offset [lakesizer::split::predict $spec $sizes $cell [dict get $pelgrom table] \
         "Pelgrom table [dict get $pelgrom path]"]
-    set offset_source "tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner"
+    set offset_source "tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner"
 
     set rows {}
     dict for {corner settings} $lakesizer::sense::corners {
@@ -373,7 +384,7 @@ proc lakesizer::predict::figures {spec sizes cell tables charges pelgrom where} 
             set table [dict get $tables $corner]
             set name [table_name $table]
             set vdd [dict get $settings vdd]
-            if {[catch {bias_point $table $part $devices $vdd} point]} {
+            if {[catch {bias_point $table $part $devices $vdd $ibias} point]} {
                 error "trip point at $corner: $point"
             }
             lassign $point node bias
@@ -402,9 +413,15 @@ proc lakesizer::predict::figures {spec sizes cell tables charges pelgrom where} 
             lappend rows [list $corner pair_share $cell [dict get $offset share] $offset_source]
 
             if {$corner eq $delay_corner} {
-                lassign [slower [delay_edges $table $part $point $vdd]] edge time
-                lappend rows [list $corner delay $cell [expr {$time * 1e9}] \
-                    "FOLD settling at fixed gm/ID from table $name, then X and Y slewing, slower edge ($edge)"]
+                if {[catch {lakesizer::headroom::solve $table $part $vdd 0.0 0} decided]} {
+                    error "decided state at $corner with SENSE at 0 V: $decided"
+                }
+                if {![dict exists $decided A]} {
+                    error "the headroom solve gives no node A with SENSE at 0 V"
+                }
+                set times [delay_edges $table $part $point $decided $vdd]
+                lappend rows [list $corner delay $cell [expr {[lindex [slower $times] 1] * 1e9}] \
+                    [delay_source $times $table $part]]
             }
         }
         if {$corner eq $current_corner} {
@@ -566,6 +583,14 @@ proc lakesizer::predict::report_text {rows cell inputs} {
 
     # CELL FIGURES
     lappend lines "## Cell figures" ""
+    lappend lines "The delay is that of benches/overdrive.sp at ss 1.0 V, where INP steps from VDD/4 on\
+        the far side of INN to 10 mV past it. Each edge is the sum of three terms. The mirror node A\
+        settles through the diode at the diode's table gm/ID until the copy on X passes the test-side\
+        current, starting from the whole tail before the fall and from the state with SENSE at 0 V\
+        before the rise. X then slews with the signal current (the pair's table gm/ID times half the\
+        tail times 10 mV) onto the second stage's trip voltage, and Y slews with the second stage's\
+        current onto the inverter's switching point. Node capacitances are the table's gate and drain\
+        capacitances at the trip point. The tables hold no junction capacitance, so it is left out." ""
     lappend lines "| figure | corner | predicted | unit | tolerance | source |" "|---|---|---|---|---|---|"
     foreach figure [dict keys $units] {
         if {![dict exists $cell_rows $figure]} {

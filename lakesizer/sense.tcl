@@ -1,15 +1,44 @@
 namespace eval lakesizer::sense {
+    # Sign-off corners. The last two are the combinations that bound the
+    # pulse step of the native pair, the highest charge with cap-low and the
+    # lowest with cap-high, as lakesizer equations chooses them.
     variable corners {
+        tt_1v0          {process tt vdd 1.0 temp 27 passive nom}
+        tt_1v2          {process tt vdd 1.2 temp 27 passive nom}
+        ss_1v0          {process ss vdd 1.0 temp 27 passive nom}
+        ss_1v2          {process ss vdd 1.2 temp 27 passive nom}
+        ff_1v0          {process ff vdd 1.0 temp 27 passive nom}
+        ff_1v2          {process ff vdd 1.2 temp 27 passive nom}
+        ff_1v0_85c      {process ff vdd 1.0 temp 85 passive low}
+        ss_1v2_m40c     {process ss vdd 1.2 temp -40 passive high}
+        ss_1v0_m40c_low {process ss vdd 1.0 temp -40 passive low}
+        ss_1v2_85c_high {process ss vdd 1.2 temp 85 passive high}
+    }
+
+    # Charge points, one ngspice run each. Every sign-off corner takes the
+    # charge of the point with its process, supply and temperature.
+    variable points {
         tt_1v0      {process tt vdd 1.0 temp 27 passive nom}
         tt_1v2      {process tt vdd 1.2 temp 27 passive nom}
         ss_1v0      {process ss vdd 1.0 temp 27 passive nom}
         ss_1v2      {process ss vdd 1.2 temp 27 passive nom}
         ff_1v0      {process ff vdd 1.0 temp 27 passive nom}
         ff_1v2      {process ff vdd 1.2 temp 27 passive nom}
-        ff_1v0_85c  {process ff vdd 1.0 temp 85 passive low}
-        ss_1v2_m40c {process ss vdd 1.2 temp -40 passive high}
+        tt_1v0_m40c {process tt vdd 1.0 temp -40 passive nom}
+        tt_1v2_m40c {process tt vdd 1.2 temp -40 passive nom}
+        ss_1v0_m40c {process ss vdd 1.0 temp -40 passive nom}
+        ss_1v2_m40c {process ss vdd 1.2 temp -40 passive nom}
+        ff_1v0_m40c {process ff vdd 1.0 temp -40 passive nom}
+        ff_1v2_m40c {process ff vdd 1.2 temp -40 passive nom}
+        tt_1v0_85c  {process tt vdd 1.0 temp 85 passive nom}
+        tt_1v2_85c  {process tt vdd 1.2 temp 85 passive nom}
+        ss_1v0_85c  {process ss vdd 1.0 temp 85 passive nom}
+        ss_1v2_85c  {process ss vdd 1.2 temp 85 passive nom}
+        ff_1v0_85c  {process ff vdd 1.0 temp 85 passive nom}
+        ff_1v2_85c  {process ff vdd 1.2 temp 85 passive nom}
     }
-    variable columns {corner process vdd temp passive vtest_v total_ff switch_ff comparator_ff}
+    variable columns {kind corner process vdd temp passive vtest_v total_ff switch_ff comparator_ff}
+    variable measured {vtest_v total_ff switch_ff comparator_ff}
     variable switch {w 1 l 0.5}         ;# reset switch, um
     variable timing {
         hold 1e-6
@@ -173,17 +202,53 @@ proc lakesizer::sense::run_corners {folder corners dut includes} {
     return $rows
 }
 
-# SENSE charge of one cell of a sizes dict at every corner of selection
-# (default: all eight)
-proc lakesizer::sense::measure {sizes cell folder {selection ""}} {
-    variable corners
-    if {$selection eq ""} {
-        set selection $corners
+# Name of the charge point with the process, supply and temperature of a
+# corner row
+proc lakesizer::sense::point_of {name row} {
+    variable points
+    dict for {point settings} $points {
+        if {[dict get $settings process] eq [dict get $row process]
+                && [dict get $settings vdd] == [dict get $row vdd]
+                && [dict get $settings temp] == [dict get $row temp]} {
+            return $point
+        }
     }
+    error "corner $name ([dict get $row process], [dict get $row vdd] V, [dict get $row temp] C)\
+        is at none of the SENSE charge points"
+}
+
+# Rows of the sign-off corners, each a copy of its point's measurement with
+# the corner's own name and passive corner
+proc lakesizer::sense::signoff_rows {point_rows} {
+    variable corners
+    variable measured
+    set by_point [dict create]
+    foreach row $point_rows {
+        dict set by_point [dict get $row corner] $row
+    }
+    set rows {}
+    dict for {name settings} $corners {
+        set point [point_of $name $settings]
+        if {![dict exists $by_point $point]} {
+            error "no measurement of point $point for corner $name"
+        }
+        set row [dict merge [dict create kind signoff corner $name] $settings]
+        lappend rows [dict merge $row [dict filter [dict get $by_point $point] key {*}$measured]]
+    }
+    return $rows
+}
+
+# SENSE charge of one cell of a sizes dict at every charge point, followed
+# by the rows of the sign-off corners. Each point runs once.
+proc lakesizer::sense::measure {sizes cell folder} {
+    variable points
     file mkdir $folder
     set path [file normalize [file join $folder $cell.spice]]
     lakesizer::netlist::write $sizes $cell $path sizes
-    return [run_corners $folder $selection [comparator_dut $cell] [list $path]]
+    set point_rows [lmap row [run_corners $folder $points [comparator_dut $cell] [list $path]] {
+        dict merge [dict create kind point] $row
+    }]
+    return [list {*}$point_rows {*}[signoff_rows $point_rows]]
 }
 
 # TABLE
@@ -191,10 +256,11 @@ proc lakesizer::sense::measure {sizes cell folder {selection ""}} {
 proc lakesizer::sense::write_table {rows path} {
     variable columns
     set lines [list "# generated by lakesizer sense, charge over VTEST taken at SENSE between 0 V and VTEST"]
+    lappend lines "# point rows are measured, and signoff rows copy the point of their process, supply and temperature"
     lappend lines [join $columns \t]
     foreach row $rows {
         set fields {}
-        foreach key $columns format {%s %s %.1f %g %s %.4g %.2f %.2f %.2f} {
+        foreach key $columns format {%s %s %s %.1f %g %s %.4g %.2f %.2f %.2f} {
             if {![dict exists $row $key]} {
                 error "SENSE charge row '$row' has no $key"
             }
@@ -209,30 +275,41 @@ proc lakesizer::sense::is_number {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}
 }
 
-# Reads a table of write_table back as a dict of corner -> row dict, in the
-# order of the corner list whatever the order of the file. Every corner of
-# the list must be there exactly once and agree with its definition.
-proc lakesizer::sense::load_table {path} {
+# Reads a table of write_table back as a dict of point -> row dict and
+# signoff -> row dict, each in the order of its list whatever the order of
+# the file. Every point and every sign-off corner must be there exactly
+# once and agree with its definition, and a sign-off row must carry the
+# figures of its point.
+proc lakesizer::sense::read_table {path} {
     variable corners
+    variable points
     variable columns
+    variable measured
     set what "SENSE charge table $path"
     set text [lakesizer::files::read_text $path "SENSE charge table"]
+    set lists [dict create point $points signoff $corners]
 
-    set found [dict create]
+    set found [dict create point {} signoff {}]
+    set lines [dict create]
     foreach item [lakesizer::files::table_rows $text $what $columns] {
         lassign $item number row
 
-        # CORNER
-        set name [dict get $row corner]
-        if {![dict exists $corners $name]} {
-            error "$what line $number: corner '$name' is not one of [join [dict keys $corners] {, }]"
+        # KIND AND NAME
+        set kind [dict get $row kind]
+        if {![dict exists $lists $kind]} {
+            error "$what line $number: kind '$kind' is not one of [join [dict keys $lists] {, }]"
         }
-        if {[dict exists $found $name]} {
-            error "$what line $number: corner $name is listed twice"
+        set definitions [dict get $lists $kind]
+        set name [dict get $row corner]
+        if {![dict exists $definitions $name]} {
+            error "$what line $number: $kind '$name' is not one of [join [dict keys $definitions] {, }]"
+        }
+        if {[dict exists $found $kind $name]} {
+            error "$what line $number: $kind $name is listed twice"
         }
 
         # NUMBERS
-        foreach column {vdd temp vtest_v total_ff switch_ff comparator_ff} {
+        foreach column [list vdd temp {*}$measured] {
             if {![is_number [dict get $row $column]]} {
                 error "$what line $number: $column '[dict get $row $column]' is not a number"
             }
@@ -246,24 +323,51 @@ proc lakesizer::sense::load_table {path} {
             }
         }
 
-        # AGREEMENT WITH THE CORNER LIST
-        dict for {key expected} [dict get $corners $name] {
+        # AGREEMENT WITH THE DEFINITION
+        dict for {key expected} [dict get $definitions $name] {
             set value [dict get $row $key]
             if {[string is double -strict $expected] ? $value != $expected : $value ne $expected} {
-                error "$what line $number: corner $name has $key $value, not $expected"
+                error "$what line $number: $kind $name has $key $value, not $expected"
             }
         }
-        dict set found $name $row
+        dict set found $kind $name $row
+        dict set lines $kind $name $number
     }
 
     set result [dict create]
-    foreach name [dict keys $corners] {
-        if {![dict exists $found $name]} {
-            error "$what has no row of corner $name"
+    dict for {kind definitions} $lists {
+        dict set result $kind [dict create]
+        foreach name [dict keys $definitions] {
+            if {![dict exists $found $kind $name]} {
+                error "$what has no row of $kind $name"
+            }
+            dict set result $kind $name [dict get $found $kind $name]
         }
-        dict set result $name [dict get $found $name]
+    }
+
+    # SIGN-OFF ROWS AGAINST THEIR POINTS
+    dict for {name row} [dict get $result signoff] {
+        set point [point_of $name $row]
+        foreach column $measured {
+            set value [dict get $row $column]
+            set expected [dict get $result point $point $column]
+            if {$value != $expected} {
+                error "$what line [dict get $lines signoff $name]: signoff $name has $column $value,\
+                    not the $expected of point $point"
+            }
+        }
     }
     return $result
+}
+
+# The sign-off corners of a table as a dict of corner -> row dict
+proc lakesizer::sense::load_table {path} {
+    dict get [read_table $path] signoff
+}
+
+# The charge points of a table as a dict of point -> row dict
+proc lakesizer::sense::load_points {path} {
+    dict get [read_table $path] point
 }
 
 # Values of a stored log, for a report made after the runs

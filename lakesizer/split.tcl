@@ -2,14 +2,15 @@ package require math::statistics
 
 namespace eval lakesizer::split {
     variable corners {tt 1.0 tt 1.2 ss 1.0 ss 1.2 ff 1.0 ff 1.2}
-    variable defaults {samples 40 seed 1}
+    variable defaults {samples 40 seed 1 seed2 2}
     variable limit 0.85                 ;# least pair share of the offset variance
-    variable referred {sink load}       ;# matched roles whose offset the pair must outweigh
+    variable referred {load}            ;# matched roles whose offset the pair must outweigh
+    variable balance 0.01               ;# relative error allowed on the currents at balance
     variable huge 1e6                   ;# mult of the devices whose mismatch is switched off
     variable span 0.15                  ;# V, a trip point further out voids the run
     variable workers 8                  ;# ngspice processes at a time
     variable columns {corner vdd samples seed sigma_all_mv sigma_pair_mv pair_share predicted_share
-        nominal_mv paired pass}
+        nominal_mv paired pass seed2 sigma_all_mv_seed2 sigma_pair_mv_seed2 share_seed2 paired_seed2}
 }
 
 # CELL VARIANTS
@@ -293,6 +294,9 @@ proc lakesizer::split::settings {given} {
     if {[dict get $merged samples] < 2} {
         error "split needs at least 2 samples, got [dict get $merged samples]"
     }
+    if {[dict get $merged seed2] == [dict get $merged seed]} {
+        error "split seed2 is [dict get $merged seed2], the same as seed, so it would repeat the first run"
+    }
     return $merged
 }
 
@@ -300,8 +304,10 @@ proc lakesizer::split::corner_name {process vdd} {
     return ${process}_[string map {. v} [format %.1f $vdd]]
 }
 
-# Measures the pair share of one cell of a sizes dict. Returns a list of row
-# dicts, one a corner, in the order of selection.
+# Measures the pair share of one cell of a sizes dict with seed and again
+# with seed2. Returns a list of row dicts, one a corner, in the order of
+# selection. Only the share of seed decides pass, and the seed2 figures are
+# carried in the same row under their own keys.
 proc lakesizer::split::measure {sizes cell folder {given {}} {selection ""}} {
     variable corners
     set options [settings $given]
@@ -312,7 +318,7 @@ proc lakesizer::split::measure {sizes cell folder {given {}} {selection ""}} {
         error "corners must be pairs of process and supply, not '$selection'"
     }
     set samples [dict get $options samples]
-    set seed [dict get $options seed]
+    set runs [list "" [dict get $options seed] _seed2 [dict get $options seed2]]
 
     # NETLISTS
     set pair [role_devices $sizes $cell pair]
@@ -334,11 +340,13 @@ proc lakesizer::split::measure {sizes cell folder {given {}} {selection ""}} {
     # DECKS
     set copies [lrepeat $samples ""]
     set jobs [dict create]
-    foreach {process vdd} $selection {
-        set corner [corner_name $process $vdd]
-        foreach {kind subckt} [list full $cell pair ${cell}_pair] {
-            dict set jobs ${corner}_$kind [deck ${process}_mm $vdd $seed $subckt $copies \
-                ${cell}_nominal $draws $includes]
+    foreach {suffix seed} $runs {
+        foreach {process vdd} $selection {
+            set corner [corner_name $process $vdd]
+            foreach {kind subckt} [list full $cell pair ${cell}_pair] {
+                dict set jobs ${corner}_$kind$suffix [deck ${process}_mm $vdd $seed $subckt $copies \
+                    ${cell}_nominal $draws $includes]
+            }
         }
     }
     set logs [run $folder $jobs]
@@ -346,13 +354,25 @@ proc lakesizer::split::measure {sizes cell folder {given {}} {selection ""}} {
     set rows {}
     foreach {process vdd} $selection {
         set corner [corner_name $process $vdd]
-        set parsed [dict create]
-        foreach kind {full pair} {
-            dict set parsed $kind [parse [dict get $logs ${corner}_$kind] $samples [llength $draws] \
-                "offset split log $corner $kind"]
+        set row [dict create corner $process vdd $vdd]
+        foreach {suffix seed} $runs {
+            set parsed [dict create]
+            foreach kind {full pair} {
+                dict set parsed $kind [parse [dict get $logs ${corner}_$kind$suffix] $samples \
+                    [llength $draws] "offset split log $corner $kind$suffix"]
+            }
+            set found [statistics [dict get $parsed full] [dict get $parsed pair]]
+            if {$suffix eq ""} {
+                set row [dict merge $row [dict create seed $seed] $found]
+            } else {
+                dict set row seed2 $seed
+                foreach {key name} {sigma_all_mv sigma_all_mv sigma_pair_mv sigma_pair_mv
+                        pair_share share paired paired} {
+                    dict set row ${name}_seed2 [dict get $found $key]
+                }
+            }
         }
-        set row [statistics [dict get $parsed full] [dict get $parsed pair]]
-        lappend rows [dict merge [dict create corner $process vdd $vdd seed $seed] $row]
+        lappend rows $row
     }
     return $rows
 }
@@ -416,18 +436,25 @@ proc lakesizer::split::role_size {sizes cell role} {
     return $size
 }
 
-# Threshold errors of the first stage referred to the input. A matched role
-# adds its error times its gm over the pair's gm, each taken from the spec's
-# gm/ID and the current of one device at balance. The second stage is
-# neglected, because the first stage's gain divides it.
+# Threshold errors of the first stage referred to the input. The mirror
+# load adds its error times its gm over the pair's gm, each taken from the
+# spec's gm/ID and the current of one device at balance. The tail is common
+# to both sides and the second stage is divided by the first stage's gain,
+# so neither is counted.
 proc lakesizer::split::predict {spec sizes cell pelgrom {where "Pelgrom table"}} {
     variable referred
+    if {![dict exists $spec cells $cell roles]} {
+        error "spec has no roles of $cell"
+    }
+    set entry [dict get $spec cells $cell]
+    check_matched $entry $cell
+    check_balance $entry $cell
+
     set sigma [dict create]
     foreach role [list pair {*}$referred] {
-        if {![dict exists $spec cells $cell roles $role gm_id]} {
+        if {![dict exists $entry roles $role gm_id]} {
             error "spec has no gm_id for role $role of $cell"
         }
-        set entry [dict get $spec cells $cell]
         set size [role_size $sizes $cell $role]
         set coefficient [a_dvt $pelgrom [dict get $size model] [dict get $size l] $where]
         set area [expr {[dict get $size w] * [dict get $size l] * [dict get $size units]}]
@@ -449,12 +476,43 @@ proc lakesizer::split::predict {spec sizes cell pelgrom {where "Pelgrom table"}}
     return $result
 }
 
-# Current in uA of one device of a role with the inputs balanced. A load
-# carries what its sink takes beyond half of the tail.
+# A role of two or more devices is a matched one, and every matched role
+# must be the pair or one that predict refers to the input
+proc lakesizer::split::check_matched {entry cell} {
+    variable referred
+    dict for {role settings} [dict get $entry roles] {
+        if {[dict exists $settings units] && [dict size [dict get $settings units]] > 1
+                && $role ni [list pair {*}$referred]} {
+            error "role $role of $cell has matched devices, but the offset prediction refers only\
+                [join [list pair {*}$referred] { and }] to the input"
+        }
+    }
+}
+
+# Current in uA of one device of a role with the inputs balanced, its unit
+# current times its units
 proc lakesizer::split::balance_current {entry role} {
+    if {![dict exists $entry roles $role units]} {
+        error "spec has no units for role $role"
+    }
     set unit [lakesizer::size::unit_current $entry $role]
     set count [lindex [dict values [dict get $entry roles $role units]] 0]
     return [expr {$unit * $count}]
+}
+
+# At balance each pair device and each mirror device carries half of the
+# tail. A spec whose ratios say otherwise would give predict the wrong gm.
+proc lakesizer::split::check_balance {entry cell} {
+    variable referred
+    variable balance
+    set half [expr {[balance_current $entry tail] / 2.0}]
+    foreach role [list pair {*}$referred] {
+        set current [balance_current $entry $role]
+        if {abs($current - $half) > $balance * $half} {
+            error [format "role %s of %s carries %.5g uA a device at balance, not half of the\
+                %.5g uA tail" $role $cell $current [expr {2 * $half}]]
+        }
+    }
 }
 
 # TABLE
@@ -466,8 +524,10 @@ proc lakesizer::split::write_table {rows predicted path} {
     lappend lines "# sigma_all_mv and sigma_pair_mv are taken about the nominal trip point (nominal_mv)"
     lappend lines "# pair_share is the share of the input-referred offset variance held by the pair,\
         pass when it is at least $limit"
-    lappend lines "# predicted_share comes from the tt Pelgrom table and the spec gm/ID of pair, sinks and\
-        top load, neglecting the cascodes and the second stage"
+    lappend lines "# predicted_share comes from the tt Pelgrom table and the spec gm/ID of the pair and\
+        the pMOS mirror, neglecting the tail and the second stage"
+    lappend lines "# the columns ending in _seed2 repeat the measurement with seed seed2, for information,\
+        and never gate"
     lappend lines [join $columns \t]
     foreach row $rows {
         set share [dict get $row pair_share]
@@ -477,7 +537,12 @@ proc lakesizer::split::write_table {rows predicted path} {
             [format %.4f $share] [format %.4f $predicted] \
             [format %.3f [dict get $row nominal_mv]] \
             [expr {[dict get $row paired] ? "yes" : "no"}] \
-            [expr {[passes $share] ? "yes" : "no"}]] \t]
+            [expr {[passes $share] ? "yes" : "no"}] \
+            [dict get $row seed2] \
+            [format %.3f [dict get $row sigma_all_mv_seed2]] \
+            [format %.3f [dict get $row sigma_pair_mv_seed2]] \
+            [format %.4f [dict get $row share_seed2]] \
+            [expr {[dict get $row paired_seed2] ? "yes" : "no"}]] \t]
     }
     return [lakesizer::files::write_text $path [join $lines \n]\n]
 }

@@ -55,540 +55,388 @@ cellname create ${cell}_units
 load ${cell}_units
 
 # UNITS
-unit MNCB_1 sky130_fd_pr__nfet_03v3_nvt nnmos {w 0.42 l 0.6} 1.4 1.68
-unit MN1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 11.05 5.67
-unit MN2_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 32.74 5.67
-unit MN2_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 54.43 5.67
-unit MN1_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 76.12 5.67
-unit MN1_3 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 97.81 5.67
-unit MC1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8.84 l 0.5} 108.99 5.67
-unit MC2_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8.84 l 0.5} 110.42 5.67
-unit MN2_3 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 11.05 18.08
-unit MN1_4 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 32.74 18.08
-unit MN1_5 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 54.43 18.08
-unit MN2_4 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 76.12 18.08
-unit MN2_5 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 97.81 18.08
-unit MN4_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1 l 0.5} 108.99 18.08
-unit MNB1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 11.05 30.49
-unit MNB1_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 32.74 30.49
-unit MNB1_3 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 54.43 30.49
-unit MNB2_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 5.62 l 20} 76.12 30.49
-unit MN3_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1.09 l 4} 89.81 30.49
-unit ML1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 11.05 41.18
-unit ML2_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 32.74 41.18
-unit ML2_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 54.43 41.18
-unit ML1_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 76.12 41.18
-unit MPB1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.91 l 2} 88.05 41.18
-unit MPT_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.85 l 2} 91.74 41.18
-unit MPT_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.85 l 2} 94.67 41.18
-unit MPT_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.85 l 2} 97.6 41.18
-unit MPT_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.85 l 2} 100.53 41.18
-unit MP3_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.91 l 2} 103.46 41.18
-unit MP4_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 2 l 0.5} 105.64 41.18
-unit ML2_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 11.05 52.295
-unit ML1_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 32.74 52.295
-unit ML1_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 54.43 52.295
-unit ML2_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.5 l 20} 76.12 52.295
-unit MP1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 2.05 62.41
-unit MP2_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 4.98 62.41
-unit MP2_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 7.91 62.41
-unit MP1_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 10.84 62.41
-unit MP2_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 2.05 70.125
-unit MP1_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 4.98 70.125
-unit MP1_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 7.91 70.125
-unit MP2_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 4.6 l 2} 10.84 70.125
+unit MN1_1 sky130_fd_pr__nfet_03v3_nvt nnmos {w 9.02 l 0.9} 1.55 2.18
+unit MN2_1 sky130_fd_pr__nfet_03v3_nvt nnmos {w 9.02 l 0.9} 3.43 2.18
+unit MN2_2 sky130_fd_pr__nfet_03v3_nvt nnmos {w 9.02 l 0.9} 5.31 2.18
+unit MN1_2 sky130_fd_pr__nfet_03v3_nvt nnmos {w 9.02 l 0.9} 7.19 2.18
+unit MN2_3 sky130_fd_pr__nfet_03v3_nvt nnmos {w 9.02 l 0.9} 1.55 14.77
+unit MN1_3 sky130_fd_pr__nfet_03v3_nvt nnmos {w 9.02 l 0.9} 3.43 14.77
+unit MN1_4 sky130_fd_pr__nfet_03v3_nvt nnmos {w 9.02 l 0.9} 5.31 14.77
+unit MN2_4 sky130_fd_pr__nfet_03v3_nvt nnmos {w 9.02 l 0.9} 7.19 14.77
+unit MNB1_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 1.55 27.86
+unit MNB1_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 3.48 27.86
+unit MNT_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 5.41 27.86
+unit MNT_2 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 7.34 27.86
+unit MNT_3 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 9.27 27.86
+unit MNT_4 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 11.2 27.86
+unit MNT_5 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 13.13 27.86
+unit MNT_6 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 15.06 27.86
+unit MN3_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 8 l 1} 16.99 27.86
+unit MN4_1 sky130_fd_pr__nfet_01v8_lvt nmoslvt {w 1 l 0.5} 18.67 27.86
+unit MP1_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 3.05 39.43
+unit MP2_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 7.98 39.43
+unit MP2_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 12.91 39.43
+unit MP1_2 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 17.84 39.43
+unit MP1_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 23.53 39.43
+unit MP2_3 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 28.46 39.43
+unit MP2_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 33.39 39.43
+unit MP1_4 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 38.32 39.43
+unit MP3_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 5.33 l 1} 41.75 39.43
+unit MP2_5 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 3.05 50.795
+unit MP1_5 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 7.98 50.795
+unit MP1_6 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 12.91 50.795
+unit MP2_6 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 17.84 50.795
+unit MP2_7 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 23.53 50.795
+unit MP1_7 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 28.46 50.795
+unit MP1_8 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 33.39 50.795
+unit MP2_8 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 7.75 l 4} 38.32 50.795
+unit MP4_1 sky130_fd_pr__pfet_01v8_lvt pmoslvt {w 2 l 0.5} 41.5 50.795
 
 # TAPS
-tap mvpsd mvpsc 0.205 1.68 2.1
-tap mvpsd mvpsc 2.595 1.68 2.1
-tap psd psc 0.205 5.67 14.51
-tap psd psc 21.895 5.67 14.51
-tap psd psc 43.585 5.67 14.51
-tap psd psc 65.275 5.67 14.51
-tap psd psc 86.965 5.67 14.51
-tap psd psc 111.515 5.67 14.51
-tap psd psc 0.205 18.08 23.7
-tap psd psc 21.895 18.08 23.7
-tap psd psc 43.585 18.08 23.7
-tap psd psc 65.275 18.08 23.7
-tap psd psc 86.965 18.08 23.7
-tap psd psc 110.085 18.08 23.7
-tap psd psc 0.205 30.49 36.11
-tap psd psc 21.895 30.49 36.11
-tap psd psc 43.585 30.49 36.11
-tap psd psc 65.275 30.49 36.11
-tap psd psc 86.965 30.49 36.11
-tap psd psc 92.655 30.49 36.11
-tap nsd nsc 0.205 41.18 48.68
-tap nsd nsc 21.895 41.18 48.68
-tap nsd nsc 43.585 41.18 48.68
-tap nsd nsc 65.275 41.18 48.68
-tap nsd nsc 89.895 41.18 48.68
-tap nsd nsc 106.735 41.18 48.68
-tap nsd nsc 0.205 52.295 59.795
-tap nsd nsc 21.895 52.295 59.795
-tap nsd nsc 43.585 52.295 59.795
-tap nsd nsc 65.275 52.295 59.795
-tap nsd nsc 86.965 52.295 59.795
-tap nsd nsc 0.205 62.41 67.01
-tap nsd nsc 12.685 62.41 67.01
-tap nsd nsc 0.205 70.125 74.725
-tap nsd nsc 12.685 70.125 74.725
+tap mvpsd mvpsc 0.205 2.18 11.2
+tap mvpsd mvpsc 8.535 2.18 11.2
+tap mvpsd mvpsc 0.205 14.77 23.79
+tap mvpsd mvpsc 8.535 14.77 23.79
+tap psd psc 0.205 27.86 35.86
+tap psd psc 19.765 27.86 35.86
+tap nsd nsc 0.205 39.43 47.18
+tap nsd nsc 20.685 39.43 47.18
+tap nsd nsc 43.095 39.43 47.18
+tap nsd nsc 0.205 50.795 58.545
+tap nsd nsc 20.685 50.795 58.545
+tap nsd nsc 42.595 50.795 58.545
 
 # WELLS
-rect nwell -0.25 40.8 107.19 60.53
-rect nwell -0.25 62.03 13.14 75.46
+rect nwell -0.25 39.05 43.55 59.28
 
 # WIRING
-rect metal1 0.09 1.17 0.32 1.8
-rect metal1 0.84 0.17 1.07 1.91
-rect metal1 1.73 0.67 1.96 1.91
-rect metal1 1.285 2.375 1.515 2.92
-rect metal1 2.48 1.17 2.71 1.8
-rect metal1 0.09 4.66 0.32 5.79
-rect metal1 0.79 3.16 1.02 5.9
-rect metal1 21.08 4.66 21.31 5.9
-rect metal1 10.935 11.565 11.165 15.83
-rect metal1 21.78 4.66 22.01 5.79
-rect metal1 22.48 3.66 22.71 5.9
-rect metal1 42.77 4.66 43 5.9
-rect metal1 32.625 11.565 32.855 15.83
-rect metal1 43.47 4.66 43.7 5.79
-rect metal1 44.17 3.66 44.4 5.9
-rect metal1 64.46 4.66 64.69 5.9
-rect metal1 54.315 11.565 54.545 15.83
-rect metal1 65.16 4.66 65.39 5.79
-rect metal1 65.86 3.16 66.09 5.9
-rect metal1 86.15 4.66 86.38 5.9
-rect metal1 76.005 11.565 76.235 15.83
-rect metal1 86.85 4.66 87.08 5.79
-rect metal1 87.55 3.16 87.78 5.9
-rect metal1 107.84 4.66 108.07 5.9
-rect metal1 97.695 11.565 97.925 15.83
-rect metal1 108.48 4.16 108.71 5.9
-rect metal1 109.27 3.16 109.5 5.9
-rect metal1 108.875 14.785 109.105 15.33
-rect metal1 109.91 5.16 110.14 5.9
-rect metal1 110.7 3.66 110.93 5.9
-rect metal1 110.305 14.785 110.535 15.33
-rect metal1 111.4 4.66 111.63 5.79
-rect metal1 0.09 17.57 0.32 18.2
-rect metal1 0.79 16.57 1.02 18.31
-rect metal1 21.08 17.57 21.31 18.31
-rect metal1 10.935 23.975 11.165 27.74
-rect metal1 21.78 17.57 22.01 18.2
-rect metal1 22.48 16.07 22.71 18.31
-rect metal1 42.77 17.57 43 18.31
-rect metal1 32.625 23.975 32.855 27.74
-rect metal1 43.47 17.57 43.7 18.2
-rect metal1 44.17 16.07 44.4 18.31
-rect metal1 64.46 17.57 64.69 18.31
-rect metal1 54.315 23.975 54.545 27.74
-rect metal1 65.16 17.57 65.39 18.2
-rect metal1 65.86 16.57 66.09 18.31
-rect metal1 86.15 17.57 86.38 18.31
-rect metal1 76.005 23.975 76.235 27.74
-rect metal1 86.85 17.57 87.08 18.2
-rect metal1 87.55 16.57 87.78 18.31
-rect metal1 107.84 17.57 108.07 18.31
-rect metal1 97.695 23.975 97.925 27.74
-rect metal1 108.48 17.07 108.71 18.31
-rect metal1 109.27 17.57 109.5 18.31
-rect metal1 108.875 19.355 109.105 28.24
-rect metal1 109.97 17.57 110.2 18.2
-rect metal1 0.09 29.48 0.32 30.61
-rect metal1 0.79 28.98 1.02 30.72
-rect metal1 21.08 29.48 21.31 30.72
-rect metal1 10.935 36.385 11.165 36.93
-rect metal1 21.78 29.48 22.01 30.61
-rect metal1 22.48 28.98 22.71 30.72
-rect metal1 42.77 29.48 43 30.72
-rect metal1 32.625 36.385 32.855 36.93
-rect metal1 43.47 29.48 43.7 30.61
-rect metal1 44.17 28.98 44.4 30.72
-rect metal1 64.46 29.48 64.69 30.72
-rect metal1 54.315 36.385 54.545 36.93
-rect metal1 65.16 29.48 65.39 30.61
-rect metal1 65.86 28.48 66.09 30.72
-rect metal1 86.15 29.48 86.38 30.72
-rect metal1 76.005 36.385 76.235 36.93
-rect metal1 86.85 29.48 87.08 30.61
-rect metal1 87.55 29.98 87.78 30.72
-rect metal1 91.84 29.48 92.07 30.72
-rect metal1 89.695 31.855 89.925 37.43
-rect metal1 92.54 29.48 92.77 30.61
-rect metal1 0.09 39.67 0.32 41.3
-rect metal1 0.79 38.17 1.02 41.41
-rect metal1 21.08 39.67 21.31 41.41
-rect metal1 10.935 49 11.165 50.045
-rect metal1 21.78 39.67 22.01 41.3
-rect metal1 22.48 40.17 22.71 41.41
-rect metal1 42.77 39.67 43 41.41
-rect metal1 32.625 49 32.855 50.045
-rect metal1 43.47 39.67 43.7 41.3
-rect metal1 44.17 40.17 44.4 41.41
-rect metal1 64.46 39.67 64.69 41.41
-rect metal1 54.315 49 54.545 50.045
-rect metal1 65.16 39.67 65.39 41.3
-rect metal1 65.86 38.17 66.09 41.41
-rect metal1 86.15 39.67 86.38 41.41
-rect metal1 76.005 49 76.235 50.045
-rect metal1 86.79 37.67 87.02 41.41
-rect metal1 89.08 39.67 89.31 41.41
-rect metal1 87.935 47.41 88.165 49.545
-rect metal1 89.78 39.67 90.01 41.3
-rect metal1 90.48 39.17 90.71 41.41
-rect metal1 92.77 39.67 93 41.41
-rect metal1 91.625 47.35 91.855 49.545
-rect metal1 93.41 39.17 93.64 41.41
-rect metal1 95.7 39.67 95.93 41.41
-rect metal1 94.555 47.35 94.785 49.545
-rect metal1 96.34 39.17 96.57 41.41
-rect metal1 98.63 39.67 98.86 41.41
-rect metal1 97.485 47.35 97.715 49.545
-rect metal1 99.27 39.17 99.5 41.41
-rect metal1 101.56 39.67 101.79 41.41
-rect metal1 100.415 47.35 100.645 49.545
-rect metal1 102.2 40.67 102.43 41.41
-rect metal1 104.49 39.67 104.72 41.41
-rect metal1 103.345 47.41 103.575 49.545
-rect metal1 105.13 38.67 105.36 41.41
-rect metal1 105.92 39.67 106.15 41.41
-rect metal1 105.525 43.5 105.755 50.545
-rect metal1 106.62 39.67 106.85 41.3
-rect metal1 0.09 51.285 0.32 52.415
-rect metal1 0.79 51.785 1.02 52.525
-rect metal1 21.08 51.285 21.31 52.525
-rect metal1 10.935 60.115 11.165 60.66
-rect metal1 21.78 51.285 22.01 52.415
-rect metal1 22.48 50.785 22.71 52.525
-rect metal1 42.77 51.285 43 52.525
-rect metal1 32.625 60.115 32.855 60.66
-rect metal1 43.47 51.285 43.7 52.415
-rect metal1 44.17 50.785 44.4 52.525
-rect metal1 64.46 51.285 64.69 52.525
-rect metal1 54.315 60.115 54.545 60.66
-rect metal1 65.16 51.285 65.39 52.415
-rect metal1 65.86 51.785 66.09 52.525
-rect metal1 86.15 51.285 86.38 52.525
-rect metal1 76.005 60.115 76.235 60.66
-rect metal1 86.85 51.285 87.08 52.415
-rect metal1 0.09 61.9 0.32 62.53
-rect metal1 0.79 60.9 1.02 62.64
-rect metal1 3.08 61.9 3.31 62.64
-rect metal1 1.935 67.33 2.165 68.375
-rect metal1 3.72 61.4 3.95 62.64
-rect metal1 6.01 61.9 6.24 62.64
-rect metal1 4.865 67.33 5.095 67.875
-rect metal1 6.65 61.4 6.88 62.64
-rect metal1 8.94 61.9 9.17 62.64
-rect metal1 7.795 67.33 8.025 67.875
-rect metal1 9.58 60.9 9.81 62.64
-rect metal1 11.87 61.9 12.1 62.64
-rect metal1 10.725 67.33 10.955 68.375
-rect metal1 12.57 61.9 12.8 62.53
-rect metal1 0.09 69.615 0.32 70.245
-rect metal1 0.79 69.115 1.02 70.355
-rect metal1 3.08 69.615 3.31 70.355
-rect metal1 1.935 75.045 2.165 75.59
-rect metal1 3.72 68.615 3.95 70.355
-rect metal1 6.01 69.615 6.24 70.355
-rect metal1 4.865 75.045 5.095 76.09
-rect metal1 6.65 68.615 6.88 70.355
-rect metal1 8.94 69.615 9.17 70.355
-rect metal1 7.795 75.045 8.025 76.09
-rect metal1 9.58 69.115 9.81 70.355
-rect metal1 11.87 69.615 12.1 70.355
-rect metal1 10.725 75.045 10.955 75.59
-rect metal1 12.57 69.615 12.8 70.245
-rect metal2 -0.045 1.15 114.82 1.45
-rect metal2 -4.25 0.15 1.205 0.45
-rect metal2 -3.25 0.65 2.095 0.95
-rect metal2 -4.25 2.64 1.65 2.94
-rect metal2 -0.045 4.64 114.82 4.94
-rect metal2 -2.25 3.14 109.635 3.44
-rect metal2 -3.25 15.55 98.06 15.85
-rect metal2 -2.75 3.64 111.065 3.94
-rect metal2 -3.75 4.14 108.845 4.44
-rect metal2 -4.25 15.05 110.67 15.35
-rect metal2 -4.75 5.14 110.275 5.44
-rect metal2 -0.045 17.55 114.82 17.85
-rect metal2 -2.75 16.55 87.915 16.85
-rect metal2 -3.25 27.46 98.06 27.76
-rect metal2 -2.25 16.05 44.535 16.35
-rect metal2 108.345 17.05 112.82 17.35
-rect metal2 108.74 27.96 113.32 28.26
-rect metal2 -0.045 29.46 114.82 29.76
-rect metal2 -3.25 28.96 44.535 29.26
-rect metal2 -3.25 36.65 76.37 36.95
-rect metal2 65.725 28.46 113.82 28.76
-rect metal2 87.415 29.96 113.32 30.26
-rect metal2 -4.75 37.15 90.06 37.45
-rect metal2 -0.045 39.65 114.32 39.95
-rect metal2 -3.75 38.15 66.225 38.45
-rect metal2 -3.75 49.765 76.37 50.065
-rect metal2 -4.75 40.15 44.535 40.45
-rect metal2 86.655 37.65 113.82 37.95
-rect metal2 87.8 49.265 113.82 49.565
-rect metal2 -1.75 39.15 99.635 39.45
-rect metal2 102.065 40.65 113.32 40.95
-rect metal2 104.995 38.65 112.82 38.95
-rect metal2 105.39 50.265 113.32 50.565
-rect metal2 -0.045 51.265 114.32 51.565
-rect metal2 -4.75 51.765 66.225 52.065
-rect metal2 -3.75 60.38 76.37 60.68
-rect metal2 -3.75 50.765 44.535 51.065
-rect metal2 -1.75 61.88 12.935 62.18
-rect metal2 -2.25 60.88 9.945 61.18
-rect metal2 -1.25 68.095 11.09 68.395
-rect metal2 -2.75 61.38 7.015 61.68
-rect metal2 -0.75 67.595 8.16 67.895
-rect metal2 -1.75 69.595 12.935 69.895
-rect metal2 -2.75 69.095 9.945 69.395
-rect metal2 -0.75 75.31 11.09 75.61
-rect metal2 -2.25 68.595 7.015 68.895
-rect metal2 -1.25 75.81 8.16 76.11
-rect metal1 -0.65 67.495 -0.35 75.71
-rect metal1 -1.15 67.995 -0.85 76.21
-rect metal1 -1.65 39.05 -1.35 69.995
-rect metal1 -2.15 3.04 -1.85 68.995
-rect metal1 -2.65 3.54 -2.35 69.495
-rect metal1 -3.15 0.55 -2.85 37.05
-rect metal1 -3.65 4.04 -3.35 60.78
-rect metal1 -4.15 0.05 -3.85 15.45
-rect metal1 -4.65 5.04 -4.35 52.165
-rect metal1 112.42 16.95 112.72 39.05
-rect metal1 112.92 27.86 113.22 50.665
-rect metal1 113.42 28.36 113.72 49.665
-rect metal1 113.92 39.55 114.22 51.665
-rect metal1 114.42 1.05 114.72 29.86
+rect metal1 0.09 1.17 0.32 2.3
+rect metal1 0.84 0.17 1.07 2.41
+rect metal1 2.03 0.67 2.26 2.41
+rect metal1 1.435 11.475 1.665 12.52
+rect metal1 2.72 1.67 2.95 2.41
+rect metal1 3.91 0.67 4.14 2.41
+rect metal1 3.315 11.475 3.545 12.02
+rect metal1 4.6 1.67 4.83 2.41
+rect metal1 5.79 0.67 6.02 2.41
+rect metal1 5.195 11.475 5.425 12.02
+rect metal1 6.48 0.17 6.71 2.41
+rect metal1 7.67 0.67 7.9 2.41
+rect metal1 7.075 11.475 7.305 12.52
+rect metal1 8.42 1.17 8.65 2.3
+rect metal1 0.09 13.76 0.32 14.89
+rect metal1 0.84 14.26 1.07 15
+rect metal1 2.03 13.26 2.26 15
+rect metal1 1.435 24.065 1.665 24.61
+rect metal1 2.72 12.76 2.95 15
+rect metal1 3.91 13.26 4.14 15
+rect metal1 3.315 24.065 3.545 25.11
+rect metal1 4.6 12.76 4.83 15
+rect metal1 5.79 13.26 6.02 15
+rect metal1 5.195 24.065 5.425 25.11
+rect metal1 6.48 14.26 6.71 15
+rect metal1 7.67 13.26 7.9 15
+rect metal1 7.075 24.065 7.305 24.61
+rect metal1 8.42 13.76 8.65 14.89
+rect metal1 0.09 26.85 0.32 27.98
+rect metal1 0.79 25.35 1.02 28.09
+rect metal1 2.08 26.85 2.31 28.09
+rect metal1 1.435 36.135 1.665 36.68
+rect metal1 2.72 25.35 2.95 28.09
+rect metal1 4.01 26.85 4.24 28.09
+rect metal1 3.365 36.135 3.595 36.68
+rect metal1 4.65 26.35 4.88 28.09
+rect metal1 5.94 26.85 6.17 28.09
+rect metal1 5.295 36.135 5.525 36.68
+rect metal1 6.58 26.35 6.81 28.09
+rect metal1 7.87 26.85 8.1 28.09
+rect metal1 7.225 36.135 7.455 36.68
+rect metal1 8.51 26.35 8.74 28.09
+rect metal1 9.8 26.85 10.03 28.09
+rect metal1 9.155 36.135 9.385 36.68
+rect metal1 10.44 26.35 10.67 28.09
+rect metal1 11.73 26.85 11.96 28.09
+rect metal1 11.085 36.135 11.315 36.68
+rect metal1 12.37 26.35 12.6 28.09
+rect metal1 13.66 26.85 13.89 28.09
+rect metal1 13.015 36.135 13.245 36.68
+rect metal1 14.3 26.35 14.53 28.09
+rect metal1 15.59 26.85 15.82 28.09
+rect metal1 14.945 36.135 15.175 36.68
+rect metal1 16.23 27.35 16.46 28.09
+rect metal1 17.52 26.85 17.75 28.09
+rect metal1 16.875 36.135 17.105 36.68
+rect metal1 18.16 25.85 18.39 28.09
+rect metal1 18.95 26.85 19.18 28.09
+rect metal1 18.555 29.135 18.785 37.18
+rect metal1 19.65 26.85 19.88 27.98
+rect metal1 0.09 37.92 0.32 39.55
+rect metal1 0.79 37.42 1.02 39.66
+rect metal1 5.08 37.92 5.31 39.66
+rect metal1 2.935 47.5 3.165 48.045
+rect metal1 5.72 38.42 5.95 39.66
+rect metal1 10.01 37.92 10.24 39.66
+rect metal1 7.865 47.5 8.095 48.045
+rect metal1 10.65 38.42 10.88 39.66
+rect metal1 14.94 37.92 15.17 39.66
+rect metal1 12.795 47.5 13.025 48.045
+rect metal1 15.58 37.42 15.81 39.66
+rect metal1 19.87 37.92 20.1 39.66
+rect metal1 17.725 47.5 17.955 48.045
+rect metal1 20.57 37.92 20.8 39.55
+rect metal1 21.27 37.42 21.5 39.66
+rect metal1 25.56 37.92 25.79 39.66
+rect metal1 23.415 47.5 23.645 48.045
+rect metal1 26.2 38.42 26.43 39.66
+rect metal1 30.49 37.92 30.72 39.66
+rect metal1 28.345 47.5 28.575 48.045
+rect metal1 31.13 38.42 31.36 39.66
+rect metal1 35.42 37.92 35.65 39.66
+rect metal1 33.275 47.5 33.505 48.045
+rect metal1 36.06 37.42 36.29 39.66
+rect metal1 40.35 37.92 40.58 39.66
+rect metal1 38.205 47.5 38.435 48.045
+rect metal1 40.99 38.92 41.22 39.66
+rect metal1 42.28 37.92 42.51 39.66
+rect metal1 41.635 45.08 41.865 48.545
+rect metal1 42.98 37.92 43.21 39.55
+rect metal1 0.09 49.785 0.32 50.915
+rect metal1 0.79 50.285 1.02 51.025
+rect metal1 5.08 49.785 5.31 51.025
+rect metal1 2.935 58.865 3.165 59.41
+rect metal1 5.72 48.785 5.95 51.025
+rect metal1 10.01 49.785 10.24 51.025
+rect metal1 7.865 58.865 8.095 59.41
+rect metal1 10.65 48.785 10.88 51.025
+rect metal1 14.94 49.785 15.17 51.025
+rect metal1 12.795 58.865 13.025 59.41
+rect metal1 15.58 50.285 15.81 51.025
+rect metal1 19.87 49.785 20.1 51.025
+rect metal1 17.725 58.865 17.955 59.41
+rect metal1 20.57 49.785 20.8 50.915
+rect metal1 21.27 50.285 21.5 51.025
+rect metal1 25.56 49.785 25.79 51.025
+rect metal1 23.415 58.865 23.645 59.41
+rect metal1 26.2 48.785 26.43 51.025
+rect metal1 30.49 49.785 30.72 51.025
+rect metal1 28.345 58.865 28.575 59.41
+rect metal1 31.13 48.785 31.36 51.025
+rect metal1 35.42 49.785 35.65 51.025
+rect metal1 33.275 58.865 33.505 59.41
+rect metal1 36.06 50.285 36.29 51.025
+rect metal1 40.35 49.785 40.58 51.025
+rect metal1 38.205 58.865 38.435 59.41
+rect metal1 40.99 49.285 41.22 51.025
+rect metal1 41.78 49.785 42.01 51.025
+rect metal1 41.385 53.115 41.615 59.91
+rect metal1 42.48 49.785 42.71 50.915
+rect metal2 -2.75 1.15 8.785 1.45
+rect metal2 -3.75 0.15 6.845 0.45
+rect metal2 -1.75 0.65 8.035 0.95
+rect metal2 -1.25 12.24 7.44 12.54
+rect metal2 -3.25 1.65 4.965 1.95
+rect metal2 -0.75 11.74 5.56 12.04
+rect metal2 -2.75 13.74 8.785 14.04
+rect metal2 -3.25 14.24 6.845 14.54
+rect metal2 -1.75 13.24 8.035 13.54
+rect metal2 -0.75 24.33 7.44 24.63
+rect metal2 -3.75 12.74 4.965 13.04
+rect metal2 -1.25 24.83 5.56 25.13
+rect metal2 -2.75 26.83 20.015 27.13
+rect metal2 -2.25 25.33 3.085 25.63
+rect metal2 -2.25 36.4 17.24 36.7
+rect metal2 -1.75 26.33 14.665 26.63
+rect metal2 16.095 27.33 44.9 27.63
+rect metal2 18.025 25.83 44.4 26.13
+rect metal2 18.42 36.9 44.9 37.2
+rect metal2 -0.045 37.9 45.4 38.2
+rect metal2 -3.75 37.4 36.425 37.7
+rect metal2 -3.75 47.765 38.57 48.065
+rect metal2 -3.25 38.4 31.495 38.7
+rect metal2 40.855 38.9 44.9 39.2
+rect metal2 -3.25 48.265 42 48.565
+rect metal2 -0.045 49.765 45.4 50.065
+rect metal2 -3.25 50.265 36.425 50.565
+rect metal2 -3.75 59.13 38.57 59.43
+rect metal2 -3.75 48.765 31.495 49.065
+rect metal2 40.855 49.265 44.4 49.565
+rect metal2 41.25 59.63 44.9 59.93
+rect metal1 -0.65 11.64 -0.35 24.73
+rect metal1 -1.15 12.14 -0.85 25.23
+rect metal1 -1.65 0.55 -1.35 26.73
+rect metal1 -2.15 25.23 -1.85 36.8
+rect metal1 -2.65 1.05 -2.35 27.23
+rect metal1 -3.15 1.55 -2.85 50.665
+rect metal1 -3.65 0.05 -3.35 59.53
+rect metal1 44 25.73 44.3 49.665
+rect metal1 44.5 27.23 44.8 60.03
+rect metal1 45 37.8 45.3 50.165
 via 0.205 1.3
 via 0.955 0.3
-via 1.845 0.8
-via 1.4 2.79
-via 2.595 1.3
-via 0.205 4.79
-via 0.905 3.29
-via 21.195 4.79
-via 11.05 15.7
-via 21.895 4.79
-via 22.595 3.79
-via 42.885 4.79
-via 32.74 15.7
-via 43.585 4.79
-via 44.285 3.79
-via 64.575 4.79
-via 54.43 15.7
-via 65.275 4.79
-via 65.975 3.29
-via 86.265 4.79
-via 76.12 15.7
-via 86.965 4.79
-via 87.665 3.29
-via 107.955 4.79
-via 97.81 15.7
-via 108.595 4.29
-via 109.385 3.29
-via 108.99 15.2
-via 110.025 5.29
-via 110.815 3.79
-via 110.42 15.2
-via 111.515 4.79
-via 0.205 17.7
-via 0.905 16.7
-via 21.195 17.7
-via 11.05 27.61
-via 21.895 17.7
-via 22.595 16.2
-via 42.885 17.7
-via 32.74 27.61
-via 43.585 17.7
-via 44.285 16.2
-via 64.575 17.7
-via 54.43 27.61
-via 65.275 17.7
-via 65.975 16.7
-via 86.265 17.7
-via 76.12 27.61
-via 86.965 17.7
-via 87.665 16.7
-via 107.955 17.7
-via 97.81 27.61
-via 108.595 17.2
-via 109.385 17.7
-via 108.99 28.11
-via 110.085 17.7
-via 0.205 29.61
-via 0.905 29.11
-via 21.195 29.61
-via 11.05 36.8
-via 21.895 29.61
-via 22.595 29.11
-via 42.885 29.61
-via 32.74 36.8
-via 43.585 29.61
-via 44.285 29.11
-via 64.575 29.61
-via 54.43 36.8
-via 65.275 29.61
-via 65.975 28.61
-via 86.265 29.61
-via 76.12 36.8
-via 86.965 29.61
-via 87.665 30.11
-via 91.955 29.61
-via 89.81 37.3
-via 92.655 29.61
-via 0.205 39.8
-via 0.905 38.3
-via 21.195 39.8
-via 11.05 49.915
-via 21.895 39.8
-via 22.595 40.3
-via 42.885 39.8
-via 32.74 49.915
-via 43.585 39.8
-via 44.285 40.3
-via 64.575 39.8
-via 54.43 49.915
-via 65.275 39.8
-via 65.975 38.3
-via 86.265 39.8
-via 76.12 49.915
-via 86.905 37.8
-via 89.195 39.8
-via 88.05 49.415
-via 89.895 39.8
-via 90.595 39.3
-via 92.885 39.8
-via 91.74 49.415
-via 93.525 39.3
-via 95.815 39.8
-via 94.67 49.415
-via 96.455 39.3
-via 98.745 39.8
-via 97.6 49.415
-via 99.385 39.3
-via 101.675 39.8
-via 100.53 49.415
-via 102.315 40.8
-via 104.605 39.8
-via 103.46 49.415
-via 105.245 38.8
-via 106.035 39.8
-via 105.64 50.415
-via 106.735 39.8
-via 0.205 51.415
-via 0.905 51.915
-via 21.195 51.415
-via 11.05 60.53
-via 21.895 51.415
-via 22.595 50.915
-via 42.885 51.415
-via 32.74 60.53
-via 43.585 51.415
-via 44.285 50.915
-via 64.575 51.415
-via 54.43 60.53
-via 65.275 51.415
-via 65.975 51.915
-via 86.265 51.415
-via 76.12 60.53
-via 86.965 51.415
-via 0.205 62.03
-via 0.905 61.03
-via 3.195 62.03
-via 2.05 68.245
-via 3.835 61.53
-via 6.125 62.03
-via 4.98 67.745
-via 6.765 61.53
-via 9.055 62.03
-via 7.91 67.745
-via 9.695 61.03
-via 11.985 62.03
-via 10.84 68.245
-via 12.685 62.03
-via 0.205 69.745
-via 0.905 69.245
-via 3.195 69.745
-via 2.05 75.46
-via 3.835 68.745
-via 6.125 69.745
-via 4.98 75.96
-via 6.765 68.745
-via 9.055 69.745
-via 7.91 75.96
-via 9.695 69.245
-via 11.985 69.745
-via 10.84 75.46
-via 12.685 69.745
-via 114.57 1.3
-via -4 0.3
-via -3 0.8
-via -4 2.79
-via 114.57 4.79
-via -2 3.29
-via -3 15.7
-via -2.5 3.79
-via -3.5 4.29
-via -4 15.2
-via -4.5 5.29
-via 114.57 17.7
-via -2.5 16.7
-via -3 27.61
-via -2 16.2
-via 112.57 17.2
-via 113.07 28.11
-via 114.57 29.61
-via -3 29.11
-via -3 36.8
-via 113.57 28.61
-via 113.07 30.11
-via -4.5 37.3
-via 114.07 39.8
-via -3.5 38.3
-via -3.5 49.915
-via -4.5 40.3
-via 113.57 37.8
-via 113.57 49.415
-via -1.5 39.3
-via 113.07 40.8
-via 112.57 38.8
-via 113.07 50.415
-via 114.07 51.415
-via -4.5 51.915
-via -3.5 60.53
-via -3.5 50.915
-via -1.5 62.03
-via -2 61.03
-via -1 68.245
-via -2.5 61.53
-via -0.5 67.745
-via -1.5 69.745
-via -2.5 69.245
-via -0.5 75.46
-via -2 68.745
-via -1 75.96
+via 2.145 0.8
+via 1.55 12.39
+via 2.835 1.8
+via 4.025 0.8
+via 3.43 11.89
+via 4.715 1.8
+via 5.905 0.8
+via 5.31 11.89
+via 6.595 0.3
+via 7.785 0.8
+via 7.19 12.39
+via 8.535 1.3
+via 0.205 13.89
+via 0.955 14.39
+via 2.145 13.39
+via 1.55 24.48
+via 2.835 12.89
+via 4.025 13.39
+via 3.43 24.98
+via 4.715 12.89
+via 5.905 13.39
+via 5.31 24.98
+via 6.595 14.39
+via 7.785 13.39
+via 7.19 24.48
+via 8.535 13.89
+via 0.205 26.98
+via 0.905 25.48
+via 2.195 26.98
+via 1.55 36.55
+via 2.835 25.48
+via 4.125 26.98
+via 3.48 36.55
+via 4.765 26.48
+via 6.055 26.98
+via 5.41 36.55
+via 6.695 26.48
+via 7.985 26.98
+via 7.34 36.55
+via 8.625 26.48
+via 9.915 26.98
+via 9.27 36.55
+via 10.555 26.48
+via 11.845 26.98
+via 11.2 36.55
+via 12.485 26.48
+via 13.775 26.98
+via 13.13 36.55
+via 14.415 26.48
+via 15.705 26.98
+via 15.06 36.55
+via 16.345 27.48
+via 17.635 26.98
+via 16.99 36.55
+via 18.275 25.98
+via 19.065 26.98
+via 18.67 37.05
+via 19.765 26.98
+via 0.205 38.05
+via 0.905 37.55
+via 5.195 38.05
+via 3.05 47.915
+via 5.835 38.55
+via 10.125 38.05
+via 7.98 47.915
+via 10.765 38.55
+via 15.055 38.05
+via 12.91 47.915
+via 15.695 37.55
+via 19.985 38.05
+via 17.84 47.915
+via 20.685 38.05
+via 21.385 37.55
+via 25.675 38.05
+via 23.53 47.915
+via 26.315 38.55
+via 30.605 38.05
+via 28.46 47.915
+via 31.245 38.55
+via 35.535 38.05
+via 33.39 47.915
+via 36.175 37.55
+via 40.465 38.05
+via 38.32 47.915
+via 41.105 39.05
+via 42.395 38.05
+via 41.75 48.415
+via 43.095 38.05
+via 0.205 49.915
+via 0.905 50.415
+via 5.195 49.915
+via 3.05 59.28
+via 5.835 48.915
+via 10.125 49.915
+via 7.98 59.28
+via 10.765 48.915
+via 15.055 49.915
+via 12.91 59.28
+via 15.695 50.415
+via 19.985 49.915
+via 17.84 59.28
+via 20.685 49.915
+via 21.385 50.415
+via 25.675 49.915
+via 23.53 59.28
+via 26.315 48.915
+via 30.605 49.915
+via 28.46 59.28
+via 31.245 48.915
+via 35.535 49.915
+via 33.39 59.28
+via 36.175 50.415
+via 40.465 49.915
+via 38.32 59.28
+via 41.105 49.415
+via 41.895 49.915
+via 41.5 59.78
+via 42.595 49.915
+via -2.5 1.3
+via -3.5 0.3
+via -1.5 0.8
+via -1 12.39
+via -3 1.8
+via -0.5 11.89
+via -2.5 13.89
+via -3 14.39
+via -1.5 13.39
+via -0.5 24.48
+via -3.5 12.89
+via -1 24.98
+via -2.5 26.98
+via -2 25.48
+via -2 36.55
+via -1.5 26.48
+via 44.65 27.48
+via 44.15 25.98
+via 44.65 37.05
+via 45.15 38.05
+via -3.5 37.55
+via -3.5 47.915
+via -3 38.55
+via 44.65 39.05
+via -3 48.415
+via 45.15 49.915
+via -3 50.415
+via -3.5 59.28
+via -3.5 48.915
+via 44.15 49.415
+via 44.65 59.78
 
 # FLAT CELL AND PORTS
 flatten $cell
 load $cell
 cellname delete ${cell}_units
-pin VDD 1 metal1 113.92 51.265 114.22 51.665
-pin VSS 2 metal1 114.42 29.46 114.72 29.86
-pin INP 3 metal1 -1.15 75.81 -0.85 76.21
-pin INN 4 metal1 -0.65 75.31 -0.35 75.71
-pin IBIAS 5 metal1 -4.15 15.05 -3.85 15.45
-pin OUT 6 metal1 112.42 38.65 112.72 39.05
-pin A 0 metal1 -2.15 68.595 -1.85 68.995
-pin B 0 metal1 -2.65 69.095 -2.35 69.495
-pin BP 0 metal1 113.42 49.265 113.72 49.665
-pin FOLD 0 metal1 -3.65 60.38 -3.35 60.78
-pin NB 0 metal1 -3.15 36.65 -2.85 37.05
-pin TAIL 0 metal1 -1.65 69.595 -1.35 69.995
-pin X 0 metal1 -4.65 51.765 -4.35 52.165
-pin Y 0 metal1 112.92 50.265 113.22 50.665
+pin VDD 1 metal1 45 49.765 45.3 50.165
+pin VSS 2 metal1 -2.65 26.83 -2.35 27.23
+pin INP 3 metal1 -1.15 24.83 -0.85 25.23
+pin INN 4 metal1 -0.65 24.33 -0.35 24.73
+pin IBIAS 5 metal1 -2.15 36.4 -1.85 36.8
+pin OUT 6 metal1 44 49.265 44.3 49.665
+pin A 0 metal1 -3.65 59.13 -3.35 59.53
+pin TAIL 0 metal1 -1.65 26.33 -1.35 26.73
+pin X 0 metal1 -3.15 50.265 -2.85 50.665
+pin Y 0 metal1 44.5 59.63 44.8 60.03
 
 # OUTPUT
 set temporary $folder/.$cell.tmp

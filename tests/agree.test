@@ -92,15 +92,16 @@ test agree-2.8 {an empty figures file fails} -body {
 # SCHEMATIC TABLE
 test agree-3.0 {the comparator column of the asked corner is read} -body {
     set path [table_file $table]
-    list [lakesizer::agree::schematic_figure $path tt_1v0] [lakesizer::agree::schematic_figure $path ff_1v0_85c]
-} -result {30.00 51.50}
+    list [lakesizer::agree::schematic_figure $path tt_1v0] [lakesizer::agree::schematic_figure $path ff_1v0_85c] \
+        [lakesizer::agree::schematic_figure $path ss_1v2_85c_high]
+} -result {30.00 51.50 28.50}
 
-test agree-3.1 {the table of six corners without names is refused} -body {
+test agree-3.1 {the table of six corners without names or kinds is refused} -body {
     set text "process\tvdd\tvtest_v\ttotal_ff\tswitch_ff\tcomparator_ff\ntt\t1.0\t0.25\t85.08\t0.91\t84.17\n"
     lakesizer::agree::schematic_figure [table_file $text] tt_1v0
-} -returnCodes error -match glob -result {SENSE charge table */sense_charge.tsv has no column corner}
+} -returnCodes error -match glob -result {SENSE charge table */sense_charge.tsv has no column kind}
 
-test agree-3.2 {a corner that is not one of the eight fails} -body {
+test agree-3.2 {a corner that is not a sign-off corner fails} -body {
     lakesizer::agree::schematic_figure [table_file $table] tt_1v1
 } -returnCodes error -match glob -result {SENSE charge table */sense_charge.tsv has no corner tt_1v1}
 
@@ -116,10 +117,25 @@ test agree-3.5 {a missing table fails naming it} -body {
     lakesizer::agree::schematic_figure [file join [scratch_folder agree_none] sense_charge.tsv] tt_1v0
 } -returnCodes error -match glob -result {SENSE charge table */agree_none/sense_charge.tsv is missing}
 
-test agree-3.6 {a corner listed twice fails} -body {
+test agree-3.6 {a point listed twice fails} -body {
     set text $table[lindex [split $table \n] 2]\n
     lakesizer::agree::schematic_figure [table_file $text] tt_1v0
-} -returnCodes error -match glob -result {SENSE charge table */sense_charge.tsv line 11: corner tt_1v0 is listed twice}
+} -returnCodes error -match glob -result {SENSE charge table */sense_charge.tsv line 31: point tt_1v0 is listed twice}
+
+test agree-3.7 {a sign-off corner listed twice fails} -body {
+    set text $table[lindex [split $table \n] 20]\n
+    lakesizer::agree::schematic_figure [table_file $text] tt_1v0
+} -returnCodes error -match glob -result {SENSE charge table */sense_charge.tsv line 31: signoff tt_1v0 is listed twice}
+
+test agree-3.8 {a charge point that is no sign-off corner is not compared} -body {
+    lakesizer::agree::schematic_figure [table_file $table] tt_1v0_m40c
+} -returnCodes error -match glob -result {SENSE charge table */sense_charge.tsv has no corner tt_1v0_m40c}
+
+test agree-3.9 {a sign-off row that disagrees with its point fails} -body {
+    set text [string map [list "signoff\ttt_1v0\ttt\t1.0\t27\tnom\t0.25\t31.20\t1.20\t30.00" \
+        "signoff\ttt_1v0\ttt\t1.0\t27\tnom\t0.25\t31.20\t1.20\t30.10"] $table]
+    lakesizer::agree::schematic_figure [table_file $text] tt_1v0
+} -returnCodes error -match glob -result {SENSE charge table */sense_charge.tsv line 21: signoff tt_1v0 has comparator_ff 30.10, not the 30.00 of point tt_1v0}
 
 # COMMAND
 proc sense_check {args} {

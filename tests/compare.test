@@ -16,8 +16,9 @@ proc predicted_row {corner figure item predicted tolerance} {
         unit [dict get $lakesizer::compare::units $figure] tolerance $tolerance source test line 0
 }
 
+# A figure's measurements as evaluate takes them, here a list of one
 proc measurement {value {run op}} {
-    dict create value $value run $run where "test case"
+    list [dict create value $value run $run where "test case"]
 }
 
 proc passes {predicted measured tolerance} {
@@ -49,7 +50,7 @@ test compare-1.sign {a measurement of the wrong sign fails a ratio however wide}
 test compare-1.sign_text {the miss of a wrong sign says so} -body {
     lindex [results_of [list [predicted_row tt_1v0 id MP1 0.6667 {ratio 1.25}]] \
         [dict create {tt_1v0 id MP1} [measurement -0.6462]]] 1
-} -result {{MISS tt_1v0 id MP1 outside ratio 1.25: predicted 0.6667 uA, measured -0.6462 uA, of the wrong sign}}
+} -result {{MISS tt_1v0 id MP1 outside ratio 1.25: predicted 0.6667 uA, measured -0.6462 uA, of the wrong sign (op)}}
 
 # ABSOLUTE TOLERANCE
 foreach {case measured outcome} {
@@ -133,11 +134,11 @@ test compare-5.3 {nan is not a measurement} -body {
 
 test compare-5.4 {a miss fails with both figures and the tolerance} -body {
     results_of [list [predicted_row tt_1v0 vth MP1 0.4341 {abs 0.03}]] [dict create {tt_1v0 vth MP1} [measurement -0.43407]]
-} -result {miss {{MISS tt_1v0 vth MP1 outside abs 0.03: predicted 0.4341 V, measured -0.4341 V}}}
+} -result {miss {{MISS tt_1v0 vth MP1 outside abs 0.03: predicted 0.4341 V, measured -0.4341 V (op)}}}
 
 test compare-5.5 {a miss listed by figure and item passes as a listed miss} -body {
     results_of [list [predicted_row ss_1v0 delay $cell 900 {ratio 2}]] [dict create [list ss_1v0 delay $cell] [measurement 2145.5]] \
-        [dict create lakesizer:predict:delay:$cell "the top-load mirror is left out"]
+        [dict create lakesizer:predict:delay:$cell "the junction capacitance on X is left out"]
 } -result {{{listed miss}} {}}
 
 test compare-5.6 {a miss listed by figure alone covers every item of it} -body {
@@ -148,19 +149,19 @@ test compare-5.6 {a miss listed by figure alone covers every item of it} -body {
 
 test compare-5.7 {a listed miss that now passes fails asking for the row to go} -body {
     results_of [list [predicted_row ss_1v0 delay $cell 900 {ratio 2}]] [dict create [list ss_1v0 delay $cell] [measurement 1200]] \
-        [dict create lakesizer:predict:delay "the top-load mirror is left out"]
+        [dict create lakesizer:predict:delay "the junction capacitance on X is left out"]
 } -result {pass {{signoff/pending lists lakesizer:predict:delay, but no figure under it misses: remove the row}}}
 
 test compare-5.8 {a listed row does not cover a missing measurement} -body {
     lindex [results_of [list [predicted_row ss_1v0 delay $cell 900 {ratio 2}]] {} \
-        [dict create lakesizer:predict:delay "the top-load mirror is left out"]] 1
+        [dict create lakesizer:predict:delay "the junction capacitance on X is left out"]] 1
 } -result [list "ss_1v0 delay $cell has no measurement" \
     "signoff/pending lists lakesizer:predict:delay, but no figure under it misses: remove the row"]
 
 # PENDING LIST
 test compare-6.0 {only rows named lakesizer:predict are read, with their reasons} -body {
     lakesizer::compare::pending_rows [case_path compare_pending.txt]
-} -result {lakesizer:predict:delay {FOLD settling leaves out the top-load mirror, measured 2145.5 ns against 900 ns}}
+} -result {lakesizer:predict:delay {the junction capacitance on X is left out, measured 2145.5 ns against 75.4 ns}}
 
 test compare-6.1 {a missing pending list fails naming it} -body {
     lakesizer::compare::pending_rows [file join [scratch_folder compare_none] pending]
@@ -174,10 +175,10 @@ test compare-7.0 {the predicted case is read with its tolerances} -body {
 
 foreach {case from to message} {
     corner   "tt_1v0\tvth" "tt_1v1\tvth" {*line 3: corner 'tt_1v1' is not one of *}
-    unit     "-0.4341\tV" "-0.4341\tmV" {*line 3: vth is given in 'mV', not V}
-    number   "-0.4341\tV" "-0.43.41\tV" {*line 3: predicted vth of MP1 '-0.43.41' is not a number}
+    unit     "-0.4501\tV" "-0.4501\tmV" {*line 3: vth is given in 'mV', not V}
+    number   "-0.4501\tV" "-0.45.01\tV" {*line 3: predicted vth of MP1 '-0.45.01' is not a number}
     figure   "\tvth\t" "\tvt\t" {*line 3: figure 'vt' is not one of *}
-    zero     "0.6667\tuA" "0\tuA" {*line 5: a prediction of 0 cannot be judged by a ratio}
+    zero     "1.5000\tuA" "0\tuA" {*line 5: a prediction of 0 cannot be judged by a ratio}
     twice    "\tvov\tMP1" "\tvth\tMP1" {*line 4: vth of MP1 at tt_1v0 is listed again (first on line 3)}
 } {
     test compare-7.$case "a predicted table with a bad $case fails naming its line" -body {
@@ -198,14 +199,15 @@ test compare-7.missing {a missing predicted table fails naming it} -body {
 } -returnCodes error -match glob -result {predicted table */compare_none/predicted.tsv is missing}
 
 test compare-7.coverage {every device, node and cell figure must be predicted} -body {
-    # 6 corners of 2 devices by 5 figures and 3 nodes, and 20 cell figures, less the 8 of the case
+    # 6 corners of 2 devices by 5 figures and 2 nodes, 14 cell figures and the SENSE charge at
+    # every sign-off corner, less the 9 of the case
     set rows [lakesizer::compare::load_predicted [case_path compare_predicted.tsv]]
     set info [lakesizer::compare::netlist_cell [case_path compare_cell.spice] compare_cell]
     set missing [lakesizer::compare::missing_predictions $rows $info $cell]
-    list [llength $missing] [lrange $missing 0 2] [lsearch -all -inline -glob $missing "tt_1v0 node *"] \
-        [lsearch -all -inline -glob $missing "* INP"] [lindex $missing end]
-} -result [list 91 {{tt_1v0 vgs MP1} {tt_1v0 vds MP1} {tt_1v0 id MN1}} {{tt_1v0 node A} {tt_1v0 node NB}} {} \
-    "ss_1v2_m40c sense_charge $cell"]
+    list [expr {[llength $missing] - [dict size $lakesizer::sense::corners]}] [lrange $missing 0 2] \
+        [lsearch -all -inline -glob $missing "tt_1v0 node *"] [lsearch -all -inline -glob $missing "* INP"] \
+        [expr {[lindex $missing end] eq "[lindex [dict keys $lakesizer::sense::corners] end] sense_charge $cell"}]
+} -result {77 {{tt_1v0 vgs MP1} {tt_1v0 vds MP1} {tt_1v0 id MN1}} {{tt_1v0 node A}} {} 1}
 
 # SIGN-OFF REPORT
 test compare-8.0 {the run is named by the report's version, name and path} -body {
@@ -213,7 +215,7 @@ test compare-8.0 {the run is named by the report's version, name and path} -body
     set found [lakesizer::compare::signoff_measurements $rows [case_path compare_report.json] \
         [case_path compare_values.csv] $project]
     list [lindex [dict get $found run] 1] [dict size [dict get $found measured]] \
-        [dict get $found measured [list ss_1v0 delay $cell] value]
+        [dict get [lindex [dict get $found measured [list ss_1v0 delay $cell]] 0] value]
 } -match glob -result {{signoff 1.6c run of capsensor, */compare_report.json (verdict PARTIAL)} 4 2145.5}
 
 test compare-8.1 {a missing report fails naming it} -body {
@@ -325,7 +327,7 @@ test compare-11.0 {the netlist gives ports, devices with their polarity, and net
     set info [lakesizer::compare::netlist_cell [case_path compare_cell.spice] compare_cell]
     list [dict get $info ports] [dict get $info devices MP1 polarity] [dict get $info devices MN1 polarity] \
         [dict get $info nets]
-} -result {{VDD VSS INP INN IBIAS OUT} -1 1 {A INP TAIL NB VSS}}
+} -result {{VDD VSS INP INN IBIAS OUT} -1 1 {A VDD INP TAIL VSS}}
 
 test compare-11.1 {a cell the netlist lacks fails} -body {
     lakesizer::compare::netlist_cell [case_path compare_cell.spice] nokit_cell
@@ -338,14 +340,14 @@ test compare-11.2 {the log parser gives a pMOS the kit's negative signs} -body {
     lmap figure {id vgs vds vth vov} {
         list [format %.4f [dict get $figures $figure MP1]] [format %.4f [dict get $figures $figure MN1]]
     }
-} -result {{0.6462 1.6021} {-0.4405 0.5057} {-0.5214 0.1695} {-0.4341 0.4302} {-0.0064 0.0754}}
+} -result {{1.4333 1.4333} {-0.4733 -0.0318} {-0.4733 0.2438} {-0.4504 0.0852} {-0.0228 -0.1171}}
 
 test compare-11.3 {node voltages are read as printed} -body {
     set info [lakesizer::compare::netlist_cell [case_path compare_cell.spice] compare_cell]
     set text [lakesizer::files::read_text [case_path compare_op_log.txt] "log case"]
     set figures [lakesizer::compare::parse_op $text $info "log case"]
-    lmap net {A TAIL NB} {format %.4f [dict get $figures node $net]}
-} -result {0.1695 0.6910 0.5057}
+    lmap net {A TAIL INP} {format %.4f [dict get $figures node $net]}
+} -result {0.5267 0.2829 0.2511}
 
 test compare-11.4 {a log without a device's value fails naming it} -body {
     set info [lakesizer::compare::netlist_cell [case_path compare_cell.spice] compare_cell]
@@ -355,8 +357,8 @@ test compare-11.4 {a log without a device's value fails naming it} -body {
 
 test compare-11.5 {a comparator that does not trip voids the run} -body {
     set info [lakesizer::compare::netlist_cell [case_path compare_cell.spice] compare_cell]
-    set text [string map {{trip = 4.7880250128e-04} {trip = -2.0e-01}} \
-        [lakesizer::files::read_text [case_path compare_op_log.txt] "log case"]]
+    set text [regsub -line {^trip = .*$} [lakesizer::files::read_text [case_path compare_op_log.txt] "log case"] \
+        {trip = -2.0e-01}]
     lakesizer::compare::parse_op $text $info "log case"
 } -returnCodes error -result {log case: the comparator did not trip within 150 mV (INP - INN is -200.0 mV)}
 
@@ -380,13 +382,129 @@ test compare-11.8 {ngspice gives the committed comparator's pMOS the kit's signs
     set netlist [file join $project cells capsensor_comparator.spice]
     set info [lakesizer::compare::netlist_cell $netlist $cell]
     set found [lakesizer::compare::op_measurements tt_1v0 $netlist $cell $info [scratch_folder compare_op]]
-    foreach {figure item} {vth MP1 vgs MP1 vds MPT vth MN1 node OUT id MPT} {
-        set $figure$item [dict get $found measured [list tt_1v0 $figure $item] value]
+    foreach {figure item} {vth MP1 vgs MP1 vds MP3 vth MNT node OUT id MNT} {
+        set $figure$item [dict get [lindex [dict get $found measured [list tt_1v0 $figure $item]] 0] value]
     }
-    list [expr {$vthMP1 < 0}] [expr {$vgsMP1 < 0}] [expr {$vdsMPT < 0}] [expr {$vthMN1 > 0}] \
-        [expr {abs($nodeOUT - 0.5) < 1e-3}] [expr {$idMPT > 1.0 && $idMPT < 2.0}] \
+    list [expr {$vthMP1 < 0}] [expr {$vgsMP1 < 0}] [expr {$vdsMP3 < 0}] [expr {$vthMNT > 0}] \
+        [expr {abs($nodeOUT - 0.5) < 1e-3}] [expr {$idMNT > 2.0 && $idMNT < 4.0}] \
         [file exists [file join $project build tests compare_op tt_1v0 tt_1v0.sp]]
 } -result {1 1 1 1 1 1 1}
+
+# SCHEMATIC RUN
+set schematic_values [case_path compare_schematic/spec/values.csv]
+set schematic_text [lakesizer::files::read_text $schematic_values "schematic case"]
+
+# A copy of the schematic run's folder with its values.csv and netlist copy
+# replaced where given, returning the path of its values.csv
+proc schematic_run {name {values ""} {netlist ""}} {
+    set folder [scratch_folder $name]
+    file copy [case_path compare_schematic/spec] [case_path compare_schematic/netlists] $folder
+    if {$values ne ""} {
+        lakesizer::files::write_text [file join $folder spec values.csv] $values
+    }
+    if {$netlist ne ""} {
+        lakesizer::files::write_text [file join $folder netlists compare_cell.schematic.spice] $netlist
+    }
+    file join $folder spec values.csv
+}
+
+proc schematic_of {values_path} {
+    lakesizer::compare::schematic_measurements \
+        [lakesizer::compare::load_predicted [case_path compare_predicted.tsv]] $values_path \
+        [case_path compare_cell.spice] compare_cell
+}
+
+test compare-14.0 {the schematic delay is read and its run named} -body {
+    set found [schematic_of $schematic_values]
+    list [dict keys [dict get $found measured]] \
+        [dict get [lindex [dict get $found measured [list ss_1v0 delay $cell]] 0] value] [dict get $found run]
+} -match glob -result [list [list "ss_1v0 delay $cell"] 94.67597 \
+    {schematic {signoff sim --schematic, comparator_delay at ss_1v0, */compare_schematic/spec/values.csv}}]
+
+test compare-14.1 {a missing schematic values file fails naming it} -body {
+    schematic_of [file join [scratch_folder compare_none] spec values.csv]
+} -returnCodes error -match glob -result {sign-off figures */compare_none/spec/values.csv is missing}
+
+test compare-14.2 {a schematic values file cut short fails naming the line} -body {
+    schematic_of [schematic_run compare_schematic_short [string map {,ns,schematic ,ns} $schematic_text]]
+} -returnCodes error -match glob -result {sign-off figures */values.csv line 2: 4 fields, expected 5}
+
+test compare-14.3 {a values file with the delay only from the extracted netlist is refused} -body {
+    schematic_of [schematic_run compare_schematic_layout [string map {schematic layout} $schematic_text]]
+} -returnCodes error -match glob \
+    -result {sign-off figures */values.csv hold comparator_delay only from the extracted netlist, not the schematic}
+
+test compare-14.4 {a garbled schematic delay fails naming the file and line} -body {
+    set path [schematic_run compare_schematic_garbled [string map {94.67597 94.6.7597} $schematic_text]]
+    set rows [lakesizer::compare::load_predicted [case_path compare_predicted.tsv]]
+    lsearch -inline -glob [lindex [results_of $rows [dict get [schematic_of $path] measured]] 1] "ss_1v0 delay*"
+} -match glob -result "ss_1v0 delay $cell: measurement '94.6.7597' from */values.csv line 2 is not a number"
+
+test compare-14.5 {a schematic run of another netlist than the one compared is refused} -body {
+    set copy [lakesizer::files::read_text [case_path compare_schematic/netlists/compare_cell.schematic.spice] copy]
+    schematic_of [schematic_run compare_schematic_other "" [string map {w=9.02 w=2.255} $copy]]
+} -returnCodes error -match glob \
+    -result {schematic run */compare_schematic_other simulated another compare_cell than */compare_cell.spice holds: run signoff sim again}
+
+test compare-14.6 {a netlist copy that differs only in comments and spacing is the same netlist} -body {
+    set copy [lakesizer::files::read_text [case_path compare_schematic/netlists/compare_cell.schematic.spice] copy]
+    set path [schematic_run compare_schematic_spaced "" "* from elsewhere\n[string map {{ w=} {   w=}} $copy]"]
+    dict size [dict get [schematic_of $path] measured]
+} -result 1
+
+test compare-14.7 {a schematic run without its netlist copy fails} -body {
+    set path [schematic_run compare_schematic_no_copy]
+    file delete [file join [file dirname [file dirname $path]] netlists compare_cell.schematic.spice]
+    schematic_of $path
+} -returnCodes error -match glob \
+    -result {netlist copy of the schematic run */netlists/compare_cell.schematic.spice is missing}
+
+test compare-14.8 {a schematic run at another corner than the prediction fails} -body {
+    schematic_of [schematic_run compare_schematic_corner [string map {ss_1v0 ss_1v2} $schematic_text]]
+} -returnCodes error -match glob -result {schematic figures */values.csv have no comparator_delay at ss_1v0}
+
+test compare-14.9 {a schematic delay in another unit than predicted fails} -body {
+    schematic_of [schematic_run compare_schematic_unit [string map {94.67597,ns 0.09467597,us} $schematic_text]]
+} -returnCodes error -match glob \
+    -result {schematic figures */values.csv line 2 give comparator_delay in 'us', the prediction is in ns}
+
+# TWO MEASUREMENTS OF THE DELAY
+# The case predicts 75.4 ns with ratio 2, so 150.79 ns lies inside and
+# 150.81 ns just outside
+proc both_delays {signed schematic {pending {}}} {
+    set rows [lakesizer::compare::load_predicted [case_path compare_predicted.tsv]]
+    set rows [lmap row $rows {expr {[dict get $row figure] eq "delay" ? $row : [continue]}}]
+    set values [case_file compare_both_signoff values.csv [string map [list 2145.5 $signed] $::values_text]]
+    set signoff [lakesizer::compare::signoff_measurements $rows [case_path compare_report.json] $values \
+        $::project]
+    set path [schematic_run compare_both_schematic [string map [list 94.67597 $schematic] $::schematic_text]]
+    set measured [lakesizer::compare::gather [dict get $signoff measured] [dict get [schematic_of $path] measured]]
+    set evaluation [lakesizer::compare::evaluate $rows $measured $pending]
+    list [lmap row [dict get $evaluation results] {list [dict get $row run] [dict get $row result]}] \
+        [dict get $evaluation problems]
+}
+
+test compare-15.0 {the delay passes when it is inside its tolerance of both runs} -body {
+    both_delays 150.79 37.71
+} -result {{{signoff pass} {schematic pass}} {}}
+
+test compare-15.1 {inside the schematic run and just outside the extracted one fails on the extracted} -body {
+    both_delays 150.81 94.67597
+} -result [list {{signoff miss} {schematic pass}} \
+    [list "MISS ss_1v0 delay $cell outside ratio 2: predicted 75.4 ns, measured 150.8 ns (signoff)"]]
+
+test compare-15.2 {inside the extracted run and just outside the schematic one fails on the schematic} -body {
+    both_delays 150.79 150.81
+} -result [list {{signoff pass} {schematic miss}} \
+    [list "MISS ss_1v0 delay $cell outside ratio 2: predicted 75.4 ns, measured 150.8 ns (schematic)"]]
+
+test compare-15.3 {just outside on the fast side of the schematic run fails too} -body {
+    lindex [both_delays 94.67597 37.69] 0
+} -result {{signoff pass} {schematic miss}}
+
+test compare-15.4 {a listed delay covers a miss of either run} -body {
+    both_delays 150.79 150.81 [dict create lakesizer:predict:delay "the junction capacitance on X is left out"]
+} -result {{{signoff pass} {schematic {listed miss}}} {}}
 
 # PLANTED FAULT
 set fault [file join $project tests faults pfet_threshold_sign.patch]
@@ -431,8 +549,58 @@ test compare-12.0 {a predicted table short of the design fails before any run} -
     set folder [scratch_folder compare_run]
     lakesizer::compare::run [dict create predicted [case_path compare_predicted.tsv] \
         signoff [case_path compare_report.json] values [case_path compare_values.csv] \
+        schematic-values [case_path compare_schematic/spec/values.csv] \
         split [case_path compare_split.tsv] netlist [file join $project cells capsensor_comparator.spice] \
         cell $cell pending [case_path compare_pending.txt] folder $folder out [file join $folder report.md]]
-} -returnCodes error -match glob -result {predicted table */compare_predicted.tsv lacks * figures: tt_1v0 id MNCB, *}
+} -returnCodes error -match glob -result {predicted table */compare_predicted.tsv lacks * figures: tt_1v0 id MNB1, *}
+
+# A predicted table that covers compare_cell, for the command without ngspice:
+# the sign-off and schematic figures are taken before any operating point
+proc covering_table {} {
+    set lines [list [join {corner figure item predicted unit tolerance source} \t]]
+    foreach corner $lakesizer::compare::binding {
+        foreach device {MP1 MN1} {
+            foreach {figure value tolerance} {id 1.5 {ratio 1.25} vgs 0.1 {abs 0.03} vds 0.1 {abs 0.05}
+                    vth 0.1 {abs 0.03} vov 0.1 {abs 0.03}} {
+                lappend lines [join [list $corner $figure $device $value \
+                    [dict get $lakesizer::compare::units $figure] $tolerance test] \t]
+            }
+        }
+        foreach net {A TAIL} {
+            lappend lines [join [list $corner node $net 0.3 V {abs 0.05} test] \t]
+        }
+        lappend lines [join [list $corner offset_sigma compare_cell 2.0 mV {ratio 1.3} test] \t]
+        lappend lines [join [list $corner pair_share compare_cell 0.9 1 {abs 0.1} test] \t]
+    }
+    lappend lines [join {ss_1v0 delay compare_cell 75.4 ns {ratio 2} test} \t]
+    lappend lines [join {tt_1v2 current compare_cell 3.5 uA {ratio 1.15} test} \t]
+    foreach corner [dict keys $lakesizer::sense::corners] {
+        lappend lines [join [list $corner sense_charge compare_cell 30 fF {ratio 1.6} test] \t]
+    }
+    case_file compare_covering predicted.tsv [join $lines \n]\n
+}
+
+proc run_covering {args} {
+    set folder [scratch_folder compare_covering_run]
+    lakesizer::compare::run [dict merge [dict create predicted [covering_table] \
+        signoff [case_path compare_report.json] values [case_path compare_values.csv] \
+        schematic-values $::schematic_values split [case_path compare_split.tsv] \
+        netlist [case_path compare_cell.spice] cell compare_cell pending [case_path compare_pending.txt] \
+        folder $folder out [file join $folder report.md]] $args]
+}
+
+test compare-12.1 {the command fails on a missing schematic values file before any run} -body {
+    run_covering schematic-values [file join [scratch_folder compare_none] spec values.csv]
+} -returnCodes error -match glob -result {sign-off figures */compare_none/spec/values.csv is missing}
+
+test compare-12.2 {the command fails on a schematic run of another netlist before any run} -body {
+    set copy [lakesizer::files::read_text [case_path compare_schematic/netlists/compare_cell.schematic.spice] copy]
+    run_covering schematic-values [schematic_run compare_covering_other "" [string map {l=0.9 l=0.5} $copy]]
+} -returnCodes error -match glob \
+    -result {schematic run */compare_covering_other simulated another compare_cell than */compare_cell.spice holds: run signoff sim again}
+
+test compare-12.3 {the command goes on past a good schematic run to the offset split} -body {
+    run_covering split [file join [scratch_folder compare_none] offset_split.tsv]
+} -returnCodes error -match glob -result {offset split */compare_none/offset_split.tsv is missing}
 
 cleanupTests

@@ -11,35 +11,24 @@ set spec {
             ibias 1
             budget {net VDD current 5}
             roles {
-                bias_n       {device nfet_01v8_lvt l 20 gm_id 16 ratio 0.3333 vds 0.2 units {MNB1 3 MNB2 1}}
-                cascode_bias {device nfet_03v3_nvt l 0.6 gm_id 12 ratio 1 vds 0.1 vsb 0.55 units {MNCB 1}}
-                bias_p       {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.3333 vds 0.5 units {MPB1 1}}
-                tail         {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.3333 vds 0.3 units {MPT 4}}
-                pair         {device pfet_01v8_lvt l 2 gm_id 17 ratio 0.1667 vds 0.3 units {MP1 4 MP2 4}}
-                sink         {device nfet_01v8_lvt l 20 gm_id 16 ratio 0.3333 vds 0.2 units {MN1 5 MN2 5}}
-                cascode      {device nfet_01v8_lvt l 0.5 gm_id 24.5 ratio 1 vds 0.3 vsb 0.15 units {MC1 1 MC2 1}}
-                load         {device pfet_01v8_lvt l 20 gm_id 10 ratio 0.25 vds 0.5 units {ML1 4 ML2 4}}
-                stage2_n     {device nfet_01v8_lvt l 4 gm_id 16 ratio 0.3333 vds 0.5 units {MN3 1}}
-                stage2_p     {device pfet_01v8_lvt l 2 gm_id 16 ratio 0.3333 vds 0.5 units {MP3 1}}
-                inverter_n   {device nfet_01v8_lvt l 0.5 w 1 units {MN4 1}}
-                inverter_p   {device pfet_01v8_lvt l 0.5 w 2 units {MP4 1}}
+                bias_n     {device nfet_01v8_lvt l 1 gm_id 24.7 ratio 0.5 vds 0.3 units {MNB1 2}}
+                tail       {device nfet_01v8_lvt l 1 gm_id 24.7 ratio 0.5 vds 0.3 units {MNT 6}}
+                pair       {device nfet_03v3_nvt l 0.9 gm_id 27.44 ratio 0.375 vds 0.5 vsb 0.15 units {MN1 4 MN2 4}}
+                load       {device pfet_01v8_lvt l 4 gm_id 16 ratio 0.1875 vds 0.5 units {MP1 8 MP2 8}}
+                stage2_p   {device pfet_01v8_lvt l 1 gm_id 16 ratio 0.5 vds 0.5 units {MP3 1}}
+                stage2_n   {device nfet_01v8_lvt l 1 gm_id 24.7 ratio 0.5 vds 0.3 units {MN3 1}}
+                inverter_n {device nfet_01v8_lvt l 0.5 w 1 units {MN4 1}}
+                inverter_p {device pfet_01v8_lvt l 0.5 w 2 units {MP4 1}}
             }
             nets {
-                MNCB {d IBIAS g IBIAS s NB b VSS}
-                MNB1 {d NB g NB s VSS b VSS}
-                MNB2 {d BP g NB s VSS b VSS}
-                MPB1 {d BP g BP s VDD b VDD}
-                MPT  {d TAIL g BP s VDD b VDD}
-                MP1  {d A g INP s TAIL b TAIL}
-                MP2  {d B g INN s TAIL b TAIL}
-                MN1  {d A g NB s VSS b VSS}
-                MN2  {d B g NB s VSS b VSS}
-                MC1  {d FOLD g IBIAS s A b VSS}
-                MC2  {d X g IBIAS s B b VSS}
-                ML1  {d FOLD g FOLD s VDD b VDD}
-                ML2  {d X g FOLD s VDD b VDD}
-                MN3  {d Y g X s VSS b VSS}
-                MP3  {d Y g BP s VDD b VDD}
+                MNB1 {d IBIAS g IBIAS s VSS b VSS}
+                MNT  {d TAIL g IBIAS s VSS b VSS}
+                MN1  {d A g INP s TAIL b VSS}
+                MN2  {d X g INN s TAIL b VSS}
+                MP1  {d A g A s VDD b VDD}
+                MP2  {d X g A s VDD b VDD}
+                MP3  {d Y g X s VDD b VDD}
+                MN3  {d Y g IBIAS s VSS b VSS}
                 MN4  {d OUT g Y s VSS b VSS}
                 MP4  {d OUT g Y s VDD b VDD}
             }

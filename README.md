@@ -2,14 +2,14 @@
 
 lake-sizer sizes SKY130 low-threshold analog cells for a supply of 1.0 to 1.2 V. A design starts as a spec dict (`designs/NAME/spec.tcl`). The tool sweeps the kit's devices in ngspice to build its own gm/ID, gm/gds and ID/W tables, sizes each device role by gm/ID from those tables, and writes SPICE netlists and Magic Tcl layout scripts. It predicts the comparator's bias points and figures from the same tables and holds every prediction against an ngspice measurement. Magic turns the scripts into layouts, and `signoff` checks them and measures every row of the specification on the extracted netlists.
 
-The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, has a folded first stage and is built, DRC and LVS clean, and meets its offset, current, SENSE charge and power-up rows after extraction. Its delay and its area are not met yet and stand in `signoff/pending` with their attempts (`reports/capsensor_comparator.md`). The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
+The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, has a native nMOS input pair into a pMOS mirror. It is built, DRC and LVS clean, and meets every comparator row after extraction (offset, delay, current, SENSE charge, power-up and area, see `reports/capsensor_comparator.md`). The rows that a landed sign-off run has met are listed in `signoff/met`, and `make test` fails when one of them is missed. The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | main job: tables, Pelgrom coefficients, sizes, netlists, layouts, the divider equations, the SENSE charge, the offset split, and `signoff run` on every configuration |
-| `make test` | every test: the tcltest suite, the main job, the predicted-against-measured check, and the pending list printed before and after |
+| `make` | main job: tables, Pelgrom coefficients, sizes, netlists, layouts, the divider equations, the SENSE charge, the offset split, the comparator's operating states, and `signoff run` on every configuration |
+| `make test` | every test: the tcltest suite, the main job, the check of the rows once met, the trim from the extracted SENSE charge, the predicted-against-measured check, and the pending list printed before and after |
 
 On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project uses from Debian (make, patch, diffutils, rsync, tcl, tcllib) and then runs `make test` with an empty HOME.
 
@@ -19,18 +19,21 @@ On this machine (8 cores), in a clean clone of commit 96d8f84, `.ci/run`, which 
 
 | target | output |
 |---|---|
-| `make tables` | `build/tables/SECTION_27.tsv` for every transistor section of the kit's library (tt, sf, ff, ss, fs, ll, hh, hl and lh), and `ff_85.tsv` and `ss_-40.tsv` for the two crossings, one ngspice process a table, up to eight side by side. Sizing reads tt, and the headroom check tt, ss, ff and the crossings. |
-| `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length |
+| `make tables` | `build/tables/SECTION_27.tsv` for every transistor section of the kit's library (tt, sf, ff, ss, fs, ll, hh, hl and lh), and `ff_85.tsv`, `ss_-40.tsv` and `ss_85.tsv` for the crossings, one ngspice process a table, up to eight side by side. Sizing reads tt, and the headroom check tt, ss, ff and the crossings. |
+| `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length, the native included |
 | `make sizes` | `build/capsensor/sizes.tcl` |
-| `make headroom` | `build/capsensor/headroom.tsv`, the saturation margin of every device of the comparator's first stage at the six binding corners and the two crossings, with SENSE at 0 V and at VTEST, from node voltages solved on the tables. It fails when a margin is below zero, and the netlists and layouts are not written until it passes. |
+| `make headroom` | `build/capsensor/headroom.tsv`, the saturation margin of every device of the comparator at the six binding corners and the four crossings, at the trip point and with SENSE at 0 V, from node voltages solved on the tables. At SENSE = 0 V the tail and MN2 are in their decided state and are named, not gated. It fails when a gated margin is below zero, and the netlists and layouts are not written until it passes. Beside it, `build/capsensor/comparator_state.tsv` gives TAIL, the tail current and the capacitance of the mirror node A at both states of every corner. |
+| `make state` | `build/capsensor/comparator_state_op.tsv`, the same three figures and the saturation of MNT and MN2 from an ngspice `.op` of the schematic at every corner |
 | `make views` | rewrites the committed `cells/` and `layout/` from fresh sizes, built in `build/views/` first so that a failure leaves them as they were, and the W/4 fault patch made from them |
 | `make gds` | `build/layout/CELL.gds` and `.mag` from the committed layout scripts |
-| `make equations` | `build/capsensor/equations.tsv`, equations 4.5 and 4.6 solved, with the steps of each capacitor unit at the kit's passive corners, and `build/capsensor/trim.tsv`, the trim beside C2 that centres the two crossings in the window of pulse_step_5ff. It fails when no trim leaves a margin at both crossings. |
-| `make sense` | `build/capsensor/sense_charge.tsv`, the charge that the comparator takes on SENSE at the six binding corners and the two crossings, one ngspice process a corner |
-| `make split` | `build/capsensor/offset_split.tsv`, the pair's share of the offset variance; fails below 0.85 |
+| `make equations` | `build/capsensor/equations.tsv`, equations 4.5 and 4.6 solved, with the steps of each capacitor unit at the kit's passive corners, and `build/capsensor/trim.tsv`, the trim beside C2 that centres the two binding combinations (the highest SENSE charge with cap-low, the lowest with cap-high) in the window of pulse_step_5ff, with the step and margin of every charge point at every passive corner. It fails when no trim leaves a margin at both, or when `signoff/capsensor.toml` does not hold both as crossing corners. |
+| `make sense` | `build/capsensor/sense_charge.tsv`, the charge that the comparator takes on SENSE at 18 points (tt, ss and ff, 1.0 and 1.2 V, -40, 27 and 85 C) and at every sign-off corner, one ngspice process a point |
+| `make split` | `build/capsensor/offset_split.tsv`, the pair's share of the offset variance (40 samples, seed 1); fails below 0.85. The share from seed 2 is printed beside it and gates nothing. |
 | `make signoff` | `signoff run` on every configuration |
 | `make predict` | `build/capsensor/predicted.tsv` and `reports/capsensor_predicted.md`: every device's current, VGS, VDS, signed threshold and VGS minus threshold and the node voltages at the trip point of the six binding corners, the offset and pair share, the delay at ss 1.0 V, the supply current and the SENSE charge, each with its equation or table and its tolerance from the spec |
-| `make check-predicted` | `lakesizer compare`: each predicted figure against its measurement (an `.op` of the schematic at the trip point, `make split`, or the sign-off run's `report.json`), written to `reports/capsensor_measured_vs_predicted.md`. It fails on a figure outside its tolerance unless `signoff/pending` lists it, on a missing or garbled measurement, and on a sign-off report made from other inputs than the tree's. |
+| `make check-predicted` | `lakesizer compare`: each predicted figure against its measurement (an `.op` of the schematic at the trip point, `make split`, the sign-off run's `report.json`, or for the delay also the schematic overdrive run of `signoff sim` at ss 1.0 V), written to `reports/capsensor_measured_vs_predicted.md`. It fails on a figure outside its tolerance unless `signoff/pending` lists it, on a missing or garbled measurement, and on a sign-off report made from other inputs than the tree's. |
+| `make check-met` | `lakesizer met`: every row of `signoff/met` must pass in the sign-off run's `report.json` and must not stand in `signoff/pending` |
+| `make check-trim` | `lakesizer equations -extracted`: the trim sized again from the extracted SENSE charge of the sign-off run at the same binding combinations, written to `build/capsensor/trim_extracted.tsv`. It fails when no trim leaves a margin at both. |
 | `make check-sense` | `lakesizer sense-check` after `make signoff`, which fails unless the extracted SENSE charge at tt 1.0 V lies within 0.8 to 1.6 times the schematic one of `make sense` |
 | `make unit` | the tcltest suite alone |
 | `make benchmark` | `build/tables/benchmark.txt`, a table built in one deck against one run per bias point |

@@ -10,36 +10,25 @@ Voltages to VSS in V.
 
 | node | tt_1v0 | tt_1v2 | ss_1v0 | ss_1v2 | ff_1v0 | ff_1v2 |
 |---|---|---|---|---|---|---|
-| TAIL | 0.7135 | 0.7630 | 0.7971 | 0.8467 | 0.6301 | 0.6796 |
-| A | 0.2024 | 0.2060 | 0.2172 | 0.2249 | 0.1844 | 0.1876 |
-| B | 0.2053 | 0.2053 | 0.2257 | 0.2257 | 0.1854 | 0.1854 |
-| FOLD | 0.3627 | 0.5627 | 0.2865 | 0.4865 | 0.4378 | 0.6378 |
-| X | 0.5118 | 0.5114 | 0.5315 | 0.5312 | 0.4920 | 0.4917 |
+| TAIL | 0.2822 | 0.3319 | 0.2548 | 0.3051 | 0.3096 | 0.3588 |
+| A | 0.5270 | 0.7259 | 0.4463 | 0.6452 | 0.6072 | 0.8061 |
+| X | 0.5345 | 0.7368 | 0.4486 | 0.6508 | 0.6201 | 0.8225 |
 | Y | 0.5318 | 0.6121 | 0.5081 | 0.5913 | 0.5528 | 0.6301 |
-| NB | 0.5010 | 0.5010 | 0.5198 | 0.5198 | 0.4823 | 0.4823 |
-| IBIAS | 0.6814 | 0.6814 | 0.7295 | 0.7295 | 0.6338 | 0.6338 |
-| BP | 0.5094 | 0.7094 | 0.4263 | 0.6263 | 0.5921 | 0.7921 |
+| IBIAS | 0.4143 | 0.4143 | 0.4356 | 0.4356 | 0.3930 | 0.3930 |
 | OUT | 0.5000 | 0.6000 | 0.5000 | 0.6000 | 0.5000 | 0.6000 |
 
 ## tt_1v0
 
 | device | id (uA) | vgs (V) | vds (V) | vth (V) | vov (V) |
 |---|---|---|---|---|---|
-| MNCB | 1 | 0.1804 | 0.1804 | 0.1191 | 0.0613 |
-| MNB1 | 0.9999 | 0.5010 | 0.5010 | 0.4235 | 0.0775 |
-| MNB2 | 0.3333 | 0.5010 | 0.5094 | 0.4235 | 0.0775 |
-| MPB1 | 0.3333 | -0.4906 | -0.4906 | -0.4708 | -0.0198 |
-| MPT | 1.333 | -0.4906 | -0.2865 | -0.4708 | -0.0198 |
-| MP1 | 0.6666 | -0.4635 | -0.5111 | -0.4708 | 0.0074 |
-| MP2 | 0.6666 | -0.4635 | -0.5082 | -0.4708 | 0.0074 |
-| MN1 | 1.666 | 0.5010 | 0.2024 | 0.4235 | 0.0775 |
-| MN2 | 1.666 | 0.5010 | 0.2053 | 0.4235 | 0.0775 |
-| MC1 | 0.9999 | 0.4791 | 0.1604 | 0.5517 | -0.0727 |
-| MC2 | 0.9999 | 0.4761 | 0.3065 | 0.5522 | -0.0761 |
-| ML1 | 0.9999 | -0.6373 | -0.6373 | -0.4596 | -0.1776 |
-| ML2 | 0.9999 | -0.6373 | -0.4882 | -0.4596 | -0.1776 |
-| MN3 | 0.3333 | 0.5118 | 0.5318 | 0.4336 | 0.0782 |
-| MP3 | 0.3333 | -0.4906 | -0.4682 | -0.4708 | -0.0198 |
+| MNB1 | 1 | 0.4143 | 0.4143 | 0.4826 | -0.0682 |
+| MNT | 3 | 0.4143 | 0.2822 | 0.4826 | -0.0682 |
+| MN1 | 1.5 | -0.0322 | 0.2448 | 0.0847 | -0.1169 |
+| MN2 | 1.5 | -0.0322 | 0.2523 | 0.0847 | -0.1169 |
+| MP1 | 1.5 | -0.4730 | -0.4730 | -0.4501 | -0.0230 |
+| MP2 | 1.5 | -0.4730 | -0.4655 | -0.4501 | -0.0230 |
+| MP3 | 0.5 | -0.4655 | -0.4682 | -0.4718 | 0.0063 |
+| MN3 | 0.5 | 0.4143 | 0.5318 | 0.4826 | -0.0682 |
 | MN4 | 0.9512 | 0.5318 | 0.5000 | 0.5152 | 0.0166 |
 | MP4 | 0.9512 | -0.4682 | -0.5000 | -0.4271 | -0.0411 |
 
@@ -47,21 +36,14 @@ Voltages to VSS in V.
 
 | device | id (uA) | vgs (V) | vds (V) | vth (V) | vov (V) |
 |---|---|---|---|---|---|
-| MNCB | 1 | 0.1804 | 0.1804 | 0.1191 | 0.0613 |
-| MNB1 | 0.9999 | 0.5010 | 0.5010 | 0.4235 | 0.0775 |
-| MNB2 | 0.3333 | 0.5010 | 0.7094 | 0.4235 | 0.0775 |
-| MPB1 | 0.3333 | -0.4906 | -0.4906 | -0.4708 | -0.0198 |
-| MPT | 1.333 | -0.4906 | -0.4370 | -0.4708 | -0.0198 |
-| MP1 | 0.6666 | -0.4630 | -0.5570 | -0.4708 | 0.0078 |
-| MP2 | 0.6666 | -0.4630 | -0.5578 | -0.4708 | 0.0078 |
-| MN1 | 1.666 | 0.5010 | 0.2060 | 0.4235 | 0.0775 |
-| MN2 | 1.666 | 0.5010 | 0.2053 | 0.4235 | 0.0775 |
-| MC1 | 0.9999 | 0.4754 | 0.3567 | 0.5523 | -0.0770 |
-| MC2 | 0.9999 | 0.4761 | 0.3061 | 0.5522 | -0.0761 |
-| ML1 | 0.9999 | -0.6373 | -0.6373 | -0.4596 | -0.1776 |
-| ML2 | 0.9999 | -0.6373 | -0.6886 | -0.4596 | -0.1776 |
-| MN3 | 0.3333 | 0.5114 | 0.6121 | 0.4336 | 0.0778 |
-| MP3 | 0.3333 | -0.4906 | -0.5879 | -0.4708 | -0.0198 |
+| MNB1 | 1 | 0.4143 | 0.4143 | 0.4826 | -0.0682 |
+| MNT | 3 | 0.4143 | 0.3319 | 0.4826 | -0.0682 |
+| MN1 | 1.5 | -0.0319 | 0.3940 | 0.0928 | -0.1247 |
+| MN2 | 1.5 | -0.0319 | 0.4049 | 0.0928 | -0.1247 |
+| MP1 | 1.5 | -0.4741 | -0.4741 | -0.4501 | -0.0240 |
+| MP2 | 1.5 | -0.4741 | -0.4632 | -0.4501 | -0.0240 |
+| MP3 | 0.5 | -0.4632 | -0.5879 | -0.4718 | 0.0086 |
+| MN3 | 0.5 | 0.4143 | 0.6121 | 0.4826 | -0.0682 |
 | MN4 | 3.892 | 0.6121 | 0.6000 | 0.5152 | 0.0969 |
 | MP4 | 3.892 | -0.5879 | -0.6000 | -0.4272 | -0.1607 |
 
@@ -69,21 +51,14 @@ Voltages to VSS in V.
 
 | device | id (uA) | vgs (V) | vds (V) | vth (V) | vov (V) |
 |---|---|---|---|---|---|
-| MNCB | 1 | 0.2097 | 0.2097 | 0.1493 | 0.0603 |
-| MNB1 | 0.9999 | 0.5198 | 0.5198 | 0.4422 | 0.0777 |
-| MNB2 | 0.3333 | 0.5198 | 0.4263 | 0.4422 | 0.0777 |
-| MPB1 | 0.3333 | -0.5737 | -0.5737 | -0.5618 | -0.0118 |
-| MPT | 1.333 | -0.5737 | -0.2029 | -0.5618 | -0.0118 |
-| MP1 | 0.6666 | -0.5471 | -0.5798 | -0.5618 | 0.0148 |
-| MP2 | 0.6666 | -0.5471 | -0.5714 | -0.5618 | 0.0148 |
-| MN1 | 1.666 | 0.5198 | 0.2172 | 0.4422 | 0.0777 |
-| MN2 | 1.666 | 0.5198 | 0.2257 | 0.4422 | 0.0777 |
-| MC1 | 0.9999 | 0.5122 | 0.0693 | 0.5777 | -0.0655 |
-| MC2 | 0.9999 | 0.5038 | 0.3059 | 0.5791 | -0.0753 |
-| ML1 | 0.9999 | -0.7135 | -0.7135 | -0.5491 | -0.1644 |
-| ML2 | 0.9999 | -0.7135 | -0.4685 | -0.5491 | -0.1644 |
-| MN3 | 0.3333 | 0.5315 | 0.5081 | 0.4528 | 0.0787 |
-| MP3 | 0.3333 | -0.5737 | -0.4919 | -0.5618 | -0.0118 |
+| MNB1 | 1 | 0.4356 | 0.4356 | 0.5036 | -0.0680 |
+| MNT | 3 | 0.4356 | 0.2548 | 0.5036 | -0.0680 |
+| MN1 | 1.5 | -0.0048 | 0.1915 | 0.1077 | -0.1125 |
+| MN2 | 1.5 | -0.0048 | 0.1938 | 0.1077 | -0.1125 |
+| MP1 | 1.5 | -0.5537 | -0.5537 | -0.5404 | -0.0132 |
+| MP2 | 1.5 | -0.5537 | -0.5514 | -0.5404 | -0.0132 |
+| MP3 | 0.5 | -0.5514 | -0.4919 | -0.5649 | 0.0135 |
+| MN3 | 0.5 | 0.4356 | 0.5081 | 0.5036 | -0.0680 |
 | MN4 | 0.3414 | 0.5081 | 0.5000 | 0.5386 | -0.0305 |
 | MP4 | 0.3414 | -0.4919 | -0.5000 | -0.5271 | 0.0352 |
 
@@ -91,21 +66,14 @@ Voltages to VSS in V.
 
 | device | id (uA) | vgs (V) | vds (V) | vth (V) | vov (V) |
 |---|---|---|---|---|---|
-| MNCB | 1 | 0.2097 | 0.2097 | 0.1493 | 0.0603 |
-| MNB1 | 0.9999 | 0.5198 | 0.5198 | 0.4422 | 0.0777 |
-| MNB2 | 0.3333 | 0.5198 | 0.6263 | 0.4422 | 0.0777 |
-| MPB1 | 0.3333 | -0.5737 | -0.5737 | -0.5618 | -0.0118 |
-| MPT | 1.333 | -0.5737 | -0.3533 | -0.5618 | -0.0118 |
-| MP1 | 0.6666 | -0.5467 | -0.6218 | -0.5618 | 0.0151 |
-| MP2 | 0.6666 | -0.5467 | -0.6210 | -0.5618 | 0.0151 |
-| MN1 | 1.666 | 0.5198 | 0.2249 | 0.4422 | 0.0777 |
-| MN2 | 1.666 | 0.5198 | 0.2257 | 0.4422 | 0.0777 |
-| MC1 | 0.9999 | 0.5046 | 0.2616 | 0.5790 | -0.0744 |
-| MC2 | 0.9999 | 0.5038 | 0.3055 | 0.5791 | -0.0753 |
-| ML1 | 0.9999 | -0.7135 | -0.7135 | -0.5491 | -0.1644 |
-| ML2 | 0.9999 | -0.7135 | -0.6688 | -0.5491 | -0.1644 |
-| MN3 | 0.3333 | 0.5312 | 0.5913 | 0.4528 | 0.0783 |
-| MP3 | 0.3333 | -0.5737 | -0.6087 | -0.5618 | -0.0118 |
+| MNB1 | 1 | 0.4356 | 0.4356 | 0.5036 | -0.0680 |
+| MNT | 3 | 0.4356 | 0.3051 | 0.5036 | -0.0680 |
+| MN1 | 1.5 | -0.0051 | 0.3401 | 0.1159 | -0.1209 |
+| MN2 | 1.5 | -0.0051 | 0.3457 | 0.1159 | -0.1209 |
+| MP1 | 1.5 | -0.5548 | -0.5548 | -0.5404 | -0.0144 |
+| MP2 | 1.5 | -0.5548 | -0.5492 | -0.5404 | -0.0144 |
+| MP3 | 0.5 | -0.5492 | -0.6087 | -0.5649 | 0.0157 |
+| MN3 | 0.5 | 0.4356 | 0.5913 | 0.5036 | -0.0680 |
 | MN4 | 1.878 | 0.5913 | 0.6000 | 0.5387 | 0.0526 |
 | MP4 | 1.878 | -0.6087 | -0.6000 | -0.5272 | -0.0816 |
 
@@ -113,21 +81,14 @@ Voltages to VSS in V.
 
 | device | id (uA) | vgs (V) | vds (V) | vth (V) | vov (V) |
 |---|---|---|---|---|---|
-| MNCB | 1 | 0.1515 | 0.1515 | 0.0889 | 0.0626 |
-| MNB1 | 0.9999 | 0.4823 | 0.4823 | 0.4048 | 0.0774 |
-| MNB2 | 0.3333 | 0.4823 | 0.5921 | 0.4048 | 0.0774 |
-| MPB1 | 0.3333 | -0.4079 | -0.4079 | -0.3798 | -0.0281 |
-| MPT | 1.333 | -0.4079 | -0.3699 | -0.3798 | -0.0281 |
-| MP1 | 0.6666 | -0.3801 | -0.4457 | -0.3798 | -0.0003 |
-| MP2 | 0.6666 | -0.3801 | -0.4447 | -0.3798 | -0.0003 |
-| MN1 | 1.666 | 0.4823 | 0.1844 | 0.4048 | 0.0774 |
-| MN2 | 1.666 | 0.4823 | 0.1854 | 0.4048 | 0.0774 |
-| MC1 | 0.9999 | 0.4494 | 0.2534 | 0.5250 | -0.0756 |
-| MC2 | 0.9999 | 0.4484 | 0.3066 | 0.5252 | -0.0768 |
-| ML1 | 0.9999 | -0.5622 | -0.5622 | -0.3702 | -0.1921 |
-| ML2 | 0.9999 | -0.5622 | -0.5080 | -0.3702 | -0.1921 |
-| MN3 | 0.3333 | 0.4920 | 0.5528 | 0.4143 | 0.0777 |
-| MP3 | 0.3333 | -0.4079 | -0.4472 | -0.3798 | -0.0281 |
+| MNB1 | 1 | 0.3930 | 0.3930 | 0.4615 | -0.0684 |
+| MNT | 3 | 0.3930 | 0.3096 | 0.4615 | -0.0684 |
+| MN1 | 1.5 | -0.0596 | 0.2976 | 0.0618 | -0.1214 |
+| MN2 | 1.5 | -0.0596 | 0.3105 | 0.0618 | -0.1214 |
+| MP1 | 1.5 | -0.3928 | -0.3928 | -0.3598 | -0.0330 |
+| MP2 | 1.5 | -0.3928 | -0.3799 | -0.3598 | -0.0330 |
+| MP3 | 0.5 | -0.3799 | -0.4472 | -0.3786 | -0.0013 |
+| MN3 | 0.5 | 0.3930 | 0.5528 | 0.4615 | -0.0684 |
 | MN4 | 2.215 | 0.5528 | 0.5000 | 0.4918 | 0.0610 |
 | MP4 | 2.215 | -0.4472 | -0.5000 | -0.3269 | -0.1203 |
 
@@ -135,21 +96,14 @@ Voltages to VSS in V.
 
 | device | id (uA) | vgs (V) | vds (V) | vth (V) | vov (V) |
 |---|---|---|---|---|---|
-| MNCB | 1 | 0.1515 | 0.1515 | 0.0889 | 0.0626 |
-| MNB1 | 0.9999 | 0.4823 | 0.4823 | 0.4048 | 0.0774 |
-| MNB2 | 0.3333 | 0.4823 | 0.7921 | 0.4048 | 0.0774 |
-| MPB1 | 0.3333 | -0.4079 | -0.4079 | -0.3798 | -0.0281 |
-| MPT | 1.333 | -0.4079 | -0.5204 | -0.3798 | -0.0281 |
-| MP1 | 0.6666 | -0.3796 | -0.4921 | -0.3798 | 0.0002 |
-| MP2 | 0.6666 | -0.3796 | -0.4943 | -0.3798 | 0.0002 |
-| MN1 | 1.666 | 0.4823 | 0.1876 | 0.4048 | 0.0774 |
-| MN2 | 1.666 | 0.4823 | 0.1854 | 0.4048 | 0.0774 |
-| MC1 | 0.9999 | 0.4462 | 0.4502 | 0.5256 | -0.0794 |
-| MC2 | 0.9999 | 0.4484 | 0.3063 | 0.5252 | -0.0768 |
-| ML1 | 0.9999 | -0.5622 | -0.5622 | -0.3702 | -0.1921 |
-| ML2 | 0.9999 | -0.5622 | -0.7083 | -0.3702 | -0.1921 |
-| MN3 | 0.3333 | 0.4917 | 0.6301 | 0.4143 | 0.0773 |
-| MP3 | 0.3333 | -0.4079 | -0.5699 | -0.3798 | -0.0281 |
+| MNB1 | 1 | 0.3930 | 0.3930 | 0.4615 | -0.0684 |
+| MNT | 3 | 0.3930 | 0.3588 | 0.4615 | -0.0684 |
+| MN1 | 1.5 | -0.0588 | 0.4473 | 0.0698 | -0.1286 |
+| MN2 | 1.5 | -0.0588 | 0.4637 | 0.0698 | -0.1286 |
+| MP1 | 1.5 | -0.3939 | -0.3939 | -0.3598 | -0.0341 |
+| MP2 | 1.5 | -0.3939 | -0.3775 | -0.3598 | -0.0341 |
+| MP3 | 0.5 | -0.3775 | -0.5699 | -0.3786 | 0.0011 |
+| MN3 | 0.5 | 0.3930 | 0.6301 | 0.4615 | -0.0684 |
 | MN4 | 6.838 | 0.6301 | 0.6000 | 0.4918 | 0.1382 |
 | MP4 | 6.838 | -0.5699 | -0.6000 | -0.3270 | -0.2429 |
 
@@ -159,19 +113,14 @@ Sources as written at tt_1v0. The other corners read their own table in the same
 
 | figure | source | tolerance | items |
 |---|---|---|---|
-| node | headroom solve, pair balanced at INN = VDD/4 | abs 0.05 | TAIL, A, B, FOLD, NB, IBIAS, BP |
-| node | MN3 at MP3's current with its drain at Y | abs 0.05 | X |
+| node | headroom solve, pair balanced at INN = VDD/4 | abs 0.05 | TAIL, A, IBIAS |
+| node | MP3 at MN3's current with its drain at Y | abs 0.05 | X |
 | node | inverter switching point with OUT at VDD/2 | abs 0.05 | Y |
 | node | trip point, OUT at VDD/2 | abs 0.05 | OUT |
-| id | spec cascode_bias ratio times units | ratio 1.25 | MNCB |
-| id | spec bias_n ratio times units | ratio 1.25 | MNB1, MNB2 |
-| id | spec bias_p ratio times units | ratio 1.25 | MPB1 |
-| id | spec tail ratio times units | ratio 1.25 | MPT |
-| id | spec tail ratio, half the tail at the trip point | ratio 1.25 | MP1, MP2 |
-| id | spec sink ratio times units | ratio 1.25 | MN1, MN2 |
-| id | spec sink less half the tail | ratio 1.25 | MC1, MC2, ML1, ML2 |
-| id | spec stage2_p current at the trip point | ratio 1.25 | MN3 |
-| id | spec stage2_p ratio times units | ratio 1.25 | MP3 |
+| id | spec ibias, the bench's IBIAS into the diode | ratio 1.25 | MNB1 |
+| id | spec tail ratio times units | ratio 1.25 | MNT |
+| id | half the tail at the trip point | ratio 1.25 | MN1, MN2, MP1, MP2 |
+| id | spec stage2_n ratio times units | ratio 1.25 | MP3, MN3 |
 | id | table tt_27 id_w of MN4 at the switching point | ratio 1.25 | MN4, MP4 |
 | vgs | trip-point node voltages | abs 0.03 | every device |
 | vds | trip-point node voltages | abs 0.05 | every device |
@@ -180,27 +129,31 @@ Sources as written at tt_1v0. The other corners read their own table in the same
 
 ## Cell figures
 
+The delay is that of benches/overdrive.sp at ss 1.0 V, where INP steps from VDD/4 on the far side of INN to 10 mV past it. Each edge is the sum of three terms. The mirror node A settles through the diode at the diode's table gm/ID until the copy on X passes the test-side current, starting from the whole tail before the fall and from the state with SENSE at 0 V before the rise. X then slews with the signal current (the pair's table gm/ID times half the tail times 10 mV) onto the second stage's trip voltage, and Y slews with the second stage's current onto the inverter's switching point. Node capacitances are the table's gate and drain capacitances at the trip point. The tables hold no junction capacitance, so it is left out.
+
 | figure | corner | predicted | unit | tolerance | source |
 |---|---|---|---|---|---|
-| offset_sigma | tt_1v0 | 2.451 | mV | ratio 1.3 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| offset_sigma | tt_1v2 | 2.451 | mV | ratio 1.3 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| offset_sigma | ss_1v0 | 2.451 | mV | ratio 1.3 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| offset_sigma | ss_1v2 | 2.451 | mV | ratio 1.3 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| offset_sigma | ff_1v0 | 2.451 | mV | ratio 1.3 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| offset_sigma | ff_1v2 | 2.451 | mV | ratio 1.3 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| pair_share | tt_1v0 | 0.8601 | 1 | abs 0.1 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| pair_share | tt_1v2 | 0.8601 | 1 | abs 0.1 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| pair_share | ss_1v0 | 0.8601 | 1 | abs 0.1 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| pair_share | ss_1v2 | 0.8601 | 1 | abs 0.1 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| pair_share | ff_1v0 | 0.8601 | 1 | abs 0.1 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| pair_share | ff_1v2 | 0.8601 | 1 | abs 0.1 | tt Pelgrom table, pair, sinks and top load referred by gm/ID, same at every corner |
-| delay | ss_1v0 | 1312.2 | ns | ratio 2 | FOLD settling at fixed gm/ID from table ss_27, then X and Y slewing, slower edge (rise) |
-| current | tt_1v2 | 4 | uA | ratio 1.15 | sum of the spec's VDD branch currents, IBIAS not counted |
-| sense_charge | tt_1v0 | 19.43 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
-| sense_charge | tt_1v2 | 16.80 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
-| sense_charge | ss_1v0 | 18.50 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
-| sense_charge | ss_1v2 | 15.82 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
-| sense_charge | ff_1v0 | 20.93 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
-| sense_charge | ff_1v2 | 18.22 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
-| sense_charge | ff_1v0_85c | 28.17 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
-| sense_charge | ss_1v2_m40c | 12.45 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| offset_sigma | tt_1v0 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | tt_1v2 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | ss_1v0 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | ss_1v2 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | ff_1v0 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | ff_1v2 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | tt_1v0 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | tt_1v2 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | ss_1v0 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | ss_1v2 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | ff_1v0 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | ff_1v2 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| delay | ss_1v0 | 75.4 | ns | ratio 2 | table ss_27: A settling through MP1 at fixed gm/ID, X and Y slewing, slower edge first; fall 75.4 = A 52.2 + X 18.6 + Y 4.6 ns; rise 27.8 = A 16.8 + X 6.5 + Y 4.4 ns |
+| current | tt_1v2 | 3.5 | uA | ratio 1.15 | sum of the spec's VDD branch currents, IBIAS not counted |
+| sense_charge | tt_1v0 | 26.63 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | tt_1v2 | 25.91 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | ss_1v0 | 26.87 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | ss_1v2 | 25.90 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | ff_1v0 | 26.70 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | ff_1v2 | 26.09 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | ff_1v0_85c | 26.21 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | ss_1v2_m40c | 29.05 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | ss_1v0_m40c_low | 31.76 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |
+| sense_charge | ss_1v2_85c_high | 25.24 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |

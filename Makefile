@@ -63,8 +63,8 @@ build/capsensor/equations.tsv: $(SPEC) build/capsensor/sense_charge.tsv signoff/
 # SIZING AND VIEWS
 sizes: $(SIZES)
 
-$(SIZES): $(TABLES) $(PELGROM) $(SPEC) lakesizer/size.tcl
-	$(LAKESIZER) size -spec $(SPEC) -tables build/tables -out $@
+$(SIZES): $(TABLES) $(PELGROM) $(SPEC) lakesizer/size.tcl lakesizer/split.tcl
+	$(LAKESIZER) size -spec $(SPEC) -tables build/tables -pelgrom $(PELGROM) -out $@
 
 headroom: $(HEADROOM)
 

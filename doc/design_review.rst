@@ -5,7 +5,10 @@ The first table holds the findings against the plan that came with it, made
 before any design work. The second holds a later set of cases read from the
 plan and the specification, and the third what turned up while the comparator
 was built. The fourth holds the review of the change to a folded first stage,
-and the fifth what turned up while that stage was built. Each finding held for the plan as written. The table gives the failing case, its severity, the fix
+and the fifth what turned up while that stage was built. The sixth holds the
+review of the native-pair comparator, whose ids N1 to N4 are those of that
+review and are read with their section, and the seventh what turned up while
+the native pair was built. Each finding held for the plan as written. The table gives the failing case, its severity, the fix
 that the plan now carries, and the test or run that covers it. Where the part
 is not built yet, the entry names the row of ``signoff/pending`` that keeps it
 open.
@@ -295,3 +298,128 @@ Found while building the folded stage
      - None. The gate is kept as it is, and the prediction is printed
        beside the measurement.
      - ``signoff/pending`` (``lakesizer:check:split_spread``).
+
+Review of the native-pair comparator
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The plan's CI budget rests on a model load of 6 s a run, and a deck
+       that loads a whole section of the combined library takes 8 to 9 s,
+       which would push CI past 60 minutes on 2 cores.
+     - high as stated
+     - The budget is restated from measured figures, and every issue records
+       the CI minutes, the core count and the user time of its last clean
+       run.
+     - The CI record in ``reports/capsensor_comparator.md`` (last clean
+       ``.ci/run`` on a clean clone of main, with its commit, minutes, cores
+       and user time). The sign-off's own decks include only the model files
+       of their corner.
+   * - N2
+     - The SENSE-side device is not cut off at SENSE = 0 V. MN2 falls onto
+       TAIL and the tail was expected in triode at tt and ss, which a check
+       that demands saturation everywhere would refuse.
+     - low
+     - The decided state is named, not gated. The size stage reports TAIL,
+       the tail current and the mirror-node capacitance at SENSE = 0 V and
+       at the trip point for every corner, and every device, the tail
+       included, must be saturated at the trip point.
+     - ``make headroom`` (state column of ``headroom.tsv`` and
+       ``comparator_state.tsv``) and ``make state`` (the same figures from an
+       ngspice ``.op``), with ``tests/headroom.test`` (a tail just past its
+       limit at one corner fails with the device and corner, the decided
+       rows do not gate) and ``tests/state.test``. See P2 for the state
+       found.
+   * - N3
+     - The two crossings kept in CI no longer bound the pulse step, because
+       the native pair's charge is highest at ss and cold and lowest at
+       1.2 V.
+     - low
+     - ``lakesizer sense`` measures 18 points, ``lakesizer equations`` pairs
+       the highest charge with cap-low and the lowest with cap-high and
+       centres the trim on them, and the sign-off keeps both combinations
+       as corners.
+     - ``make equations`` (ss_1v0_m40c_low and ss_1v2_85c_high, 9.04 ns of
+       margin at both with a 9.09 fF trim), its ``-config`` check of
+       ``signoff/capsensor.toml``, ``make check-trim`` from the extracted
+       charges, and comparator_sense_charge at all ten corners after
+       extraction. ``tests/equations.test`` covers extremes that change
+       places in both orders and a set just past a positive margin.
+   * - N4
+     - Figures of the plan were not restated for the native pair.
+     - low
+     - The equations and the prediction start from measured charges, not
+       from the plan's text.
+     - ``make predict`` and ``make check-predicted`` take the charges of
+       ``make sense`` and the sign-off run. The report gives the measured
+       figures beside those of the earlier designs.
+
+Found while building the native pair
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The pair of the schematic study (4 x 10/0.9 um a side) takes 44.74 fF
+       after extraction at ss 1.0 V -40 C, 0.26 fF under the 45 fF ceiling
+       of comparator_sense_charge. Extraction adds 8.6 to 9.6 fF of INP
+       wiring at every corner.
+     - medium
+     - The pair is narrowed to 4 x 9.02/0.9 um a side. The charge there is
+       41.31 fF, and the offset rises from 1.53 to 1.58 mV to 2.35 to 2.40 mV
+       (40 samples), under the 2.7 mV target.
+     - comparator_sense_charge and comparator_offset_sigma in the sign-off
+       run, both in ``signoff/met``.
+   * - P2
+     - The plan puts the tail in triode at SENSE = 0 V at tt and ss. In this
+       build it is saturated at 27 C and 85 C, carrying 7 to 15 % less than
+       at the trip point, and in triode only at -40 C (TAIL 12 to 15 mV). The
+       tables' VDS grid starts at 0.05 V, so they cannot follow it there.
+     - low
+     - The check reports the state that the tables give at each corner and
+       notes every lookup held at the grid's edge.
+     - ``make state`` against ``make headroom``, and
+       ``lakesizer:check:headroom_currents`` in ``signoff/pending``.
+   * - P3
+     - The delay doubles after extraction (93.9 ns on the schematic, 184.7 ns
+       extracted at ss 1.0 V), because of 21 fF of coupling between A and X
+       and 59 fF of wiring on X. The table-based prediction (75.4 ns) is
+       within 1.3 of the schematic and 2.45 of the extracted figure.
+     - low
+     - None to the design, which meets the 500 ns row and the 300 ns target.
+       The prediction's miss against the extracted figure is listed.
+     - comparator_delay in the sign-off run, and
+       ``lakesizer:predict:delay`` in ``signoff/pending``.
+   * - P4
+     - The pair share of ``make split`` with seed 2 is 0.807 to 0.835 at
+       every corner, below the 0.85 that seed 1 passes at 0.974 to 0.979.
+       The pair's own draw sets it (8.7 against 2.85 mV2 at tt 1.0 V).
+     - medium
+     - None. The gate stays at seed 1 and 0.85, and seed 2 is printed beside
+       it.
+     - ``build/capsensor/offset_split.tsv`` and
+       ``lakesizer:check:split_spread`` in ``signoff/pending``.
+   * - P5
+     - With the extracted charges the bounding combinations need no trim
+       (margins of 7.60 and 8.15 ns), while the schematic charges ask for
+       9.09 fF. A trim drawn from the schematic figures would leave the
+       ceiling about 2.7 ns inside the window.
+     - low
+     - The trim is sized again from the extracted sensor once it exists.
+     - ``make check-trim`` and ``lakesizer:cell:capacitor_pair`` in
+       ``signoff/pending``.

@@ -1,20 +1,4 @@
 namespace eval lakesizer::sense {
-    # Sign-off corners. The last two are the combinations that bound the
-    # pulse step of the native pair, the highest charge with cap-low and the
-    # lowest with cap-high, as lakesizer equations chooses them.
-    variable corners {
-        tt_1v0          {process tt vdd 1.0 temp 27 passive nom}
-        tt_1v2          {process tt vdd 1.2 temp 27 passive nom}
-        ss_1v0          {process ss vdd 1.0 temp 27 passive nom}
-        ss_1v2          {process ss vdd 1.2 temp 27 passive nom}
-        ff_1v0          {process ff vdd 1.0 temp 27 passive nom}
-        ff_1v2          {process ff vdd 1.2 temp 27 passive nom}
-        ff_1v0_85c      {process ff vdd 1.0 temp 85 passive low}
-        ss_1v2_m40c     {process ss vdd 1.2 temp -40 passive high}
-        ss_1v0_m40c_low {process ss vdd 1.0 temp -40 passive low}
-        ss_1v2_85c_high {process ss vdd 1.2 temp 85 passive high}
-    }
-
     # Charge points, one ngspice run each. Every sign-off corner takes the
     # charge of the point with its process, supply and temperature.
     variable points {
@@ -37,6 +21,18 @@ namespace eval lakesizer::sense {
         ff_1v0_85c  {process ff vdd 1.0 temp 85 passive nom}
         ff_1v2_85c  {process ff vdd 1.2 temp 85 passive nom}
     }
+
+    # Sign-off corners: the binding corners take their points as they are.
+    # The last two crossings are the combinations that bound the pulse step
+    # of the native pair, the highest charge with cap-low and the lowest with
+    # cap-high, as lakesizer equations chooses them.
+    variable corners [dict merge [dict filter $points key tt_1v? ss_1v? ff_1v?] {
+        ff_1v0_85c      {process ff vdd 1.0 temp 85 passive low}
+        ss_1v2_m40c     {process ss vdd 1.2 temp -40 passive high}
+        ss_1v0_m40c_low {process ss vdd 1.0 temp -40 passive low}
+        ss_1v2_85c_high {process ss vdd 1.2 temp 85 passive high}
+    }]
+
     variable columns {kind corner process vdd temp passive vtest_v total_ff switch_ff comparator_ff}
     variable measured {vtest_v total_ff switch_ff comparator_ff}
     variable switch {w 1 l 0.5}         ;# reset switch, um

@@ -363,3 +363,19 @@ proc lakesizer::size::write {sizes path} {
     }
     return [lakesizer::files::write_text $path [join $lines \n]\n]
 }
+
+# OFFSET FROM THE PELGROM TABLE
+
+# The mirror is sized for offset: with the pair and the mirror referred to the
+# input from the measured Pelgrom coefficients, the pair must hold at least
+# the share that make split gates on, or no sizes are written.
+proc lakesizer::size::offset_check {spec sizes cell pelgrom where} {
+    set predicted [lakesizer::split::predict $spec $sizes $cell $pelgrom $where]
+    set share [dict get $predicted share]
+    if {![lakesizer::split::passes $share]} {
+        error [format "cell %s: the pair holds %.5f of the offset variance from %s, below %g\
+            (pair %.3f mV, all %.3f mV)" $cell $share $where $lakesizer::split::limit \
+            [dict get $predicted sigma_pair_mv] [dict get $predicted sigma_all_mv]]
+    }
+    return $predicted
+}

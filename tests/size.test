@@ -183,4 +183,39 @@ test size-5.0 {written sizes read back as the same dict} -body {
     expr {[dict get $text testcomparator devices MN1] eq [dict get $sizes testcomparator devices MN1]}
 } -result 1
 
+# OFFSET FROM THE PELGROM TABLE
+# The native cases with a mirror coefficient of 17.9 mV um leave the pair a
+# share of 0.8503, and 17.92 mV um leaves it 0.84999.
+proc native_pelgrom {mirror} {
+    dict create nfet_03v3_nvt {0.9 9} pfet_01v8_lvt [list 4 $mirror] nfet_01v8_lvt {1 2}
+}
+set native_spec [lakesizer::spec::load [case_path spec_native.tcl]]
+set native_sizes [lakesizer::sizes::load [case_path sizes_native.tcl]]
+
+test size-offset-1 {a pair share just inside the split limit passes} -body {
+    set predicted [lakesizer::size::offset_check $native_spec $native_sizes capsensor_comparator \
+        [native_pelgrom 17.9] "Pelgrom case"]
+    format %.4f [dict get $predicted share]
+} -result 0.8503
+
+test size-offset-2 {a pair share just past the split limit stops with the share and the limit} -body {
+    lakesizer::size::offset_check $native_spec $native_sizes capsensor_comparator [native_pelgrom 17.92] "Pelgrom case"
+} -returnCodes error -match glob -result {cell capsensor_comparator: the pair holds 0.84999 of the offset variance from Pelgrom case, below 0.85 (pair 1.579 mV, all 1.713 mV)}
+
+test size-offset-3 {a Pelgrom table without the pair's length stops} -body {
+    lakesizer::size::offset_check $native_spec $native_sizes capsensor_comparator \
+        [dict create nfet_03v3_nvt {0.5 9} pfet_01v8_lvt {4 6}] "Pelgrom case"
+} -returnCodes error -match glob -result {*no nfet_03v3_nvt row at L = 0.9 um*}
+
+test size-offset-4 {lakesizer size writes no sizes when the pair share is too low} -constraints ngspice -body {
+    set folder [scratch_folder size_offset]
+    set pelgrom [lakesizer::files::write_text [file join $folder pelgrom.tsv] \
+        "device\tl\ta_dvt\nnfet_03v3_nvt\t0.9\t2\npfet_01v8_lvt\t4\t60\nnfet_01v8_lvt\t1\t2\nnfet_01v8_lvt\t0.5\t2\npfet_01v8_lvt\t1\t2\npfet_01v8_lvt\t0.5\t2\n"]
+    set out [file join $folder sizes.tcl]
+    set status [catch {exec [info nameofexecutable] [file join $project bin lakesizer] size \
+        -spec [file join $project designs capsensor spec.tcl] -tables [file join $project build tables] \
+        -pelgrom $pelgrom -out $out 2>@1} message]
+    list $status [file exists $out] [string match "*the pair holds 0.* of the offset variance*below 0.85*" $message]
+} -result {1 0 1}
+
 cleanupTests

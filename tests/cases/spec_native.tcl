@@ -1,5 +1,5 @@
 set spec {
-    block headroomblock
+    block nativeblock
     kit sky130A
     supply {min 1.0 max 1.2}
     corners {tt ss ff}
@@ -13,7 +13,7 @@ set spec {
             roles {
                 bias_n     {device nfet_01v8_lvt l 1 gm_id 24.7 ratio 0.5 vds 0.3 units {MNB1 2}}
                 tail       {device nfet_01v8_lvt l 1 gm_id 24.7 ratio 0.5 vds 0.3 units {MNT 6}}
-                pair       {device nfet_03v3_nvt l 0.9 gm_id 27.72 ratio 0.375 vds 0.5 vsb 0.15 units {MN1 4 MN2 4}}
+                pair       {device nfet_03v3_nvt l 0.9 gm_id 27.44 ratio 0.375 vds 0.5 vsb 0.15 units {MN1 4 MN2 4}}
                 load       {device pfet_01v8_lvt l 4 gm_id 16 ratio 0.1875 vds 0.5 units {MP1 8 MP2 8}}
                 stage2_p   {device pfet_01v8_lvt l 1 gm_id 16 ratio 0.5 vds 0.5 units {MP3 1}}
                 stage2_n   {device nfet_01v8_lvt l 1 gm_id 24.7 ratio 0.5 vds 0.3 units {MN3 1}}

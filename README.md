@@ -15,13 +15,13 @@ On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project 
 
 PDK_ROOT must be set to the folder that holds sky130A before `make` or `lakesizer` is run. Machines of the `chip` kind set it to `/opt/pdk`. The tool stops with a message when it is not set, and only `.ci/run` falls back to `/opt/pdk` on its own.
 
-On this machine (8 cores), in a clean clone of commit 96d8f84, `.ci/run`, which runs `make test`, took 10 min 34 s (26 min 46 s of user time). The sign-off run's two planted faults take about 4.5 minutes of that, because the threshold-sign fault rebuilds the tables and runs a sign-off of its own. `make` alone was last timed on commit be2d2bd (3 min 26 s), before the folded comparator.
+On this machine (8 cores), in a clean clone of commit 350e86d, `.ci/run`, which runs `make test`, took 13 min 15 s (36 min 51 s of user time). The sign-off run's two planted faults take about 4 minutes of that, because the threshold-sign fault rebuilds the tables and runs a sign-off of its own. `make` alone was last timed on commit be2d2bd (3 min 26 s), before the folded comparator.
 
 | target | output |
 |---|---|
 | `make tables` | `build/tables/SECTION_27.tsv` for every transistor section of the kit's library (tt, sf, ff, ss, fs, ll, hh, hl and lh), and `ff_85.tsv`, `ss_-40.tsv` and `ss_85.tsv` for the crossings, one ngspice process a table, up to eight side by side. Sizing reads tt, and the headroom check tt, ss, ff and the crossings. |
 | `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length, the native included |
-| `make sizes` | `build/capsensor/sizes.tcl` |
+| `make sizes` | `build/capsensor/sizes.tcl`. It is not written when the pair share of the offset predicted from the Pelgrom table is below 0.85. |
 | `make headroom` | `build/capsensor/headroom.tsv`, the saturation margin of every device of the comparator at the six binding corners and the four crossings, at the trip point and with SENSE at 0 V, from node voltages solved on the tables. At SENSE = 0 V the tail and MN2 are in their decided state and are named, not gated. It fails when a gated margin is below zero, and the netlists and layouts are not written until it passes. Beside it, `build/capsensor/comparator_state.tsv` gives TAIL, the tail current and the capacitance of the mirror node A at both states of every corner. |
 | `make state` | `build/capsensor/comparator_state_op.tsv`, the same three figures and the saturation of MNT and MN2 from an ngspice `.op` of the schematic at every corner |
 | `make views` | rewrites the committed `cells/` and `layout/` from fresh sizes, built in `build/views/` first so that a failure leaves them as they were, and the W/4 fault patch made from them |
@@ -75,4 +75,4 @@ Every sign-off run empties `build/signoff/NAME/` first and then keeps there its 
 | `tests/` | tcltest suite, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `doc/`, `reports/` | design review table, reports |
 
-The tool uses the tcllib packages cmdline, csv, math::statistics and tcltest as tcllib 2.0 ships them.
+The tool uses the tcllib packages cmdline, csv, json, math::statistics, sha256 and tcltest as tcllib 2.0 ships them.

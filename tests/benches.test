@@ -186,4 +186,28 @@ test benches-5.4 {output stuck high gives ok 0 and no ready_us} -constraints ngs
         [regexp {OUT stayed high after the ramp} $log]
 } -result {0 0 1 1}
 
+# The late stand-in follows VDD until ready_at, so OUT counts as high from
+# the moment the ramp passes 0.3 V (3 us at 1.0 V, 2.5 us at 1.2 V) until
+# ready_at, and peaks at the supply it has then.
+test benches-5.5 {an output that follows the ramp is a glitch with its height, time and length} -constraints ngspice -body {
+    set values [bench_values benches_glitch powerup 1.0 bench_comparator_late.spice \
+        {ready_at 6u late_at 1 late_extra 0}]
+    list [within [dict get $values glitch_v] 0.6 0.005] [within [dict get $values glitch_at_us] 6 0.02] \
+        [within [dict get $values glitch_us] 3 0.02]
+} -result {ok ok ok}
+
+test benches-5.6 {the glitch length counts from the 0.3 V supply floor at 1.2 V too} -constraints ngspice -body {
+    set values [bench_values benches_glitch powerup 1.2 bench_comparator_late.spice \
+        {ready_at 6u late_at 1 late_extra 0}]
+    list [within [dict get $values glitch_v] 0.72 0.006] [within [dict get $values glitch_us] 3.5 0.02]
+} -result {ok ok}
+
+test benches-5.7 {an output that falls just past the supply floor counts, one just before it does not} -constraints ngspice -body {
+    set past [bench_values benches_glitch powerup 1.0 bench_comparator_late.spice \
+        {ready_at 3.1u late_at 1 late_extra 0}]
+    set before [bench_values benches_glitch powerup 1.0 bench_comparator_late.spice \
+        {ready_at 2.9u late_at 1 late_extra 0}]
+    list [within [dict get $past glitch_us] 0.1 0.02] [within [dict get $before glitch_us] 0 0.001]
+} -result {ok ok}
+
 cleanupTests

@@ -207,15 +207,30 @@ test size-offset-3 {a Pelgrom table without the pair's length stops} -body {
         [dict create nfet_03v3_nvt {0.5 9} pfet_01v8_lvt {4 6}] "Pelgrom case"
 } -returnCodes error -match glob -result {*no nfet_03v3_nvt row at L = 0.9 um*}
 
-test size-offset-4 {lakesizer size writes no sizes when the pair share is too low} -constraints ngspice -body {
+test size-offset-4 {lakesizer size writes no sizes when the pair share is too low} -body {
     set folder [scratch_folder size_offset]
-    set pelgrom [lakesizer::files::write_text [file join $folder pelgrom.tsv] \
-        "device\tl\ta_dvt\nnfet_03v3_nvt\t0.9\t2\npfet_01v8_lvt\t4\t60\nnfet_01v8_lvt\t1\t2\nnfet_01v8_lvt\t0.5\t2\npfet_01v8_lvt\t1\t2\npfet_01v8_lvt\t0.5\t2\n"]
-    set out [file join $folder sizes.tcl]
-    set status [catch {exec [info nameofexecutable] [file join $project bin lakesizer] size \
-        -spec [file join $project designs capsensor spec.tcl] -tables [file join $project build tables] \
-        -pelgrom $pelgrom -out $out 2>@1} message]
-    list $status [file exists $out] [string match "*the pair holds 0.* of the offset variance*below 0.85*" $message]
-} -result {1 0 1}
+    set tables [file join $folder tables]
+    file mkdir $tables
+    file copy [case_path size_table.tsv] [file join $tables tt_27.tsv]
+
+    # The base cell with its mirror as the role that the offset split refers
+    set roles [dict get $base cells testcomparator roles]
+    set roles [dict remove [dict replace $roles load [dict get $roles mirror]] mirror]
+    set spec [dict replace $base cells [dict create testcomparator \
+        [dict replace [dict get $base cells testcomparator] roles $roles]]]
+    set spec_path [lakesizer::files::write_text [file join $folder spec.tcl] [list set spec $spec]\n]
+
+    set results {}
+    foreach {name mirror} {low 60 high 0.5} {
+        set pelgrom [lakesizer::files::write_text [file join $folder pelgrom_$name.tsv] \
+            "device\tl\ta_dvt\npfet_01v8_lvt\t2\t2\nnfet_01v8_lvt\t4\t$mirror\n"]
+        set out [file join $folder sizes_$name.tcl]
+        set status [catch {exec [info nameofexecutable] [file join $project bin lakesizer] size \
+            -spec $spec_path -tables $tables -pelgrom $pelgrom -cell testcomparator -out $out 2>@1} message]
+        lappend results $status [file exists $out] \
+            [string match "*the pair holds 0.* of the offset variance*below 0.85*" $message]
+    }
+    set results
+} -result {1 0 1 0 1 0}
 
 cleanupTests

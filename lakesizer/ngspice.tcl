@@ -61,3 +61,26 @@ proc lakesizer::ngspice::values {text} {
     }
     return $found
 }
+
+proc lakesizer::ngspice::check_corner {vdd temp} {
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "supply $vdd is not a positive number"
+    }
+    if {![string is double -strict $temp]} {
+        error "temperature $temp is not a number"
+    }
+}
+
+# Model, temperature, parameter and include lines of a deck at one corner.
+# parameters is a dict of name and value that follow vdd on its line.
+proc lakesizer::ngspice::corner_lines {process vdd temp parameters includes} {
+    check_corner $vdd $temp
+    set lines [list ".lib [lakesizer::kit::library] $process" ".temp [format %g $temp]"]
+    lappend lines ".param [join [lmap {name value} [dict merge [list vdd $vdd] $parameters] {
+        set pair $name=$value
+    }]]"
+    foreach path $includes {
+        lappend lines ".include $path"
+    }
+    return $lines
+}

@@ -63,12 +63,8 @@ namespace eval lakesizer::sense {
 proc lakesizer::sense::deck {process vdd temp dut includes} {
     variable switch
     variable timing
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "supply $vdd is not a positive number"
-    }
-    if {![string is double -strict $temp]} {
-        error "temperature $temp is not a number"
-    }
+    lakesizer::ngspice::check_corner $vdd $temp
+    set head [lakesizer::ngspice::corner_lines $process $vdd $temp [list vtest [expr {$vdd / 4.0}]] $includes]
     set hold [dict get $timing hold]
     set settle [dict get $timing settle]
     set ramp [dict get $timing ramp]
@@ -77,15 +73,8 @@ proc lakesizer::sense::deck {process vdd temp dut includes} {
     set width [dict get $switch w]
     set drain [format "ad=%g pd=%g" [expr {0.29 * $width}] [expr {2 * ($width + 0.29)}]]
     set model sky130_fd_pr__nfet_01v8_lvt
-    set vtest [expr {$vdd / 4.0}]
 
-    set lines [list "SENSE charge at $process [format %g $vdd] V [format %g $temp] C"]
-    lappend lines ".lib [lakesizer::kit::library] $process"
-    lappend lines ".temp [format %g $temp]"
-    lappend lines ".param vdd=$vdd vtest=$vtest"
-    foreach path $includes {
-        lappend lines ".include $path"
-    }
+    set lines [list "SENSE charge at $process [format %g $vdd] V [format %g $temp] C" {*}$head]
     lappend lines "" "* SUPPLIES AND RESET"
     lappend lines "vdd VDD 0 {vdd}" "vss VSS 0 0" "ibias 0 IBIAS 1u" "vvtest VTEST 0 {vtest}"
     lappend lines "vrst RST 0 pwl(0 {vdd} $hold {vdd} [format %g [expr {$hold + 10e-9}]] 0)"

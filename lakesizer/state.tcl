@@ -115,21 +115,12 @@ proc lakesizer::state::deck {sizes cell process vdd temp includes} {
     variable bias
     variable load
     variable gain
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "supply $vdd is not a positive number"
-    }
-    if {![string is double -strict $temp]} {
-        error "temperature $temp is not a number"
-    }
+    set head [lakesizer::ngspice::corner_lines $process $vdd $temp {} $includes]
     set parts [parts $sizes $cell]
     set ports [dict get $sizes $cell ports]
 
     set lines [list "operating states of $cell at $process [format %g $vdd] V [format %g $temp] C"]
-    lappend lines ".lib [lakesizer::kit::library] $process"
-    lappend lines ".temp [format %g $temp]" ".param vdd=$vdd"
-    foreach path $includes {
-        lappend lines ".include $path"
-    }
+    lappend lines {*}$head
 
     lappend lines "" "* SUPPLIES"
     lappend lines "vdd VDD 0 {vdd}" "vss VSS 0 0" "vinn INN 0 {vdd/4}" "vmid MID 0 {vdd/2}"

@@ -41,4 +41,15 @@ test ngspice-3.1 {a clean deck gives its printed value} -constraints ngspice -bo
     expr {abs([dict get [lakesizer::ngspice::values $log] current_ma] - 2.0) < 1e-9}
 } -result 1
 
+# CORNER LINES
+test ngspice-corner-1 {corner lines hold the section, the temperature, vdd first and the includes} -body {
+    set lines [lakesizer::ngspice::corner_lines ss 1.2 -40 {vtest 0.3} {/tmp/a.spice}]
+    list [string match ".lib * ss" [lindex $lines 0]] [lrange $lines 1 end]
+} -result {1 {{.temp -40} {.param vdd=1.2 vtest=0.3} {.include /tmp/a.spice}}}
+
+test ngspice-corner-2 {a supply of zero or a garbled temperature stops before any line} -body {
+    list [catch {lakesizer::ngspice::corner_lines tt 0 27 {} {}} one] $one \
+        [catch {lakesizer::ngspice::corner_lines tt 1.0 hot {} {}} two] $two
+} -result {1 {supply 0 is not a positive number} 1 {temperature hot is not a number}}
+
 cleanupTests

@@ -13,6 +13,10 @@ FRESH := $(CELLS:%=build/views/cells/%.spice) $(CELLS:%=build/views/layout/%.tcl
 GDS := $(CELLS:%=build/layout/%.gds)
 CONFIGS := signoff/capsensor.toml
 
+# Every stage that runs ngspice or signoff takes at most JOBS cores
+# (make JOBS=2 to share the machine). Nested makes of the faults inherit it.
+JOBS ?= $(shell nproc)
+
 .PHONY: all test unit tables pelgrom sizes headroom state sense split equations views fresh gds signoff check-sense check-met check-trim pending benchmark clean
 .DELETE_ON_ERROR:
 
@@ -21,13 +25,12 @@ all: tables equations sense split state signoff
 # CHARACTERISATION
 # Besides the sizing corners and the crossings, every process section of the
 # kit's library gets a table at 27 C. The sections are read from the library
-# when the rule runs, and a second make builds the tables side by side with
+# when the rule runs, and a second make builds JOBS tables side by side with
 # one single-threaded ngspice each.
-TABLE_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
 
 tables:
 	@sections="$$($(LAKESIZER) tables -sections 1)" && \
-	$(MAKE) --no-print-directory -j$(TABLE_JOBS) -Otarget $$(printf '%s\n' $(TABLES) $(CROSSING_TABLES) \
+	$(MAKE) --no-print-directory -j$(JOBS) -Otarget $$(printf '%s\n' $(TABLES) $(CROSSING_TABLES) \
 		$$(printf 'build/tables/%s_27.tsv ' $$sections) | sort -u)
 
 build/tables/%_27.tsv: $(SPEC) lakesizer/tables.tcl lakesizer/spec.tcl
@@ -78,17 +81,17 @@ $(HEADROOM) $(STATE) &: $(SIZES) $(TABLES) $(CROSSING_TABLES) $(SPEC) lakesizer/
 state: build/capsensor/comparator_state_op.tsv
 
 build/capsensor/comparator_state_op.tsv: $(SIZES) lakesizer/state.tcl lakesizer/sense.tcl lakesizer/netlist.tcl
-	$(LAKESIZER) state -sizes $(SIZES) -cell capsensor_comparator -out $@
+	$(LAKESIZER) state -sizes $(SIZES) -cell capsensor_comparator -jobs $(JOBS) -out $@
 
 sense: build/capsensor/sense_charge.tsv
 
 build/capsensor/sense_charge.tsv: $(SIZES) lakesizer/sense.tcl
-	$(LAKESIZER) sense -sizes $(SIZES) -cell capsensor_comparator -out $@
+	$(LAKESIZER) sense -sizes $(SIZES) -cell capsensor_comparator -jobs $(JOBS) -out $@
 
 split: build/capsensor/offset_split.tsv
 
 build/capsensor/offset_split.tsv: $(SIZES) $(SPEC) $(PELGROM) lakesizer/split.tcl
-	$(LAKESIZER) split -sizes $(SIZES) -spec $(SPEC) -pelgrom $(PELGROM) -out $@
+	$(LAKESIZER) split -sizes $(SIZES) -spec $(SPEC) -pelgrom $(PELGROM) -jobs $(JOBS) -out $@
 
 # PREDICTION
 PREDICTED := build/capsensor/predicted.tsv
@@ -105,7 +108,7 @@ $(PREDICTED) reports/capsensor_predicted.md &: $(SIZES) $(TABLES) $(PELGROM) $(S
 
 # PREDICTED AGAINST MEASURED
 SIGNOFF_REPORT := build/signoff/capsensor/report.json
-# More options of that run, such as -j 2
+# More options of that run, such as -v
 SIGNOFF_ARGS ?=
 
 .PHONY: check-predicted
@@ -114,19 +117,19 @@ SIGNOFF_ARGS ?=
 # copies that a fault runs in hold no report. Only then is one made here, from
 # the spec rows alone.
 $(SIGNOFF_REPORT):
-	signoff run signoff/capsensor.toml --only spec $(SIGNOFF_ARGS)
+	signoff run signoff/capsensor.toml --only spec -j $(JOBS) $(SIGNOFF_ARGS)
 
 # Schematic delay at ss 1.0 V, the second measurement of the predicted delay
 SCHEMATIC_DELAY := build/signoff/capsensor.sim.overdrive/spec/values.csv
 
 $(SCHEMATIC_DELAY): cells/capsensor_comparator.spice benches/overdrive.sp
-	signoff sim signoff/capsensor.toml overdrive --corner ss_1v0 --schematic
+	signoff sim signoff/capsensor.toml overdrive --corner ss_1v0 --schematic -j $(JOBS)
 
 check-predicted: $(PREDICTED) build/capsensor/offset_split.tsv $(SIGNOFF_REPORT) $(SCHEMATIC_DELAY)
 	$(LAKESIZER) compare -predicted $(PREDICTED) -signoff $(SIGNOFF_REPORT) \
 		-values build/signoff/capsensor/spec/values.csv -split build/capsensor/offset_split.tsv \
 		-schematic-values $(SCHEMATIC_DELAY) \
-		-netlist cells/capsensor_comparator.spice -out reports/capsensor_measured_vs_predicted.md
+		-netlist cells/capsensor_comparator.spice -jobs $(JOBS) -out reports/capsensor_measured_vs_predicted.md
 
 # Sign-off compares these with the committed views ([[rebuilt]])
 fresh: $(FRESH)
@@ -153,7 +156,7 @@ build/layout/%.gds: layout/%.tcl lakesizer/layout.tcl
 signoff: $(FRESH) $(GDS)
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 # The extracted SENSE charge must agree with the schematic table at tt 1.0 V

@@ -716,16 +716,21 @@ proc lakesizer::compare::parse_op {text cell_info what} {
     return $figures
 }
 
-# One ngspice run per corner, in folder/CORNER with one thread
-proc lakesizer::compare::op_measurements {corners netlist cell cell_info folder} {
+# One ngspice run per corner, in folder/CORNER with one thread, up to jobs
+# of them at a time
+proc lakesizer::compare::op_measurements {corners netlist cell cell_info folder {jobs ""}} {
+    set decks [dict create]
+    foreach corner $corners {
+        dict set decks $corner [op_deck $corner $netlist $cell $cell_info]
+    }
+    set logs [lakesizer::ngspice::batch $folder $decks $jobs]
+
     set measured [dict create]
     set runs {}
     foreach corner $corners {
         set place [file join $folder $corner]
-        set deck [op_deck $corner $netlist $cell $cell_info]
-        set log [lakesizer::ngspice::run $place $corner $deck]
         set path [file join $place $corner.log]
-        set figures [parse_op $log $cell_info "operating point log $path"]
+        set figures [parse_op [dict get $logs $corner] $cell_info "operating point log $path"]
         dict for {figure items} $figures {
             dict for {item value} $items {
                 dict lappend measured [list $corner $figure $item] \
@@ -892,7 +897,8 @@ proc lakesizer::compare::run {settings} {
         }
     }
     if {[llength $op_corners]} {
-        set found [op_measurements $op_corners $netlist $cell $cell_info [dict get $settings folder]]
+        set jobs [expr {[dict exists $settings jobs] ? [dict get $settings jobs] : ""}]
+        set found [op_measurements $op_corners $netlist $cell $cell_info [dict get $settings folder] $jobs]
         set measured [gather $measured [dict get $found measured]]
         lappend runs {*}[dict get $found runs]
     }

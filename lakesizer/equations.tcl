@@ -193,10 +193,7 @@ proc lakesizer::equations::parasitic_at {parasitic corner} {
     } elseif {[catch {dict get $parasitic $corner} value]} {
         error "parasitic '$parasitic' is neither a number nor a dict holding $corner"
     }
-    if {![string is double -strict $value] || $value < 0} {
-        error "parasitic at $corner is '$value', not a capacitance of 0 F or more"
-    }
-    return $value
+    lakesizer::files::number $value "parasitic at $corner" 0
 }
 
 # Unit counts n1 and n2 of C1 and the drawn C2 for a unit (F). C1 must be a

@@ -734,9 +734,7 @@ proc lakesizer::layout::write {sizes cell path source} {
 # Runs a layout script from the project root. Old outputs are removed first,
 # so a failed run never leaves a layout behind.
 proc lakesizer::layout::run {script} {
-    if {![file readable $script]} {
-        error "layout script $script is missing"
-    }
+    lakesizer::files::check_input $script "layout script"
     set cell [file rootname [file tail $script]]
     set folder build/layout
     set outputs [list $folder/$cell.gds $folder/$cell.mag]

@@ -5,6 +5,7 @@ namespace eval lakesizer::ngspice {
         set num_threads=1
         set numdgt=10
     }
+    variable most_jobs 256              ;# ngspice processes at a time
 }
 
 # Runs one deck in its own folder and returns the log text. The folder gets
@@ -83,4 +84,93 @@ proc lakesizer::ngspice::corner_lines {process vdd temp parameters includes} {
         lappend lines ".include $path"
     }
     return $lines
+}
+
+# PARALLEL RUNS
+
+proc lakesizer::ngspice::start {folder name deck} {
+    set place [file normalize [file join $folder $name]]
+    file mkdir $place
+    set spiceinit [open [file join $place .spiceinit] w]
+    foreach line [split [string trim $lakesizer::ngspice::init] \n] {
+        puts $spiceinit [string trim $line]
+    }
+    close $spiceinit
+    set channel [open [file join $place $name.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    # The child takes the working folder it is started in
+    set here [pwd]
+    cd $place
+    try {
+        set channel [open |[list env SPICE_USERINIT_DIR=$place ngspice -b $name.sp 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::collect $channel $name]
+}
+
+proc lakesizer::ngspice::collect {channel name} {
+    variable output
+    variable status
+    variable running
+    append output($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    # Only a blocking close waits for ngspice and returns its exit status
+    fconfigure $channel -blocking 1
+    set status($name) [expr {[catch {close $channel} message] ? $message : ""}]
+    incr running -1
+}
+
+# decks is a dict of name -> deck text. Each deck runs in folder/name, with at
+# most jobs ngspice processes at a time (default: one a core), and the result
+# is a dict of name -> log text.
+proc lakesizer::ngspice::batch {folder decks {jobs ""}} {
+    variable most_jobs
+    variable output
+    variable status
+    variable running
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {$jobs eq ""} {
+        set jobs [lakesizer::files::cores]
+    }
+    set jobs [lakesizer::files::count $jobs "-jobs" $most_jobs]
+    array unset output
+    array unset status
+    set running 0
+    set waiting [dict keys $decks]
+    while {[llength $waiting] || $running} {
+        if {[llength $waiting] && $running < $jobs} {
+            set name [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            set output($name) ""
+            start $folder $name [dict get $decks $name]
+            incr running
+            continue
+        }
+        vwait [namespace current]::running
+    }
+
+    set logs [dict create]
+    foreach name [dict keys $decks] {
+        set path [file join $folder $name $name.sp]
+        set channel [open [file join $folder $name $name.log] w]
+        puts -nonewline $channel $output($name)
+        close $channel
+        if {$status($name) ne ""} {
+            error "ngspice failed on $path: [first_error $output($name) $status($name)]"
+        }
+        set problem [first_error $output($name) ""]
+        if {$problem ne ""} {
+            error "ngspice reported an error on $path: $problem"
+        }
+        dict set logs $name $output($name)
+    }
+    return $logs
 }

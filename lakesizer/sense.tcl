@@ -168,16 +168,16 @@ proc lakesizer::sense::check_corners {corners} {
 
 # MEASUREMENT
 
-# Runs one deck per corner, up to eight ngspice processes at a time, and
+# Runs one deck per corner, up to jobs ngspice processes at a time, and
 # returns one row dict a corner in the order of corners
-proc lakesizer::sense::run_corners {folder corners dut includes} {
+proc lakesizer::sense::run_corners {folder corners dut includes {jobs ""}} {
     check_corners $corners
-    set jobs [dict create]
+    set decks [dict create]
     dict for {name row} $corners {
-        dict set jobs $name [deck [dict get $row process] [dict get $row vdd] [dict get $row temp] \
+        dict set decks $name [deck [dict get $row process] [dict get $row vdd] [dict get $row temp] \
             $dut $includes]
     }
-    set logs [lakesizer::split::run $folder $jobs]
+    set logs [lakesizer::ngspice::batch $folder $decks $jobs]
 
     set rows {}
     dict for {name row} $corners {
@@ -225,12 +225,13 @@ proc lakesizer::sense::signoff_rows {point_rows} {
 
 # SENSE charge of one cell of a sizes dict at every charge point, followed
 # by the rows of the sign-off corners. Each point runs once.
-proc lakesizer::sense::measure {sizes cell folder} {
+proc lakesizer::sense::measure {sizes cell folder {jobs ""}} {
     variable points
+    lakesizer::sizes::check_cell $sizes $cell
     file mkdir $folder
     set path [file normalize [file join $folder $cell.spice]]
     lakesizer::netlist::write $sizes $cell $path sizes
-    set point_rows [lmap row [run_corners $folder $points [comparator_dut $cell] [list $path]] {
+    set point_rows [lmap row [run_corners $folder $points [comparator_dut $cell] [list $path] $jobs] {
         dict merge [dict create kind point] $row
     }]
     return [list {*}$point_rows {*}[signoff_rows $point_rows]]

@@ -216,21 +216,44 @@ proc lakesizer::size::check_cell {cell entry} {
 
 # GRID
 
-# Nearest grid point, counted in whole grid steps so that 0.1 + 0.2 style
-# errors never move a width by one step
+# Grid steps of the nearest grid point, counted whole so that 0.1 + 0.2
+# style errors never move a width by one step
+proc lakesizer::size::grid_steps {width} {
+    variable grid
+    expr {round($width / $grid + 1e-9)}
+}
+
 proc lakesizer::size::on_grid {width} {
     variable grid
-    variable narrowest
     if {![positive $width]} {
         error "width $width is not a positive number"
     }
-    set steps [expr {round($width / $grid + 1e-9)}]
-    set rounded [expr {$steps * $grid}]
-    if {$rounded < $narrowest} {
-        set rounded $narrowest
-    }
-    set text [string trimright [format %.3f $rounded] 0]
+    set text [string trimright [format %.3f [expr {[grid_steps $width] * $grid}]] 0]
     return [string trimright $text .]
+}
+
+# Unit width on the grid inside the model's range. A grid point outside it
+# is refused rather than moved to the limit, since the unit would then no
+# longer carry its current at its gm/ID. The test is on the grid point, so a
+# width that rounds onto the least one passes.
+proc lakesizer::size::in_range {width model at source} {
+    variable grid
+    variable narrowest
+    lakesizer::files::number $width "$at: w of $model from $source"
+    if {![dict exists $lakesizer::sizes::widest $model]} {
+        error "$at: model $model has no widest unit in lakesizer::sizes::widest"
+    }
+    set widest [dict get $lakesizer::sizes::widest $model]
+    set steps [grid_steps $width]
+    set computed [format "%s: w %.6g um from %s is %.6g um on the grid" \
+        $at $width $source [expr {$steps * $grid}]]
+    if {$steps < [grid_steps $narrowest]} {
+        error "$computed, below the $narrowest um minimum of $model"
+    }
+    if {$steps > [grid_steps $widest]} {
+        error "$computed, above the $widest um maximum of $model"
+    }
+    on_grid $width
 }
 
 # CURRENTS
@@ -265,13 +288,15 @@ proc lakesizer::size::supply_current {entry} {
 
 # Unit width in um from the table's ID/W at the role's gm/ID. pMOS curves
 # are stored with negative VDS, so the magnitude from the spec is signed here.
-proc lakesizer::size::unit_width {table entry role} {
+proc lakesizer::size::unit_width {table cell entry role} {
     variable vds_default
     set settings [dict get $entry roles $role]
-    if {[dict exists $settings w]} {
-        return [on_grid [dict get $settings w]]
-    }
     set device [dict get $settings device]
+    set names [dict keys [dict get $settings units]]
+    set at "cell $cell role $role ([join $names {, }])"
+    if {[dict exists $settings w]} {
+        return [in_range [dict get $settings w] $device $at "the spec"]
+    }
     set vds $vds_default
     if {[dict exists $settings vds]} {
         set vds [dict get $settings vds]
@@ -284,12 +309,24 @@ proc lakesizer::size::unit_width {table entry role} {
         set vds [expr {-$vds}]
         set vsb [expr {-$vsb}]
     }
-    set density [lakesizer::tables::lookup $table $device [dict get $settings l] $vsb $vds \
-        gm_id [dict get $settings gm_id] id_w]
-    if {![positive $density]} {
-        error "role $role: ID/W of $device at gm/ID [dict get $settings gm_id] is $density A/um"
+
+    # Name a NaN of the table here: the interpolation stops on it with a bare Tcl message
+    set gm_id [dict get $settings gm_id]
+    set what "$at: ID/W of $device at gm/ID $gm_id"
+    try {
+        set density [lakesizer::tables::lookup $table $device [dict get $settings l] $vsb $vds \
+            gm_id $gm_id id_w]
+    } trap {ARITH DOMAIN} {} {
+        error "$what is not a finite number in table [dict get $table path]"
     }
-    return [on_grid [expr {[unit_current $entry $role] * 1e-6 / $density}]]
+    lakesizer::files::number $density $what
+    if {$density <= 0} {
+        error "$what is $density A/um, not a positive current density"
+    }
+
+    set current [unit_current $entry $role]
+    set source [format "%.6g uA at ID/W %.6g A/um" $current $density]
+    return [in_range [expr {$current * 1e-6 / $density}] $device $at $source]
 }
 
 # Sizes dict of one cell, in the form that the netlist and layout writers read
@@ -309,7 +346,7 @@ proc lakesizer::size::cell {spec cell table} {
 
     set widths [dict create]
     dict for {role settings} [dict get $entry roles] {
-        dict set widths $role [unit_width $table $entry $role]
+        dict set widths $role [unit_width $table $cell $entry $role]
     }
 
     set devices [dict create]

@@ -18,6 +18,27 @@ proc lakesizer::sizes::load {path} {
     if {$count == 0} {
         error "sizes file $path holds no cell"
     }
+
+    # NAMES GIVEN TWICE
+    # A dict keeps the last of two copies without a word, so a cell or device
+    # given twice is refused here with the lines of both.
+    set cells [element_lines $sizes]
+    lassign [twice $cells] cell first second
+    if {$cell ne ""} {
+        error "sizes file $path names cell $cell twice, on lines $first and $second"
+    }
+    foreach {cell cell_line entry entry_line} $cells {
+        foreach {key key_line value value_line} [element_lines $entry $entry_line] {
+            if {$key ne "devices"} {
+                continue
+            }
+            lassign [twice [element_lines $value $value_line]] name first second
+            if {$name ne ""} {
+                error "sizes file $path names device $name of $cell twice, on lines $first and $second"
+            }
+        }
+    }
+
     dict for {cell entry} $sizes {
         if {[catch {check_cell $sizes $cell} message]} {
             error "sizes file $path: $message"
@@ -26,8 +47,47 @@ proc lakesizer::sizes::load {path} {
     return $sizes
 }
 
-# One check of a sized cell for every writer of it: keys, model, unit count,
-# the kit's length bins, width range, the 10 nm grid, net names and ports
+# Start line of every element of a list text, as a flat list of element and
+# line. A chunk runs from a line at the top level until the text parses as a
+# list again, and all its elements get its first line, where size write puts
+# both a key and the brace of its value. A search for the name would be
+# fooled by a device or net of the same name.
+proc lakesizer::sizes::element_lines {text {first 1}} {
+    set elements {}
+    set chunk ""
+    set number [expr {$first - 1}]
+    foreach line [split $text \n] {
+        incr number
+        if {$chunk eq ""} {
+            set start $number
+        }
+        append chunk $line \n
+        if {[string is list $chunk]} {
+            foreach element $chunk {
+                lappend elements $element $start
+            }
+            set chunk ""
+        }
+    }
+    return $elements
+}
+
+# First key that a list of key, line, value and line gives twice, with the
+# lines of its first two copies, or empty
+proc lakesizer::sizes::twice {elements} {
+    set seen [dict create]
+    foreach {key line value start} $elements {
+        if {[dict exists $seen $key]} {
+            return [list $key [dict get $seen $key] $line]
+        }
+        dict set seen $key $line
+    }
+    return {}
+}
+
+# One check of a sized cell for every writer of it: keys, names given twice,
+# model, finite numbers, unit count, the kit's length bins, width range, the
+# 10 nm grid, net names and ports
 proc lakesizer::sizes::check_cell {sizes cell} {
     variable widest
     if {![dict exists $sizes $cell]} {
@@ -36,6 +96,10 @@ proc lakesizer::sizes::check_cell {sizes cell} {
     set entry [dict get $sizes $cell]
     if {![lakesizer::spec::is_dict $entry]} {
         error "sizes of $cell are garbled"
+    }
+    set key [lakesizer::spec::repeated $entry]
+    if {$key ne ""} {
+        error "sizes of $cell name key $key twice"
     }
     foreach key {ports devices} {
         if {![dict exists $entry $key]} {
@@ -52,6 +116,10 @@ proc lakesizer::sizes::check_cell {sizes cell} {
     if {[dict size $devices] == 0} {
         error "sizes of $cell list no devices"
     }
+    set name [lakesizer::spec::repeated $devices]
+    if {$name ne ""} {
+        error "devices of $cell name $name twice"
+    }
 
     set nets {}
     dict for {name device} $devices {
@@ -60,6 +128,10 @@ proc lakesizer::sizes::check_cell {sizes cell} {
         }
         if {![lakesizer::spec::is_dict $device]} {
             error "device $name of $cell is garbled"
+        }
+        set key [lakesizer::spec::repeated $device]
+        if {$key ne ""} {
+            error "device $name of $cell names key $key twice"
         }
         foreach key {model w l units d g s b} {
             if {![dict exists $device $key]} {
@@ -70,13 +142,16 @@ proc lakesizer::sizes::check_cell {sizes cell} {
         if {$model ni $lakesizer::spec::devices} {
             error "device $name of $cell has unknown model $model"
         }
+        foreach key {units w l} {
+            lakesizer::files::number [dict get $device $key] "key $key of device $name of $cell"
+        }
         set units [dict get $device units]
         if {![string is integer -strict $units] || $units < 1} {
             error "device $name of $cell has units $units, not a whole number of 1 or more"
         }
         foreach key {w l} {
             set value [dict get $device $key]
-            if {![string is double -strict $value] || $value <= 0} {
+            if {$value <= 0} {
                 error "device $name of $cell has $key $value, not a positive number"
             }
             set nm [expr {$value * 1000.0}]

@@ -2,13 +2,13 @@ package require math::statistics
 
 namespace eval lakesizer::split {
     variable corners {tt 1.0 tt 1.2 ss 1.0 ss 1.2 ff 1.0 ff 1.2}
-    variable defaults {samples 40 seed 1 seed2 2}
+    variable defaults {samples 40 seed 1 seed2 2 jobs ""}
+    variable most_samples 1000          ;# copies of the cell in one deck
     variable limit 0.85                 ;# least pair share of the offset variance
     variable referred {load}            ;# matched roles whose offset the pair must outweigh
     variable balance 0.01               ;# relative error allowed on the currents at balance
     variable huge 1e6                   ;# mult of the devices whose mismatch is switched off
     variable span 0.15                  ;# V, a trip point further out voids the run
-    variable workers 8                  ;# ngspice processes at a time
     variable columns {corner vdd samples seed sigma_all_mv sigma_pair_mv pair_share predicted_share
         nominal_mv paired pass seed2 sigma_all_mv_seed2 sigma_pair_mv_seed2 share_seed2 paired_seed2}
 }
@@ -139,90 +139,6 @@ proc lakesizer::split::parse {text samples draws what} {
     return [dict create trips $trips nominal [dict get $values nominal] draws $found]
 }
 
-# PARALLEL RUNS
-
-proc lakesizer::split::start {folder name deck} {
-    set place [file normalize [file join $folder $name]]
-    file mkdir $place
-    set spiceinit [open [file join $place .spiceinit] w]
-    foreach line [split [string trim $lakesizer::ngspice::init] \n] {
-        puts $spiceinit [string trim $line]
-    }
-    close $spiceinit
-    set channel [open [file join $place $name.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    # The child takes the working folder it is started in
-    set here [pwd]
-    cd $place
-    try {
-        set channel [open |[list env SPICE_USERINIT_DIR=$place ngspice -b $name.sp 2>@1] r]
-    } finally {
-        cd $here
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list [namespace current]::collect $channel $name]
-}
-
-proc lakesizer::split::collect {channel name} {
-    variable output
-    variable status
-    variable running
-    append output($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    # Only a blocking close waits for ngspice and returns its exit status
-    fconfigure $channel -blocking 1
-    set status($name) [expr {[catch {close $channel} message] ? $message : ""}]
-    incr running -1
-}
-
-# jobs is a dict of name -> deck text. Each deck runs in folder/name, and the
-# result is a dict of name -> log text.
-proc lakesizer::split::run {folder jobs} {
-    variable workers
-    variable output
-    variable status
-    variable running
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    array unset output
-    array unset status
-    set running 0
-    set waiting [dict keys $jobs]
-    while {[llength $waiting] || $running} {
-        if {[llength $waiting] && $running < $workers} {
-            set name [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            set output($name) ""
-            start $folder $name [dict get $jobs $name]
-            incr running
-            continue
-        }
-        vwait [namespace current]::running
-    }
-
-    set logs [dict create]
-    foreach name [dict keys $jobs] {
-        set path [file join $folder $name $name.sp]
-        set channel [open [file join $folder $name $name.log] w]
-        puts -nonewline $channel $output($name)
-        close $channel
-        if {$status($name) ne ""} {
-            error "ngspice failed on $path: [lakesizer::ngspice::first_error $output($name) $status($name)]"
-        }
-        set problem [lakesizer::ngspice::first_error $output($name) ""]
-        if {$problem ne ""} {
-            error "ngspice reported an error on $path: $problem"
-        }
-        dict set logs $name $output($name)
-    }
-    return $logs
-}
-
 # STATISTICS
 
 # The same seed gives the same draw to the same instance in both decks when
@@ -285,12 +201,20 @@ proc lakesizer::split::passes {share} {
 
 proc lakesizer::split::settings {given} {
     variable defaults
+    variable most_samples
     set merged [lakesizer::files::merge_options $defaults $given split]
-    dict for {key value} $merged {
+    if {[dict get $merged jobs] eq ""} {
+        dict set merged jobs [lakesizer::files::cores]
+    }
+    foreach key {seed seed2} {
+        set value [dict get $merged $key]
         if {![string is integer -strict $value] || $value < 1} {
             error "split option $key is $value, not a whole number of 1 or more"
         }
     }
+    dict set merged samples [lakesizer::files::count [dict get $merged samples] "split option samples" $most_samples]
+    dict set merged jobs [lakesizer::files::count [dict get $merged jobs] "split option jobs" \
+        $lakesizer::ngspice::most_jobs]
     if {[dict get $merged samples] < 2} {
         error "split needs at least 2 samples, got [dict get $merged samples]"
     }
@@ -339,17 +263,17 @@ proc lakesizer::split::measure {sizes cell folder {given {}} {selection ""}} {
 
     # DECKS
     set copies [lrepeat $samples ""]
-    set jobs [dict create]
+    set decks [dict create]
     foreach {suffix seed} $runs {
         foreach {process vdd} $selection {
             set corner [corner_name $process $vdd]
             foreach {kind subckt} [list full $cell pair ${cell}_pair] {
-                dict set jobs ${corner}_$kind$suffix [deck ${process}_mm $vdd $seed $subckt $copies \
+                dict set decks ${corner}_$kind$suffix [deck ${process}_mm $vdd $seed $subckt $copies \
                     ${cell}_nominal $draws $includes]
             }
         }
     }
-    set logs [run $folder $jobs]
+    set logs [lakesizer::ngspice::batch $folder $decks [dict get $options jobs]]
 
     set rows {}
     foreach {process vdd} $selection {

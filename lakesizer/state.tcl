@@ -228,9 +228,8 @@ proc lakesizer::state::saturated {vds vdsat} {
 # MEASUREMENT
 
 # One ngspice process a corner of lakesizer::sense::corners, side by side
-# through the pool of lakesizer::split::run. Returns one row dict a corner
-# and state.
-proc lakesizer::state::measure {sizes cell folder {selection ""}} {
+# through lakesizer::ngspice::batch. Returns one row dict a corner and state.
+proc lakesizer::state::measure {sizes cell folder {selection ""} {jobs ""}} {
     if {$selection eq ""} {
         set selection $lakesizer::sense::corners
     }
@@ -240,12 +239,12 @@ proc lakesizer::state::measure {sizes cell folder {selection ""}} {
     set path [file normalize [file join $folder $cell.spice]]
     lakesizer::netlist::write $sizes $cell $path sizes
 
-    set jobs [dict create]
+    set decks [dict create]
     dict for {name row} $selection {
-        dict set jobs $name [deck $sizes $cell [dict get $row process] [dict get $row vdd] \
+        dict set decks $name [deck $sizes $cell [dict get $row process] [dict get $row vdd] \
             [dict get $row temp] [list $path]]
     }
-    set logs [lakesizer::split::run $folder $jobs]
+    set logs [lakesizer::ngspice::batch $folder $decks $jobs]
 
     set rows {}
     dict for {name row} $selection {

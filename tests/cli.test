@@ -3,18 +3,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set sizes [lakesizer::sizes::load [case_path sizes_two_cells.tcl]]
 set spec [file join $project designs capsensor spec.tcl]
 
-# Exit status and output (stdout and stderr together) of one lakesizer run
-proc run_tool {args} {
-    set log [file join $::project build tests cli.out]
-    file mkdir [file dirname $log]
-    set status 0
-    try {
-        exec [info nameofexecutable] [file join $::project bin lakesizer] {*}$args >& $log
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    return [list $status [string trim [lakesizer::files::read_text $log "lakesizer output"]]]
-}
 
 # The first line of the tool's own, which carries its message
 proc first_line {result} {
@@ -193,7 +181,7 @@ test cli-option-3 {an option without its value is named} -body {
 test cli-option-4 {-help lists the options and exits 0} -body {
     set result [run_tool layout -help]
     list [lindex $result 0] [first_line $result] [string match "*-sizes value*sizes file*" [lindex $result 1]]
-} -result {0 {lakesizer layout ?options?} 1}
+} -result {0 {usage: lakesizer layout ?options?} 1}
 
 test cli-option-5 {-help of the tool itself exits 0} -body {
     set result [run_tool -help]
@@ -203,6 +191,233 @@ test cli-option-5 {-help of the tool itself exits 0} -body {
 test cli-option-6 {an unknown command fails naming it} -body {
     set result [run_tool nettlist]
     list [lindex $result 0] [first_line $result]
-} -result {1 {lakesizer: unknown command 'nettlist'}}
+} -result {2 {lakesizer: unknown command 'nettlist'}}
+
+# REPAIRS
+
+# A stand-in ngspice on PATH that counts the runs alive at every start. With
+# real 0 it runs no simulation, so the tool fails once the runs have ended.
+proc counted_run {folder real args} {
+    set log [file join $folder ngspice.count]
+    set bin [file join $folder bin]
+    file mkdir $bin
+    file copy -force [case_path ngspice_counter.sh] [file join $bin ngspice]
+    set path $::env(PATH)
+    set ::env(NGSPICE_REAL) [expr {$real ? [auto_execok ngspice] : ""}]
+    set ::env(NGSPICE_COUNT_LOG) $log
+    set ::env(PATH) $bin:$path
+    try {
+        set result [run_tool {*}$args]
+    } finally {
+        set ::env(PATH) $path
+        unset ::env(NGSPICE_REAL) ::env(NGSPICE_COUNT_LOG)
+    }
+    set starts {}
+    if {[file exists $log]} {
+        foreach line [split [string trim [lakesizer::files::read_text $log "count log"]] \n] {
+            lappend starts [lindex $line 1]
+        }
+    }
+    list $result $starts
+}
+
+test cli-repair-1.1 {sense -jobs 1 starts its 18 ngspice processes one at a time, -jobs 4 up to four} -body {
+    lmap jobs {1 4} {
+        set folder [scratch_folder cli_repair_jobs_$jobs]
+        lassign [counted_run $folder 0 sense -sizes [case_path sizes_native.tcl] -jobs $jobs \
+            -out [file join $folder sense_charge.tsv]] result starts
+        set most [tcl::mathfunc::max {*}$starts]
+        list [lindex $result 0] [llength $starts] $most
+    }
+} -result {{1 18 1} {1 18 4}}
+
+test cli-repair-1.2 {a -jobs that is no count under the ceiling starts no ngspice} -body {
+    set folder [scratch_folder cli_repair_jobs_bad]
+    lmap jobs {0 257 many 2.5} {
+        lassign [counted_run $folder 0 sense -sizes [case_path sizes_native.tcl] -jobs $jobs \
+            -out [file join $folder sense_charge.tsv]] result starts
+        list [lindex $result 0] [first_line $result] [llength $starts]
+    }
+} -result {{1 {lakesizer: -jobs is 0, outside 1 to 256} 0} {1 {lakesizer: -jobs is 257, outside 1 to 256} 0}\
+    {1 {lakesizer: -jobs is 'many', not a whole number} 0} {1 {lakesizer: -jobs is '2.5', not a whole number} 0}}
+
+test cli-repair-1.4 {without -jobs, sense runs no more ngspice processes at a time than there are cores} -body {
+    set folder [scratch_folder cli_repair_jobs_default]
+    lassign [counted_run $folder 0 sense -sizes [case_path sizes_native.tcl] \
+        -out [file join $folder sense_charge.tsv]] result starts
+    list [llength $starts] [expr {[tcl::mathfunc::max {*}$starts] <= [lakesizer::files::cores]}]
+} -result {18 1}
+
+test cli-repair-1.3 {every stage that runs ngspice side by side takes -jobs} -body {
+    lmap command {sense split state compare} {
+        string match "*-jobs value*ngspice runs at a time*" [lindex [run_tool $command -h] 1]
+    }
+} -result {1 1 1 1}
+
+test cli-repair-1.5 {one JOBS of the Makefile reaches every stage that runs ngspice or signoff} -body {
+    set text [exec make -n -B -C $project JOBS=3 sense split state check-predicted signoff tables 2>@1]
+    set lines [split [string map [list \\\n " "] $text] \n]
+    set found {}
+    foreach {name pattern limit} {
+        sense {lakesizer sense } {-jobs 3 }
+        split {lakesizer split } {-jobs 3 }
+        state {lakesizer state } {-jobs 3 }
+        compare {lakesizer compare } {-jobs 3 }
+        signoff_run {signoff run } {-j 3}
+        signoff_sim {signoff sim } {-j 3}
+        tables {make --no-print-directory } {-j3 }
+    } {
+        set matching [lsearch -all -inline -glob $lines "*$pattern*"]
+        set limited [lsearch -all -inline -glob $matching "*$limit*"]
+        lappend found $name [llength $matching] [expr {[llength $matching] == [llength $limited]}]
+    }
+    set found
+} -result {sense 1 1 split 1 1 state 1 1 compare 1 1 signoff_run 2 1 signoff_sim 1 1 tables 1 1}
+
+test cli-repair-2 {a benchmark count that is no whole number under the ceiling stops before any table} -body {
+    set folder [scratch_folder cli_repair_points]
+    lmap points {many 1e12 0 1001} {
+        set result [run_tool benchmark -spec $spec -points $points -out $folder]
+        list [lindex $result 0] [first_line $result] [listing $folder]
+    }
+} -result {{1 {lakesizer: -points is 'many', not a whole number} {}} {1 {lakesizer: -points is '1e12', not a whole number} {}}\
+    {1 {lakesizer: -points is 0, outside 1 to 1000} {}} {1 {lakesizer: -points is 1001, outside 1 to 1000} {}}}
+
+test cli-repair-4.1 {equations with no unit capacitance stops and writes nothing} -body {
+    set folder [scratch_folder cli_repair_units]
+    set result [run_tool equations -spec $spec -units "" -out [file join $folder equations.tsv]]
+    list [lindex $result 0] [first_line $result] [listing $folder]
+} -result {1 {lakesizer: -units '' names no unit capacitance} {}}
+
+test cli-repair-4.2 {no command or an empty one stops with the usage} -body {
+    set none [run_tool]
+    set empty [run_tool ""]
+    list [lindex $none 0] [first_line $none] [lindex $empty 0] [first_line $empty] \
+        [string match "*usage: lakesizer COMMAND*" [lindex $none 1]]
+} -result {2 {lakesizer: no command given} 2 {lakesizer: no command given} 1}
+
+test cli-repair-6.1 {an empty -out is refused and leaves no temporary file} -body {
+    set folder [scratch_folder cli_repair_out_empty]
+    set here [pwd]
+    cd $folder
+    try {
+        set equations [run_tool equations -spec $spec -out ""]
+        set size [run_tool size -spec $spec -out ""]
+        set netlist [run_tool netlist -sizes [case_path sizes_two_cells.tcl] -out ""]
+    } finally {
+        cd $here
+    }
+    list [lindex $equations 0] [first_line $equations] [lindex $size 0] [first_line $size] \
+        [lindex $netlist 0] [first_line $netlist] [listing $folder] [glob -nocomplain -directory $folder .tmp]
+} -result {1 {lakesizer: -out: the path to write is empty} 2 {lakesizer size: needs -out} 2 {lakesizer netlist: needs -out} {} {}}
+
+test cli-repair-6.2 {a read-only file named by -out is not replaced} -body {
+    set folder [scratch_folder cli_repair_out_readonly]
+    set path [file join $folder equations.tsv]
+    lakesizer::files::write_text $path "kept\n"
+    file attributes $path -permissions 0444
+    set result [run_tool equations -spec $spec -out $path]
+    list [lindex $result 0] [first_line $result] [lakesizer::files::read_text $path kept] \
+        [file attributes $path -permissions] [listing $folder]
+} -cleanup {
+    file attributes $path -permissions 0644
+} -match glob -result {1 {lakesizer: -out: */equations.tsv is not writable, so it is not replaced} {kept
+} 00444 equations.tsv}
+
+test cli-repair-7 {a NaN to a numeric option is named by the option} -body {
+    set folder [scratch_folder cli_repair_nan]
+    set out [file join $folder equations.tsv]
+    set results {}
+    foreach arguments [list [list tables -spec $spec -corner tt -temp NaN -out $folder] \
+            [list equations -spec $spec -target nan -out $out] \
+            [list equations -spec $spec -parasitic NaN -out $out] \
+            [list equations -spec $spec -parasitic {nom 50e-15 low nan high 60e-15} -out $out] \
+            [list equations -spec $spec -wiring -inf -out $out] \
+            [list equations -spec $spec -units "62.5 nan" -out $out]] {
+        set result [run_tool {*}$arguments]
+        lappend results [list [lindex $result 0] [first_line $result]]
+    }
+    list $results [listing $folder]
+} -result {{{1 {lakesizer: -temp is 'NaN', not a finite number}} {1 {lakesizer: -target is 'nan', not a finite number}}\
+    {1 {lakesizer: -parasitic is 'NaN', not a finite number}}\
+    {1 {lakesizer: -parasitic: parasitic at low is 'nan', not a finite number}}\
+    {1 {lakesizer: -wiring is '-inf', not a finite number}} {1 {lakesizer: -units value is 'nan', not a finite number}}} {}}
+
+test cli-repair-8 {tables refuses a temperature outside -40 to 125 C before ngspice starts} -constraints ngspice -body {
+    set folder [scratch_folder cli_repair_temp]
+    lmap temp {1000 -300 125.5 -40.5} {
+        lassign [counted_run $folder 1 tables -spec $spec -corner tt -temp $temp -out [file join $folder tables]] \
+            result starts
+        list [lindex $result 0] [first_line $result] [llength $starts] [file exists [file join $folder tables]]
+    }
+} -result {{1 {lakesizer: -temp is 1000, above the range -40 to 125} 0 0} {1 {lakesizer: -temp is -300, below the range -40 to 125} 0 0}\
+    {1 {lakesizer: -temp is 125.5, above the range -40 to 125} 0 0} {1 {lakesizer: -temp is -40.5, below the range -40 to 125} 0 0}}
+
+test cli-repair-9.1 {a folder or an unreadable file given as -spec or -sizes is called what it is} -body {
+    set folder [scratch_folder cli_repair_inputs]
+    set locked [file join $folder locked.tcl]
+    lakesizer::files::write_text $locked "set spec {}\n"
+    file attributes $locked -permissions 0000
+    set results {}
+    foreach arguments [list [list equations -spec $folder -out [file join $folder out.tsv]] \
+            [list equations -spec $locked -out [file join $folder out.tsv]] \
+            [list netlist -sizes $folder -out [file join $folder cells]] \
+            [list netlist -sizes $locked -out [file join $folder cells]]] {
+        set result [run_tool {*}$arguments]
+        lappend results [list [lindex $result 0] [first_line $result]]
+    }
+    set results
+} -cleanup {
+    file attributes $locked -permissions 0644
+} -match glob -result {{1 {lakesizer: spec file */cli_repair_inputs is a folder, not a file}}\
+    {1 {lakesizer: spec file */locked.tcl is not readable}}\
+    {1 {lakesizer: sizes file */cli_repair_inputs is a folder, not a file}}\
+    {1 {lakesizer: sizes file */locked.tcl is not readable}}}
+
+test cli-repair-9.2 {magic -script with a folder stops before Magic starts} -body {
+    set folder [scratch_folder cli_repair_magic]
+    set result [run_tool magic -script $folder]
+    list [lindex $result 0] [first_line $result] [string match *Magic* [lindex $result 1]]
+} -match glob -result {1 {lakesizer: layout script */cli_repair_magic is a folder, not a file} 0}
+
+test cli-repair-11 {sense with a cell that the sizes lack creates nothing} -body {
+    set folder [scratch_folder cli_repair_cell]
+    set result [run_tool sense -sizes [case_path sizes_native.tcl] -cell nosuch \
+        -out [file join $folder sense_charge.tsv]]
+    list [lindex $result 0] [first_line $result] [listing $folder]
+} -result {1 {lakesizer: sizes have no cell nosuch} {}}
+
+test cli-repair-12 {netlist, layout and compare need -out, so a bare run changes no committed file} -body {
+    lmap command {netlist layout compare} {
+        set result [run_tool $command -sizes [case_path sizes_two_cells.tcl]]
+        if {$command eq "compare"} {
+            set result [run_tool $command]
+        }
+        list [lindex $result 0] [first_line $result]
+    }
+} -result {{2 {lakesizer netlist: needs -out}} {2 {lakesizer layout: needs -out}} {2 {lakesizer compare: needs -out}}}
+
+test cli-repair-13.1 {-h and --help print the usage and exit 0, at the top and for a command} -body {
+    lmap arguments {-h --help {tables -h} {tables --help} {tables -help}} {
+        set result [run_tool {*}$arguments]
+        list [lindex $result 0] [first_line $result]
+    }
+} -result {{0 {usage: lakesizer COMMAND ?options?}} {0 {usage: lakesizer COMMAND ?options?}}\
+    {0 {usage: lakesizer tables ?options?}} {0 {usage: lakesizer tables ?options?}} {0 {usage: lakesizer tables ?options?}}}
+
+test cli-repair-13.2 {usage errors exit 2 with one prefix and the command's usage} -body {
+    lmap arguments {nosuch {tables -bogus 1} {tables -spec} {tables -corner tt} {netlist -out x}} {
+        set result [run_tool {*}$arguments]
+        set lines [split [lindex $result 1] \n]
+        list [lindex $result 0] [lindex $lines 0] [string match usage:* [lindex $lines 1]]
+    }
+} -result {{2 {lakesizer: unknown command 'nosuch'} 1} {2 {lakesizer tables: unknown option -bogus} 1}\
+    {2 {lakesizer tables: option -spec needs a value} 1} {2 {lakesizer tables: needs -spec} 1}\
+    {2 {lakesizer netlist: needs -sizes} 1}}
+
+test cli-repair-13.3 {the usage marks required options} -body {
+    set lines [split [lindex [run_tool netlist -h] 1] \n]
+    lmap line [lrange $lines 1 2] {string trim $line}
+} -result {{-sizes value         sizes file (required)} {-out value           output folder, such as cells (required)}}
 
 cleanupTests

@@ -12,7 +12,7 @@ test files-1.1 {a missing file fails naming what it is} -body {
 
 test files-1.2 {a folder is not a file} -body {
     lakesizer::files::read_text [scratch_folder files_folder] "test note"
-} -returnCodes error -match glob -result "test note *files_folder is missing"
+} -returnCodes error -match glob -result "test note *files_folder is a folder, not a file"
 
 test files-1.3 {a path that names a folder is refused and leaves no temporary file} -body {
     set folder [scratch_folder files_target]

@@ -85,7 +85,7 @@ test layout-input-7 {fractional units fail} -body {
 
 test layout-input-8 {garbled units fail} -body {
     failure {lakesizer::layout::plan [with $provisional {capsensor_comparator devices MPT units} two] $cell}
-} -result {device MPT of capsensor_comparator has units two, not a whole number of 1 or more}
+} -result {key units of device MPT of capsensor_comparator is 'two', not a finite number}
 
 test layout-input-9 {one unit is accepted} -body {
     failure {lakesizer::layout::plan [with $provisional {capsensor_comparator devices MPT units} 1] $cell}

@@ -301,6 +301,8 @@ test met-6.garbled_report {lakesizer met fails on a garbled report, naming it, a
 
 test met-6.no_report {lakesizer met needs a report} -body {
     run_met -list [case_path met_list.txt] -report "" -pending $pending
-} -result {1 {lakesizer: lakesizer met needs -report}}
+} -match glob -result {2 {lakesizer met: needs -report
+usage: lakesizer met ?options?
+*}}
 
 cleanupTests

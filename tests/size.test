@@ -94,14 +94,14 @@ test size-2.2 {just short of half a step rounds down} -body {
     lakesizer::size::on_grid 1.0049
 } -result 1
 
-test size-2.3 {width below the least is raised to 0.42 um} -body {
-    lakesizer::size::on_grid 0.3
-} -result 0.42
+test size-2.3 {fixed width below the least stops rather than being raised to 0.42 um} -body {
+    sized {roles output w} 0.3
+} -returnCodes error -result {cell testcomparator role output (MN4): w 0.3 um from the spec is 0.3 um on the grid, below the 0.42 um minimum of nfet_01v8_lvt}
 
-test size-2.4 {current that gives a narrow unit is raised to 0.42 um} -body {
-    # 0.05 uA at 0.2 uA/um would be 0.25 um
-    width [sized {roles mirror current} 0.05] MN1
-} -result 0.42
+test size-2.4 {current that gives a narrow unit stops rather than being raised to 0.42 um} -body {
+    # 0.05 uA at 0.2 uA/um is 0.25 um
+    sized {roles mirror current} 0.05
+} -returnCodes error -result {cell testcomparator role mirror (MN1, MN2): w 0.25 um from 0.05 uA at ID/W 2e-07 A/um is 0.25 um on the grid, below the 0.42 um minimum of nfet_01v8_lvt}
 
 # BUDGET
 test size-3.0 {current exactly at the budget passes} -body {
@@ -232,5 +232,73 @@ test size-offset-4 {lakesizer size writes no sizes when the pair share is too lo
     }
     set results
 } -result {1 0 1 0 1 0}
+
+# WIDTH RANGE
+# The mirror takes 0.2 uA/um, so 0.084 uA gives the least width of 0.42 um
+# and 202 uA the widest unit of 1010 um.
+
+# Case table with every id_w set to value, as the tt table of a tables folder
+proc doctored_tables {name value} {
+    set folder [file join [scratch_folder $name] tables]
+    file mkdir $folder
+    set lines {}
+    foreach line [split [string trimright [lakesizer::files::read_text [case_path size_table.tsv] table] \n] \n] {
+        if {![string match #* $line] && ![string match device* $line]} {
+            set line [join [lreplace [split $line \t] 5 5 $value] \t]
+        }
+        lappend lines $line
+    }
+    lakesizer::files::write_text [file join $folder tt_27.tsv] [join $lines \n]\n
+    return $folder
+}
+
+# Exit status, last output line and the files left by lakesizer size on a
+# doctored table
+proc size_run {name value} {
+    set tables [doctored_tables $name $value]
+    set folder [file dirname $tables]
+    set spec [lakesizer::files::write_text [file join $folder spec.tcl] [list set spec $::base]\n]
+    lassign [run_tool size -spec $spec -tables $tables -out [file join $folder sizes.tcl]] status output
+    list $status [lindex [split $output \n] end] [lsort [glob -nocomplain -tails -directory $folder *]]
+}
+
+test size-repair-1 {an id_w of 1e300 stops lakesizer size naming the devices and the width, and writes no sizes} -body {
+    size_run size_repair_huge 1e300
+} -match glob -result {1 {lakesizer*: cell testcomparator role tail (MPT): w 1e-306 um from 1 uA at ID/W 1e+300 A/um is 0 um on the grid, below the 0.42 um minimum of pfet_01v8_lvt} {spec.tcl tables}}
+
+test size-repair-2 {a unit computed just below the least grid point stops} -body {
+    # 0.0829 uA gives 0.4145 um, on the grid 0.41 um
+    sized {roles mirror current} 0.0829
+} -returnCodes error -result {cell testcomparator role mirror (MN1, MN2): w 0.4145 um from 0.0829 uA at ID/W 2e-07 A/um is 0.41 um on the grid, below the 0.42 um minimum of nfet_01v8_lvt}
+
+test size-repair-3 {units at and rounding onto the least grid point pass, the grid point below stops} -body {
+    # 0.084 uA gives 0.42 um and 0.0831 uA 0.4155 um
+    list [width [sized {roles mirror current} 0.084] MN1] [width [sized {roles mirror current} 0.0831] MN1] \
+        [catch {sized {roles mirror current} 0.0829}]
+} -result {0.42 0.42 1}
+
+test size-repair-4 {a unit computed one grid point past the widest stops} -body {
+    # 202.002 uA gives 1010.01 um
+    sized {roles mirror current} 202.002
+} -returnCodes error -result {cell testcomparator role mirror (MN1, MN2): w 1010.01 um from 202.002 uA at ID/W 2e-07 A/um is 1010.01 um on the grid, above the 1010 um maximum of nfet_01v8_lvt}
+
+test size-repair-5 {units at and rounding onto the widest pass, the grid point past it stops} -body {
+    # 202 uA gives 1010 um and 202.0008 uA 1010.004 um
+    list [width [sized {roles mirror current} 202] MN1] [width [sized {roles mirror current} 202.0008] MN1] \
+        [catch {sized {roles mirror current} 202.002}]
+} -result {1010 1010 1}
+
+test size-repair-6 {an id_w of 1e-300 stops lakesizer size above the widest unit, and writes no sizes} -body {
+    size_run size_repair_tiny 1e-300
+} -match glob -result {1 {lakesizer*: cell testcomparator role tail (MPT): w 1e+294 um from 1 uA at ID/W 1e-300 A/um is 1e+294 um on the grid, above the 1010 um maximum of pfet_01v8_lvt} {spec.tcl tables}}
+
+test size-repair-7 {an id_w of NaN stops lakesizer size naming the cell, the devices and the table} -body {
+    size_run size_repair_nan NaN
+} -match glob -result {1 {lakesizer*: cell testcomparator role tail (MPT): ID/W of pfet_01v8_lvt at gm/ID 10 is not a finite number in table */size_repair_nan/tables/tt_27.tsv} {spec.tcl tables}}
+
+test size-repair-8 {an id_w so small that the width overflows to Inf stops naming the devices} -body {
+    set table [lakesizer::tables::load [file join [doctored_tables size_repair_overflow 1e-320] tt_27.tsv]]
+    dict get [lakesizer::size::cell $base testcomparator $table] testcomparator devices
+} -returnCodes error -match glob -result {cell testcomparator role tail (MPT): w of pfet_01v8_lvt from 1 uA at ID/W *e-321 A/um is 'Inf', not a finite number}
 
 cleanupTests

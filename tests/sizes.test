@@ -194,4 +194,71 @@ test sizes-4.6 {a missing cell fails} -body {
     lakesizer::sizes::check_cell $sizes testbuffer
 } -returnCodes error -result {sizes have no cell testbuffer}
 
+
+# NAMES GIVEN TWICE
+test sizes-repair-5.0 {a cell named twice fails naming it and the lines of both copies} -body {
+    lakesizer::sizes::load [case_path sizes_repair_cell_twice.tcl]
+} -returnCodes error -match glob \
+    -result {sizes file */sizes_repair_cell_twice.tcl names cell testinverter twice, on lines 1 and 16}
+
+test sizes-repair-5.1 {the other cell named twice, with a device of its name between the copies} -body {
+    lakesizer::sizes::load [case_path sizes_repair_cell_twice_reordered.tcl]
+} -returnCodes error -match glob \
+    -result {sizes file */sizes_repair_cell_twice_reordered.tcl names cell testmirror twice, on lines 1 and 16}
+
+test sizes-repair-5.2 {a device named twice in one cell fails naming the cell, the device and both lines} -body {
+    lakesizer::sizes::load [case_path sizes_repair_device_twice.tcl]
+} -returnCodes error -match glob \
+    -result {sizes file */sizes_repair_device_twice.tcl names device MN2 of testmirror twice, on lines 12 and 14}
+
+test sizes-repair-5.3 {check_cell refuses a device named twice in sizes read as text} -body {
+    set text [lakesizer::files::read_text [case_path sizes_repair_device_twice.tcl] case]
+    lakesizer::sizes::check_cell $text testmirror
+} -returnCodes error -result {devices of testmirror name MN2 twice}
+
+test sizes-repair-5.4 {a key named twice in one device fails naming the device and the key} -body {
+    set folder [scratch_folder sizes_repair_key_twice]
+    set text [lakesizer::files::read_text [case_path sizes_two_cells.tcl] case]
+    set path [file join $folder sizes.tcl]
+    lakesizer::files::write_text $path [string map {{w 1 l 0.5 units 1 d Y} {w 1 l 0.5 units 1 w 3 d Y}} $text]
+    lakesizer::sizes::load $path
+} -returnCodes error -match glob \
+    -result {sizes file */sizes.tcl: device MN1 of testinverter names key w twice}
+
+test sizes-repair-5.5 {devices and nets named like the cells still load} -body {
+    set loaded [lakesizer::sizes::load [case_path sizes_repair_named_alike.tcl]]
+    list [dict keys $loaded] [dict keys [dict get $loaded testmirror devices]]
+} -result {{testinverter testmirror} {MN1 testinverter MF1}}
+
+# NUMBERS THAT ARE NOT FINITE
+proc repaired_sizes {folder path value} {
+    set changed $::sizes
+    dict set changed {*}$path $value
+    lakesizer::size::write $changed [file join $folder sizes.tcl]
+}
+
+foreach {case path value message} {
+    w_nan {testinverter devices MN1 w} NaN
+        {key w of device MN1 of testinverter is 'NaN', not a finite number}
+    l_inf {testmirror devices MN2 l} Inf
+        {key l of device MN2 of testmirror is 'Inf', not a finite number}
+    w_minus_inf {testinverter devices MP1 w} -Inf
+        {key w of device MP1 of testinverter is '-Inf', not a finite number}
+} {
+    test sizes-repair-7.$case "sizes load names the device and key of $value" -body {
+        set path [repaired_sizes [scratch_folder sizes_repair_$case] $path $value]
+        lakesizer::sizes::load $path
+    } -returnCodes error -match glob -result "sizes file */sizes.tcl: $message"
+}
+
+test sizes-repair-7.netlist {netlist refuses a width of NaN naming the key and writes nothing} -body {
+    set folder [scratch_folder sizes_repair_netlist]
+    set path [repaired_sizes $folder {testmirror devices MF1 w} NaN]
+    set result [run_tool netlist -sizes $path -out $folder/cells]
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] 0] \
+        [lsort [glob -nocomplain -tails -directory $folder *]]
+} -match glob -result [list 1 \
+    {lakesizer: sizes file */sizes.tcl: key w of device MF1 of testmirror is 'NaN', not a finite number} \
+    sizes.tcl]
+
 cleanupTests

@@ -219,19 +219,30 @@ test split-5.2 {copy that never trips fails} -body {
 
 test split-5.3 {deck that ngspice rejects fails naming the deck} -constraints ngspice -body {
     set folder [scratch_folder split_bad]
-    lakesizer::split::run $folder {broken "broken deck\nx1 a b no_such_cell\n.end\n"}
+    lakesizer::ngspice::batch $folder {broken "broken deck\nx1 a b no_such_cell\n.end\n"}
 } -returnCodes error -match glob -result {ngspice * on */split_bad/broken/broken.sp: *}
 
 test split-5.4 {unknown option fails} -body {
     lakesizer::split::settings {copies 10}
-} -returnCodes error -result {unknown split option copies, expected one of samples, seed, seed2}
+} -returnCodes error -result {unknown split option copies, expected one of samples, seed, seed2, jobs}
 
 test split-5.5 {second seed defaults to 2 and must differ from the first} -body {
     list [lakesizer::split::settings {}] \
         [catch {lakesizer::split::settings {seed 3 seed2 3}} one] $one \
         [catch {lakesizer::split::settings {seed2 0}} two] $two \
-        [lakesizer::split::settings {seed 2 seed2 1}]
-} -result {{samples 40 seed 1 seed2 2} 1 {split seed2 is 3, the same as seed, so it would repeat the first run} 1 {split option seed2 is 0, not a whole number of 1 or more} {samples 40 seed 2 seed2 1}}
+        [lakesizer::split::settings {seed 2 seed2 1 jobs 3}]
+} -result [list [list samples 40 seed 1 seed2 2 jobs [lakesizer::files::cores]] 1 \
+    {split seed2 is 3, the same as seed, so it would repeat the first run} 1 \
+    {split option seed2 is 0, not a whole number of 1 or more} {samples 40 seed 2 seed2 1 jobs 3}]
+
+test split-5.6 {samples and jobs are counts under their ceilings} -body {
+    lmap given {{samples many} {samples 1e12} {samples 1001} {jobs 0} {jobs 257} {jobs 2.5}} {
+        catch {lakesizer::split::settings $given} message
+        set message
+    }
+} -result {{split option samples is 'many', not a whole number} {split option samples is '1e12', not a whole number}\
+    {split option samples is 1001, outside 1 to 1000} {split option jobs is 0, outside 1 to 256}\
+    {split option jobs is 257, outside 1 to 256} {split option jobs is '2.5', not a whole number}}
 
 # TABLE
 set rows {
@@ -282,7 +293,7 @@ test split-6.0 {stand-in comparators read back their planted offsets} -constrain
     set deck [lakesizer::split::deck tt_mm 1.0 1 standin_comparator \
         {vos=1.5m vos=-4m vos=20m} "standin_comparator vos=-0.5m" {} \
         [list [case_path standin_comparator.spice]]]
-    set logs [lakesizer::split::run $folder [dict create standin $deck]]
+    set logs [lakesizer::ngspice::batch $folder [dict create standin $deck]]
     set parsed [lakesizer::split::parse [dict get $logs standin] 3 0 "stand-in log"]
     lmap trip [list {*}[dict get $parsed trips] [dict get $parsed nominal]] {
         format %.4f [expr {1000 * $trip}]

@@ -165,7 +165,7 @@ test state-4.1 {a row without a column fails and writes nothing} -body {
 test state-4.2 {the command needs a sizes file} -body {
     set result [list [catch {exec tclsh [file join $::project bin lakesizer] state -out /tmp/state.tsv} message]]
     lappend result [lindex [split $message \n] 0]
-} -result {1 {lakesizer: lakesizer state needs -sizes}}
+} -result {1 {lakesizer state: needs -sizes}}
 
 # RUN AT TT 1.0 V
 # One ngspice run, read by the three tests below
@@ -216,7 +216,7 @@ test state-5.2 {node A at the trip point agrees with an AC run within 1 %} -cons
     lappend lines ".control" "ac lin 1 1e6 1e6" "let cap_ac = imag(-i(va)) / (2 * pi * 1e6)" \
         "print cap_ac" ".endc" ".end"
     set folder [scratch_folder state_ac]
-    set logs [lakesizer::split::run $folder [dict create ac [join $lines \n]\n]]
+    set logs [lakesizer::ngspice::batch $folder [dict create ac [join $lines \n]\n]]
     set ac [expr {1e15 * [dict get [lakesizer::ngspice::values [dict get $logs ac]] cap_ac]}]
     list [expr {abs([dict get $trip cap_a_ff] / $ac - 1) < 0.01}] [format %.1f $ac]
 } -match glob -result {1 *}

@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
@@ -226,19 +227,6 @@ proc fake_kit {name {library ""}} {
 
 set tool [file join [file dirname [file dirname [file normalize [info script]]]] bin lakesizer]
 
-# Exit status and output of one lakesizer run, stdout and stderr together
-proc run_tool {args} {
-    set log [file join $::scratch tool.out]
-    set status 0
-    try {
-        exec [info nameofexecutable] $::tool {*}$args >& $log
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    set output [string trim [lakesizer::files::read_text $log "lakesizer output"]]
-    file delete $log
-    list $status $output
-}
 
 test tables-section-1 {process sections come from the kit's library, mismatch and Monte Carlo aside} -body {
     list [lakesizer::tables::sections] \
@@ -459,6 +447,133 @@ foreach device [dict keys $points] {
     } -result {ok ok ok}
 }
 file delete -force [file join $scratch second]
+
+# REPAIRS
+
+# A stand-in ngspice first on PATH that only notes each start and fails.
+# Returns the file of notes; plain_path puts the real one back.
+proc fake_ngspice {} {
+    set folder [scratch_folder tables_repair_fake]
+    set script [file join $folder ngspice]
+    set channel [open $script w]
+    puts $channel "#!/bin/sh\necho started >> [file join $folder started]\nexit 1"
+    close $channel
+    file attributes $script -permissions 0755
+    set ::saved_path $::env(PATH)
+    set ::env(PATH) $folder:$::env(PATH)
+    return [file join $folder started]
+}
+
+proc plain_path {} {
+    set ::env(PATH) $::saved_path
+}
+
+proc starts {notes} {
+    if {![file exists $notes]} {
+        return 0
+    }
+    llength [split [string trim [lakesizer::files::read_text $notes "ngspice notes"]] \n]
+}
+
+proc contents {folder} {
+    lsort [lmap path [glob -nocomplain -directory $folder *] {file tail $path}]
+}
+
+# The command line may refuse -temp itself or leave it to the table builder
+test tables-repair-temperature-1 {lakesizer tables refuses a temperature past the kit's range or not finite before ngspice} -setup {
+    set notes [fake_ngspice]
+    set folder [scratch_folder tables_repair_temperature]
+} -body {
+    lmap temperature {1000 -300 nan} {
+        lassign [run_tool tables -spec [file join $project designs capsensor spec.tcl] -corner tt \
+            -temp $temperature -out $folder] status output
+        list $status [lindex [split $output \n] 0] [contents $folder] [starts $notes]
+    }
+} -cleanup {
+    plain_path
+} -match glob -result {{1 {lakesizer: * is 1000, above the range -40 to 125} {} 0} {1 {lakesizer: * is -300, below the range -40 to 125} {} 0} {1 {lakesizer: * is 'nan', not a finite number} {} 0}}
+
+test tables-repair-temperature-2 {just past either limit is refused, the limits themselves reach ngspice} -setup {
+    set notes [fake_ngspice]
+    set folder [scratch_folder tables_repair_limits]
+} -body {
+    set refused [lmap temperature {125.5 -40.5 inf} {
+        catch {lakesizer::tables::build tt $temperature {nfet_01v8_lvt 1} $folder} message
+        list $message [contents $folder] [starts $notes]
+    }]
+    set reached [lmap temperature {125 -40} {
+        catch {lakesizer::tables::build tt $temperature {nfet_01v8_lvt 1} $folder} message
+        string match "ngspice failed on *" $message
+    }]
+    list $refused $reached [starts $notes]
+} -cleanup {
+    plain_path
+} -result {{{{temperature in C is 125.5, above the range -40 to 125} {} 0} {{temperature in C is -40.5, below the range -40 to 125} {} 0} {{temperature in C is 'inf', not a finite number} {} 0}} {1 1} 2}
+
+test tables-repair-folder-1 {every run of one corner into one folder gets its own scratch folder} -setup {
+    set notes [fake_ngspice]
+    set folder [scratch_folder tables_repair_folder]
+} -body {
+    set first [lakesizer::tables::run_tag]
+    set second [lakesizer::tables::run_tag]
+    catch {lakesizer::tables::build tt 27 {nfet_01v8_lvt 1} $folder} message
+    list [expr {$first ne $second}] [string match "[pid]_*" $first] \
+        [string match "ngspice failed on $folder/run_tt_27_[pid]_*/sweep.sp*" $message]
+} -cleanup {
+    plain_path
+} -result {1 1 1}
+
+test tables-repair-folder-2 {two runs of one corner into one folder at once both write the table} -constraints ngspice -setup {
+    set folder [scratch_folder tables_repair_concurrent]
+    set out [file join $folder out]
+    set script [file join $folder build.tcl]
+    set channel [open $script w]
+    puts $channel {
+        lappend auto_path [lindex $argv 0]
+        package require lakesizer
+        if {[catch {lakesizer::tables::build tt 27 {pfet_01v8_lvt 1} [lindex $argv 1] \
+                vds 0.6 vsb {0 0.2} vgs_step 0.1} message]} {
+            puts "failed: $message"
+            exit 1
+        }
+    }
+    close $channel
+} -body {
+    set pipes [lmap run {1 2} {
+        open |[list [info nameofexecutable] $script $project $out 2>@1] r
+    }]
+    set verdicts [lmap pipe $pipes {
+        set text [read $pipe]
+        if {[catch {close $pipe}]} {
+            lsearch -inline -glob [split $text \n] "failed: *"
+        } else {
+            list ok
+        }
+    }]
+    list $verdicts [contents $out]
+} -result {{ok ok} tt_27.tsv}
+
+test tables-repair-points-1 {a benchmark count that is no whole number from 1 to the ceiling is refused before ngspice} -setup {
+    set notes [fake_ngspice]
+    set folder [scratch_folder tables_repair_points]
+} -body {
+    lmap points {many 1e12 0 1001} {
+        catch {lakesizer::tables::benchmark tt 27 {nfet_01v8_lvt 1} $folder $points} message
+        list $message [contents $folder] [starts $notes]
+    }
+} -cleanup {
+    plain_path
+} -result {{{benchmark -points is 'many', not a whole number} {} 0} {{benchmark -points is '1e12', not a whole number} {} 0} {{benchmark -points is 0, outside 1 to 1000} {} 0} {{benchmark -points is 1001, outside 1 to 1000} {} 0}}
+
+test tables-repair-points-2 {the ceiling passes the benchmark count check} -setup {
+    set notes [fake_ngspice]
+    set folder [scratch_folder tables_repair_ceiling]
+} -body {
+    catch {lakesizer::tables::benchmark tt 27 {nfet_01v8_lvt 1} $folder $lakesizer::tables::most_points} message
+    list [string match "ngspice failed on *" $message] [starts $notes]
+} -cleanup {
+    plain_path
+} -result {1 1}
 
 cleanupTests
 file delete -force $scratch

@@ -4,6 +4,16 @@ lake-sizer sizes SKY130 low-threshold analog cells for a supply of 1.0 to 1.2 V.
 
 The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, has a native nMOS input pair into a pMOS mirror. It is built, DRC and LVS clean, and meets every comparator row after extraction (offset, delay, current, SENSE charge, power-up and area, see `reports/capsensor_comparator.md`). The rows that a landed sign-off run has met are listed in `signoff/met`, and `make test` fails when one of them is missed. The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
 
+## Setup
+
+A fresh machine needs, before `make`:
+
+- the Debian packages make, patch, diffutils, rsync, tcl, tcllib, coreutils and util-linux (`bash .ci/run` installs them);
+- ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on PATH;
+- the SKY130 kit, with PDK_ROOT set to the folder that holds sky130A.
+
+Machines of the `chip` kind come with the tools and have the kit at `/opt/pdk`. Elsewhere PDK_ROOT must be set by hand, because the tool stops with a message when it is not set, and only `.ci/run` falls back to `/opt/pdk` on its own.
+
 ## Commands
 
 | command | what it does |
@@ -11,15 +21,21 @@ The first proof block is the capacitance-to-time sensor of Design of Integrated 
 | `make` | main job: tables, Pelgrom coefficients, sizes, netlists, layouts, the divider equations, the SENSE charge, the offset split, the comparator's operating states, and `signoff run` on every configuration |
 | `make test` | every test: the tcltest suite, the main job, the check of the rows once met, the trim from the extracted SENSE charge, the predicted-against-measured check, and the pending list printed before and after |
 
-On a fresh machine of the `chip` kind, `bash .ci/run` installs what the project uses from Debian (make, patch, diffutils, rsync, tcl, tcllib) and then runs `make test` with an empty HOME.
+On a fresh machine of the `chip` kind, `bash .ci/run` installs the Debian packages above and then runs `make test` with an empty HOME.
 
-PDK_ROOT must be set to the folder that holds sky130A before `make` or `lakesizer` is run. Machines of the `chip` kind set it to `/opt/pdk`. The tool stops with a message when it is not set, and only `.ci/run` falls back to `/opt/pdk` on its own.
+A successful `make` or `make test` ends with `SIGNOFF OPEN` and exit status 0 while `signoff/pending` holds rows: the run failed only on listed items. Any other failure stops `make` with a non-zero status.
+
+Every stage that runs ngspice or `signoff` takes at most `JOBS` cores, one a core by default. To share the machine, give a smaller count, which reaches the nested runs of the planted faults as well:
+
+    make JOBS=2 test
+
+On the command line, `lakesizer sense`, `split`, `state` and `compare` take `-jobs N` with the same default. `tables`, `pelgrom` and `benchmark` run one ngspice process at a time, and `make tables` runs JOBS of them side by side.
 
 On this machine (8 cores), in a clean clone of commit 350e86d, `.ci/run`, which runs `make test`, took 13 min 15 s (36 min 51 s of user time). The sign-off run's two planted faults take about 4 minutes of that, because the threshold-sign fault rebuilds the tables and runs a sign-off of its own. `make` alone was last timed on commit be2d2bd (3 min 26 s), before the folded comparator.
 
 | target | output |
 |---|---|
-| `make tables` | `build/tables/SECTION_27.tsv` for every transistor section of the kit's library (tt, sf, ff, ss, fs, ll, hh, hl and lh), and `ff_85.tsv`, `ss_-40.tsv` and `ss_85.tsv` for the crossings, one ngspice process a table, up to eight side by side. Sizing reads tt, and the headroom check tt, ss, ff and the crossings. |
+| `make tables` | `build/tables/SECTION_27.tsv` for every transistor section of the kit's library (tt, sf, ff, ss, fs, ll, hh, hl and lh), and `ff_85.tsv`, `ss_-40.tsv` and `ss_85.tsv` for the crossings, one ngspice process a table, JOBS side by side. Sizing reads tt, and the headroom check tt, ss, ff and the crossings. |
 | `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length, the native included |
 | `make sizes` | `build/capsensor/sizes.tcl`. It is not written when the pair share of the offset predicted from the Pelgrom table is below 0.85. |
 | `make headroom` | `build/capsensor/headroom.tsv`, the saturation margin of every device of the comparator at the six binding corners and the four crossings, at the trip point and with SENSE at 0 V, from node voltages solved on the tables. At SENSE = 0 V the tail and MN2 are in their decided state and are named, not gated. It fails when a gated margin is below zero, and the netlists and layouts are not written until it passes. Beside it, `build/capsensor/comparator_state.tsv` gives TAIL, the tail current and the capacitance of the mirror node A at both states of every corner. |
@@ -58,7 +74,7 @@ Every sign-off run empties `build/signoff/NAME/` first and then keeps there its 
 |---|---|
 | `cells/CELL/` | extraction and LVS of one cell (Magic and Netgen) |
 | `drc/` | KLayout and Magic DRC |
-| `faults/FAULT/` | the patched copy and the runs of one planted fault |
+| `faults/FAULT/` | the logs and runs of one planted fault. The patched copy itself is built in a temporary folder outside the project (`/var/tmp/signoff-*`), which `signoff` removes when the run ends. |
 | `spec/` | `values.csv` with every measured figure, `table.md`, and under `BENCH/CORNER/` (or `BENCH/CORNER_sample_N/`) the deck and log of each bench run |
 
 ## Layout of the repository

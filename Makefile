@@ -1,4 +1,5 @@
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
 LAKESIZER := $(TCLSH) bin/lakesizer
 SPEC := designs/capsensor/spec.tcl
 CORNERS := tt ss ff
@@ -8,8 +9,12 @@ PELGROM := build/tables/pelgrom_tt.tsv
 SIZES := build/capsensor/sizes.tcl
 HEADROOM := build/capsensor/headroom.tsv
 STATE := build/capsensor/comparator_state.tsv
-CELLS := capsensor_comparator
-FRESH := $(CELLS:%=build/views/cells/%.spice) $(CELLS:%=build/views/layout/%.tcl)
+SIZED := capsensor_comparator
+DRAWN := capsensor_capacitors
+CELLS := $(SIZED) $(DRAWN)
+FRESH_SIZED := $(SIZED:%=build/views/cells/%.spice) $(SIZED:%=build/views/layout/%.tcl)
+FRESH_DRAWN := $(DRAWN:%=build/views/cells/%.spice) $(DRAWN:%=build/views/layout/%.tcl)
+FRESH := $(FRESH_SIZED) $(FRESH_DRAWN)
 GDS := $(CELLS:%=build/layout/%.gds)
 CONFIGS := signoff/capsensor.toml
 
@@ -17,7 +22,7 @@ CONFIGS := signoff/capsensor.toml
 # (make JOBS=2 to share the machine). Nested makes of the faults inherit it.
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit tables pelgrom sizes headroom state sense split equations views fresh gds signoff check-sense check-met check-trim pending benchmark clean
+.PHONY: all test unit tables pelgrom sizes headroom state sense split equations views fresh gds signoff check-sense check-met check-trim check-capacitors check-layout pending benchmark clean
 .DELETE_ON_ERROR:
 
 all: tables equations sense split state signoff
@@ -58,10 +63,20 @@ equations: build/capsensor/equations.tsv
 # step rises faster at cap-low than it falls at cap-high. The trim beside C2,
 # its margins and the steps at every SENSE charge point and passive corner
 # are written to build/capsensor/trim.tsv, a second table beside equations.tsv.
-build/capsensor/equations.tsv: $(SPEC) build/capsensor/sense_charge.tsv signoff/capsensor.limits.toml \
-		signoff/capsensor.toml lakesizer/equations.tcl lakesizer/sense.tcl lakesizer/spec.tcl
-	$(LAKESIZER) equations -spec $(SPEC) -parasitic 50e-15 -target 490e-15 -units "62.5 100 125" \
-		-charges build/capsensor/sense_charge.tsv -config signoff/capsensor.toml -out $@
+#
+# Extraction of the capacitor pair adds 4.186 fF beside every unit's model
+# (the C1 coupling of 33.49 fF over eight units) and 13.9 fF more on SENSE
+# (its straps, the trim's fringe and the switch drain), both from the
+# capacitors bench at tt 1.0 V (signoff sim, commit of this change). make
+# check-capacitors fails when a sign-off run no longer gives them.
+FRINGE := 4.186e-15
+WIRING := 13.9e-15
+TRIM_ARGS := -spec $(SPEC) -parasitic 50e-15 -target 490e-15 -units "62.5 100 125" \
+	-charges build/capsensor/sense_charge.tsv -config signoff/capsensor.toml -wiring $(WIRING) -fringe $(FRINGE)
+
+build/capsensor/equations.tsv build/capsensor/trim.tsv &: $(SPEC) build/capsensor/sense_charge.tsv signoff/capsensor.limits.toml \
+		signoff/capsensor.toml lakesizer/equations.tcl lakesizer/sense.tcl lakesizer/spec.tcl Makefile
+	$(LAKESIZER) equations $(TRIM_ARGS) -out $@
 
 # SIZING AND VIEWS
 sizes: $(SIZES)
@@ -135,9 +150,14 @@ check-predicted: $(PREDICTED) build/capsensor/offset_split.tsv $(SIGNOFF_REPORT)
 fresh: $(FRESH)
 
 # A failing headroom check stops the views
-$(FRESH) &: $(SIZES) $(HEADROOM) lakesizer/netlist.tcl lakesizer/layout.tcl
+$(FRESH_SIZED) &: $(SIZES) $(HEADROOM) lakesizer/netlist.tcl lakesizer/layout.tcl
 	$(LAKESIZER) netlist -sizes $(SIZES) -out build/views/cells
 	$(LAKESIZER) layout -sizes $(SIZES) -out build/views/layout
+
+# The capacitor pair with its trim from make equations and the reset switch
+$(FRESH_DRAWN) &: build/capsensor/trim.tsv $(TABLES) $(CROSSING_TABLES) lakesizer/capacitors.tcl
+	$(LAKESIZER) capacitors -tables build/tables -trim build/capsensor/trim.tsv \
+		-cells build/views/cells -layout build/views/layout
 
 # Rewrites the committed views, and the fault patches made from them, from
 # fresh sizes. Both kinds are built aside first, so a failure in either leaves
@@ -146,10 +166,11 @@ views: $(FRESH)
 	cp $(CELLS:%=build/views/cells/%.spice) cells/
 	cp $(CELLS:%=build/views/layout/%.tcl) layout/
 	$(TCLSH) tests/faults/make_pair_w4.tcl
+	$(TCLSH) tests/faults/make_c2_halved.tcl
 
 gds: $(GDS)
 
-build/layout/%.gds: layout/%.tcl lakesizer/layout.tcl
+build/layout/%.gds: layout/%.tcl lakesizer/layout.tcl lakesizer/capacitors.tcl
 	$(LAKESIZER) magic -script $<
 
 # SIGN-OFF
@@ -167,10 +188,20 @@ check-sense: signoff build/capsensor/sense_charge.tsv
 # The trim sized again from the extracted SENSE charge of the sign-off run,
 # at the binding combinations chosen from the schematic charge points
 check-trim: signoff build/capsensor/sense_charge.tsv
-	$(LAKESIZER) equations -spec $(SPEC) -parasitic 50e-15 -target 490e-15 -units "62.5 100 125" \
-		-charges build/capsensor/sense_charge.tsv -config signoff/capsensor.toml \
+	$(LAKESIZER) equations $(TRIM_ARGS) \
 		-extracted build/signoff/capsensor/spec/values.csv -out build/capsensor/equations.tsv \
 		-trim-out build/capsensor/trim_extracted.tsv
+
+# Own layout checks of the capacitor pair: common centroid and guard ring
+check-layout: build/layout/capsensor_capacitors.gds
+	$(PYTHON_EXE) lakesizer/layout_check.py centroid --gds $< --cell capsensor_capacitors \
+		--top SENSE --driven RAMP --ground VSS
+	$(PYTHON_EXE) lakesizer/layout_check.py ring --gds $< --cell capsensor_capacitors --net VSS
+
+# The fringe and wiring that sized the trim must still be what extraction gives
+check-capacitors: signoff build/capsensor/trim.tsv
+	$(LAKESIZER) capacitors-check -values build/signoff/capsensor/spec/values.csv \
+		-trim build/capsensor/trim.tsv -fringe $(FRINGE) -wiring $(WIRING) -corner tt_1v0
 
 # Rows that a landed sign-off run has met must still pass and stay off the pending list
 check-met: signoff
@@ -184,7 +215,8 @@ pending:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: pending unit tables sense split state equations signoff check-met check-sense check-trim check-predicted
+test: pending unit tables sense split state equations signoff check-layout check-met check-sense check-trim \
+		check-capacitors check-predicted
 	@$(MAKE) --no-print-directory pending
 
 benchmark:

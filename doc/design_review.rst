@@ -8,7 +8,8 @@ was built. The fourth holds the review of the change to a folded first stage,
 and the fifth what turned up while that stage was built. The sixth holds the
 review of the native-pair comparator, whose ids N1 to N4 are those of that
 review and are read with their section, and the seventh what turned up while
-the native pair was built. Each finding held for the plan as written. The table gives the failing case, its severity, the fix
+the native pair was built. The eighth holds the review of the ramp buffer and
+the reset timing (B1 to B3). Each finding held for the plan as written. The table gives the failing case, its severity, the fix
 that the plan now carries, and the test or run that covers it. Where the part
 is not built yet, the entry names the row of ``signoff/pending`` that keeps it
 open.
@@ -76,8 +77,13 @@ First review
        release at ss 1.0 V, and the residue grows with C1.
      - high
      - The sawtooth falls when RST rises, leaving 900 ns to settle, and the
-       switch is sized for an RC of 100 ns or less.
-     - Not built yet (``lakesizer:cell:reset_switch``).
+       switch is sized for an RC of 100 ns or less (50 ns after B2).
+     - ``lakesizer capacitors`` sizes the switch (0.42/0.5 um, 12.2 ns with
+       C1, C2 and the trim at cap-high, ss 1.0 V) and the project row
+       reset_release holds SENSE within 0.1 mV of VSS at release at every
+       corner and crossing on the extracted cell (reset bench, see
+       ``reports/capsensor_capacitors.md``). ``tests/capacitors.test``
+       covers the sizing just inside and just past the least width.
    * - R7
      - With the offset split evenly between pair and mirror, a W/4 pair reads
        3.16 mV and a 40-sample sigma misses it for a third of seeds.
@@ -95,8 +101,10 @@ First review
        corners named as a transistor section plus a passive corner.
      - The spec validator accepts a transistor section with res and cap
        both low or both high (``tests/spec.test``, spec-6.4 and on). The
-       array is not built yet (``lakesizer:cell:capacitor_pair``). See S1,
-       which changes the unit size.
+       array of 62.5 fF units (see S1) is built, and ``make equations``
+       puts every charge point at every passive corner inside the window
+       with the extracted fringe and wiring (12.48 ns of margin at the
+       binding combinations).
    * - R9
      - With 100 fC per event and 300 ns of dead time, the rate bends 6.4 %
        from its line at 100 nA.
@@ -109,7 +117,11 @@ First review
      - low
      - The fault requires LVS and pulse_step_5ff to fail, with the step
        worked out from the drawn C2 and the measured parasitic.
-     - Not built yet (``lakesizer:fault:c2_halved``).
+     - ``[[fault]] c2_halved`` fails lvs in the sign-off run; the expected
+       step (about 150 ns) is worked out in
+       ``reports/capsensor_capacitors.md``. The entry against
+       pulse_step_5ff comes with the pulse bench
+       (``lakesizer:fault:c2_halved_pulse``).
 
 Second review
 -------------
@@ -133,7 +145,10 @@ Second review
      - ``tests/equations.test`` reproduces the case with the plan's factors,
        and ``make equations`` gives 192 ns (100 fF units, cap-high), 317 ns
        (125 fF, cap-low) and 207 to 285 ns (62.5 fF) with the kit's own
-       factors. The array is open under ``lakesizer:cell:capacitor_pair``.
+       factors. The array is built of 62.5 fF units, eight for C1 and seven
+       for C2, and the rows capacitor_unit and capacitor_c1 hold the
+       extracted unit and C1 against the kit's formula worked out by hand
+       (62.50 and 500.0 fF at the nominal MIM corner).
    * - S2
      - The integrate-and-fire node can start at 0 V with a negative input
        current. The DN comparator is active from the start, no edge ever
@@ -205,6 +220,10 @@ Review of the comparator change
        16.23 fF with 7.35 ns of margin at both crossings. Tests in
        ``tests/equations.test`` cover a charge set just inside and just past
        the condition, both row orders, and a missing or garbled charge file.
+       The trim is now drawn beside C2 in ``capsensor_capacitors`` (5.15 um,
+       56.2 fF), sized from the 18 charge points with the extracted fringe
+       and wiring, and ``make check-capacitors`` holds both figures on every
+       sign-off run.
    * - F2
      - The 85 % pair share needs far more sink and top-load area than the
        comparator's area budget.
@@ -421,5 +440,47 @@ Found while building the native pair
        ceiling about 2.7 ns inside the window.
      - low
      - The trim is sized again from the extracted sensor once it exists.
-     - ``make check-trim`` and ``lakesizer:cell:capacitor_pair`` in
-       ``signoff/pending``.
+     - ``make check-trim``. The drawn trim (5.15 um, 56.2 fF) is sized with
+       the fringe and wiring of the extracted capacitor pair; the sensor top
+       sizes it again with its own wiring.
+
+Review of the ramp buffer and reset timing
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - RAMP sits 10 to 16 mV above 0 V at release and carries the buffer's
+       offset at the crossing, which shortens the base pulse by 1.0 to
+       1.6 us at 1.0 V.
+     - low
+     - The pulse bench prints RAMP at release and RAMP minus RAMP_IN at the
+       crossing, and the effective C2 is also taken from the step.
+     - Not built yet (``lakesizer:bench:pulse``).
+   * - B2
+     - The buffer's slew-limited fall (about 2.5 V/us) leaves SENSE 0.3 to
+       0.5 mV below VSS at release with a switch of 100 ns.
+     - low
+     - The switch's time constant is 50 ns or less at ss 1.0 V, and the
+       reset row stays as it is.
+     - The reset bench on the extracted ``capsensor_capacitors`` drives RAMP
+       from a source falling at 2.5 V/us from the moment RST rises, and
+       the project row reset_release holds SENSE within 0.1 mV of VSS at
+       release at every corner and crossing, ss 1.2 V -40 C with cap-high
+       included. The switch's time constant is 12.2 ns. The bench is to
+       drive RAMP through the extracted buffer once it is built
+       (``lakesizer:bench:reset_buffer``).
+   * - B3
+     - With RAMP_IN at 0 V the buffer is out of regulation, so its predicted
+       operating point cannot match an ``.op`` there.
+     - low
+     - The buffer's operating point is compared at RAMP_IN near 0.52 VDD.
+     - Not built yet (``lakesizer:cell:ramp_buffer``).
+

@@ -3,6 +3,7 @@ namespace eval lakesizer::equations {
     variable model sky130_fd_pr__cap_mim_m3_1
     variable whole 1e-6                 ;# of a unit, for C1 as a whole count
     variable pair {unit 62.5e-15 n1 8 n2 7}    ;# MIM unit in F, units of C1 and C2
+    variable fringe 0.0                 ;# F a unit that extraction finds beside the unit's own model
     variable window_row pulse_step_5ff  ;# spec row of the step window
     variable window_step 5e-15          ;# F, the step that row holds
     variable charge_row comparator_sense_charge     ;# sign-off row of the extracted charge
@@ -477,10 +478,11 @@ proc lakesizer::equations::signoff_binding {binding combinations signoff} {
 # row of charges (corner or combination -> passive and comparator_ff), with
 # a square trim of side (um) beside C2, or none for "". The units of C1 and
 # C2 scale with the unit's factor at the row's passive corner and the trim
-# with a factor for its own size, while the wiring (F) and the comparator's
-# charge do not scale.
+# with a factor for its own size, while the wiring (F), the fringe that
+# extraction adds to every unit and the comparator's charge do not scale.
 proc lakesizer::equations::crossing_steps {kit charges wiring ratio tper steps side} {
     variable pair
+    variable fringe
     set unit [dict get $pair unit]
     set factors [mim_factors $kit $unit]
     set result [dict create]
@@ -492,8 +494,8 @@ proc lakesizer::equations::crossing_steps {kit charges wiring ratio tper steps s
         set factor [dict get $factors $passive]
         set charge [expr {[dict get $row comparator_ff] * 1e-15}]
         set trim [expr {$side eq "" ? 0.0 : [mim_capacitance [dict get $kit $passive] $side]}]
-        set c1 [expr {$factor * [dict get $pair n1] * $unit}]
-        set c2 [expr {$factor * [dict get $pair n2] * $unit + $trim + $wiring + $charge}]
+        set c1 [expr {[dict get $pair n1] * ($factor * $unit + $fringe)}]
+        set c2 [expr {[dict get $pair n2] * ($factor * $unit + $fringe) + $trim + $wiring + $charge}]
         set widths {}
         foreach dc $steps {
             if {[catch {step $c1 $c2 $tper $ratio 1.0 $dc} width]} {

@@ -24,13 +24,24 @@ test faults-diff-3 {a missing file stops with the exit status of diff} -body {
 # COMMITTED PATCHES
 # After its header and a blank line a patch holds only diff lines, and it
 # applies to the committed views.
-test faults-patch-1 {the W/4 patch is whole and applies to the committed views} -body {
-    set path [file join $project tests faults comparator_pair_w4.patch]
+proc patch_check {name} {
+    set path [file join $::project tests faults $name.patch]
     set lines [split [string trimright [lakesizer::files::read_text $path patch] \n] \n]
     set body [lrange $lines [expr {[lsearch -exact $lines ""] + 1}] end]
     set foreign [lsearch -all -inline -not -regexp $body {^(diff -u |--- |\+\+\+ |@@ |[ +-]|\\ No newline)}]
-    exec patch --dry-run --silent -p1 -d $project -i $path
+    exec patch --dry-run --silent -p1 -d $::project -i $path
     list [string match "Deliberate test bug:*" [lindex $lines 0]] $foreign
+}
+
+test faults-patch-1 {the W/4 patch is whole and applies to the committed views} -body {
+    patch_check comparator_pair_w4
 } -result {1 {}}
+
+test faults-patch-2 {the C2-halved patch is whole, applies to the committed layout and touches only it} -body {
+    set text [lakesizer::files::read_text [file join $project tests faults c2_halved.patch] patch]
+    list {*}[patch_check c2_halved] [regexp -all -line {^\+\+\+ } $text] \
+        [regexp -all -line {^\+place \$\{cell\}_half .*;# C2$} $text] \
+        [regexp {\+\+\+ b/layout/capsensor_capacitors.tcl} $text]
+} -result {1 {} 1 7 1}
 
 cleanupTests

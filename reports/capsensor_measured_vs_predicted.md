@@ -456,4 +456,4 @@ Every figure that `lakesizer predict` writes for capsensor_comparator is paired 
 |---|---|
 | lakesizer:predict:vth:MP4 | miss at the six binding corners, measured -0.374 V against -0.427 V predicted at tt, -0.478 V against -0.527 V at ss and -0.270 V against -0.327 V at ff. MP4 is a 2 um inverter device, far below the table's 10 um (lakesizer:stage:table_width) |
 | lakesizer:predict:vov:MP4 | miss at ff_1v0 (measured -0.154 V against -0.120 V predicted) and ff_1v2 (-0.277 V against -0.243 V), from the width error of lakesizer:predict:vth:MP4 |
-| lakesizer:predict:delay | miss at ss_1v0 against the extracted comparator alone: 75.4 ns predicted from the tables against 184.7 ns after extraction (ratio 2.45 against 2), while the schematic overdrive run gives 93.9 ns (ratio 1.24). Extraction adds about 21 fF of coupling between the mirror node A and X, which swing in opposite directions, and about 30 fF more on X to the rails, none of which the tables hold |
+| lakesizer:predict:delay | miss at ss_1v0 against the extracted comparator alone: 75.4 ns predicted from the tables against 184.7 ns after extraction (ratio 2.45 against 2), while the schematic overdrive run gives 93.9 ns (ratio 1.24). Extraction adds 21 fF of coupling between the mirror node A and X, which swing in opposite directions, and 59 fF of wiring on X in all, none of which the tables hold |

@@ -9,7 +9,7 @@ PELGROM := build/tables/pelgrom_tt.tsv
 SIZES := build/capsensor/sizes.tcl
 HEADROOM := build/capsensor/headroom.tsv
 STATE := build/capsensor/comparator_state.tsv
-SIZED := capsensor_comparator
+SIZED := capsensor_comparator capsensor_buffer
 DRAWN := capsensor_capacitors
 CELLS := $(SIZED) $(DRAWN)
 FRESH_SIZED := $(SIZED:%=build/views/cells/%.spice) $(SIZED:%=build/views/layout/%.tcl)

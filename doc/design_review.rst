@@ -463,24 +463,28 @@ Review of the ramp buffer and reset timing
      - low
      - The pulse bench prints RAMP at release and RAMP minus RAMP_IN at the
        crossing, and the effective C2 is also taken from the step.
-     - Not built yet (``lakesizer:bench:pulse``).
+     - The ramp bench prints both on the extracted buffer (9.4 to 15.3 mV at
+       release, an offset sigma of 11.1 to 11.3 mV over 40 samples); the
+       pulse bench is not built yet (``lakesizer:bench:pulse``).
    * - B2
      - The buffer's slew-limited fall (about 2.5 V/us) leaves SENSE 0.3 to
        0.5 mV below VSS at release with a switch of 100 ns.
      - low
      - The switch's time constant is 50 ns or less at ss 1.0 V, and the
        reset row stays as it is.
-     - The reset bench on the extracted ``capsensor_capacitors`` drives RAMP
-       from a source falling at 2.5 V/us from the moment RST rises, and
-       the project row reset_release holds SENSE within 0.1 mV of VSS at
-       release at every corner and crossing, ss 1.2 V -40 C with cap-high
-       included. The switch's time constant is 12.2 ns. The bench is to
-       drive RAMP through the extracted buffer once it is built
-       (``lakesizer:bench:reset_buffer``).
+     - The reset bench drives RAMP through the extracted buffer into the
+       extracted ``capsensor_capacitors``, with RAMP_IN falling in 100 ns
+       from the moment RST rises, and the project row reset_release holds
+       SENSE within 0.1 mV of VSS at release at every corner and crossing,
+       ss 1.2 V -40 C with cap-high included. The switch's time constant is
+       12.2 ns. The row buffer_settle holds RAMP within 1 mV of its low
+       level before RST falls (861 ns at the cap-high crossing).
    * - B3
      - With RAMP_IN at 0 V the buffer is out of regulation, so its predicted
        operating point cannot match an ``.op`` there.
      - low
      - The buffer's operating point is compared at RAMP_IN near 0.52 VDD.
-     - Not built yet (``lakesizer:cell:ramp_buffer``).
+     - The buffer is built (``reports/capsensor_buffer.md``), but its
+       predicted operating point, headroom and slew are not built yet
+       (``lakesizer:stage:buffer_prediction``).
 

@@ -477,18 +477,7 @@ proc pin {name index layer x0 y0 x1 y1} {
     lappend lines [format "pin VSS 4 metal1 %.3f %.3f %.3f %.3f" [expr {$ring_x0 - 0.1}] \
         [expr {($ring_y0 + $ring_y1) / 2 - 0.1}] [expr {$ring_x0 + 0.1}] [expr {($ring_y0 + $ring_y1) / 2 + 0.1}]]
 
-    lappend lines "" "# OUTPUT" {*}[split [string trim {
-set temporary $folder/.$cell.tmp
-file delete -force $temporary
-file mkdir $temporary
-# The GDS goes first because save renames the cell after its path.
-gds write $temporary/$cell.gds
-save $temporary/$cell
-file rename -force $temporary/$cell.gds $folder/$cell.gds
-file rename -force $temporary/$cell.mag $folder/$cell.mag
-file delete -force $temporary
-quit -noprompt
-}] \n]
+    lappend lines "" "# OUTPUT" {*}[lakesizer::layout::output_lines]
     return [join $lines \n]\n
 }
 

@@ -303,7 +303,74 @@ proc lakesizer::layout::plan {sizes cell} {
             set lowest $cost
         }
     }
-    return $best
+    return [add_capacitors $best $entry]
+}
+
+# CAPACITORS
+
+# Every capacitor of the cell goes above the rows, centred on them. The
+# bottom net's trunk rises to a via stack up to metal3, which runs across to
+# the centre and up into the bottom plate. The top net's trunk rises higher
+# to a stack up to metal4, which goes round the capacitor's left side into
+# the top plate, away from the bottom plate's metal4 strip on the right.
+proc lakesizer::layout::add_capacitors {plan entry} {
+    dict set plan capacitors {}
+    dict set plan stacks {}
+    if {![dict exists $entry capacitors]} {
+        return $plan
+    }
+    lassign [dict get $plan bbox] left bottom right height
+    set labels [dict get $plan labels]
+    set paint [dict get $plan paint]
+    set base $height
+    dict for {name capacitor} [dict get $entry capacitors] {
+        set trunks [dict create]
+        foreach terminal {top bottom} {
+            set net [dict get $capacitor $terminal]
+            if {![dict exists $labels $net] || [lindex [dict get $labels $net] 0] ne "metal1"} {
+                error "capacitor $name of [dict get $plan cell]: net $net has no metal1 trunk to reach"
+            }
+            lassign [dict get $labels $net] - x0 y0 x1 y1
+            dict set trunks $terminal [list [expr {($x0 + $x1) / 2}] $y1]
+        }
+        lassign [dict get $trunks bottom] bottom_x bottom_end
+        lassign [dict get $trunks top] top_x top_end
+        set half [expr {[nm [dict get $capacitor w]] / 2}]
+        set bottom_y [expr {$base + 800}]
+        set top_y [expr {$base + 2300}]
+        set centre_x [expr {($left + $right) / 2}]
+        set centre_y [expr {$top_y + 1500 + $half + 200 + 1000}]
+        set plate_bottom [expr {$centre_y - $half - 200}]
+        set side_x [expr {$centre_x - $half - 2000}]
+
+        # Trunks up to their stacks
+        lappend paint [list metal1 [expr {$bottom_x - 150}] $bottom_end [expr {$bottom_x + 150}] \
+            [expr {$bottom_y + 200}]]
+        lappend paint [list metal1 [expr {$top_x - 150}] $top_end [expr {$top_x + 150}] [expr {$top_y + 200}]]
+        dict lappend plan stacks [list $bottom_x $bottom_y metal3] [list $top_x $top_y metal4]
+
+        # Bottom plate in metal3
+        lappend paint [list metal3 [expr {min($bottom_x, $centre_x) - 200}] [expr {$bottom_y - 200}] \
+            [expr {max($bottom_x, $centre_x) + 200}] [expr {$bottom_y + 200}]]
+        lappend paint [list metal3 [expr {$centre_x - 200}] [expr {$bottom_y - 200}] [expr {$centre_x + 200}] \
+            [expr {$plate_bottom + 100}]]
+
+        # Top plate in metal4, round the left side
+        lappend paint [list metal4 [expr {min($top_x, $side_x) - 200}] [expr {$top_y - 200}] \
+            [expr {max($top_x, $side_x) + 200}] [expr {$top_y + 200}]]
+        lappend paint [list metal4 [expr {$side_x - 200}] [expr {$top_y - 200}] [expr {$side_x + 200}] \
+            [expr {$centre_y + 200}]]
+        lappend paint [list metal4 [expr {$side_x - 200}] [expr {$centre_y - 200}] \
+            [expr {$centre_x - $half - 535 + 500}] [expr {$centre_y + 200}]]
+
+        dict lappend plan capacitors [list $name [dict get $capacitor w] $centre_x $centre_y]
+        set left [expr {min($left, $side_x - 500)}]
+        set right [expr {max($right, $centre_x + $half + 930 + 500)}]
+        set base [expr {$centre_y + $half + 200}]
+    }
+    dict set plan paint $paint
+    dict set plan bbox [list $left $bottom $right [expr {$base + 300}]]
+    return $plan
 }
 
 proc lakesizer::layout::build {cell entry target} {
@@ -690,6 +757,47 @@ proc pin {name index layer x0 y0 x1 y1} {
         lappend lines "via [um $x] [um $y]"
     }
 
+    # Capacitors from the kit's generator, at their own origin, and the
+    # stacks that reach their plates
+    if {[llength [dict get $plan capacitors]]} {
+        lappend lines "" "# CAPACITORS" {*}[split [string trim {
+proc capacitor {name side x y} {
+    set child ${::cell}_$name
+    cellname create $child
+    pushstack $child
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $side l $side]]
+    popstack
+    getcell $child child 0um 0um parent ${x}um ${y}um
+}
+
+proc square {x y half} {
+    area [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Metal1 up to metal3, or to metal4
+proc stack {x y top} {
+    via $x $y
+    square $x $y 0.15
+    sky130::via2_draw
+    square $x $y 0.3
+    paint metal3
+    if {$top eq "metal4"} {
+        square $x $y 0.2
+        sky130::via3_draw
+    }
+}
+}] \n]
+        foreach capacitor [dict get $plan capacitors] {
+            lassign $capacitor name side x y
+            lappend lines [format "capacitor %s %s %s %s" $name $side [um $x] [um $y]]
+        }
+        foreach stack [dict get $plan stacks] {
+            lassign $stack x y top
+            lappend lines "stack [um $x] [um $y] $top"
+        }
+    }
+
     lappend lines "" "# FLAT CELL AND PORTS" "flatten \$cell" "load \$cell" "cellname delete \${cell}_units"
     set ports [dict get $plan ports]
     set labels [dict get $plan labels]
@@ -701,7 +809,14 @@ proc pin {name index layer x0 y0 x1 y1} {
             [um $x1] [um $y1]]
     }
 
-    lappend lines "" "# OUTPUT" {*}[split [string trim {
+    lappend lines "" "# OUTPUT" {*}[lakesizer::layout::output_lines]
+    return [join $lines \n]\n
+}
+
+# Last lines of every layout script: the GDS and the .mag written aside and
+# renamed together
+proc lakesizer::layout::output_lines {} {
+    split [string trim {
 set temporary $folder/.$cell.tmp
 file delete -force $temporary
 file mkdir $temporary
@@ -712,8 +827,7 @@ file rename -force $temporary/$cell.gds $folder/$cell.gds
 file rename -force $temporary/$cell.mag $folder/$cell.mag
 file delete -force $temporary
 quit -noprompt
-}] \n]
-    return [join $lines \n]\n
+}] \n
 }
 
 proc lakesizer::layout::rect_line {item} {

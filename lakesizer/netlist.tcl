@@ -27,6 +27,13 @@ proc lakesizer::netlist::subcircuit {sizes cell source} {
             [dict get $models [dict get $device model]] [format_number [dict get $device w]] \
             [format_number [dict get $device l]] $units $units]
     }
+    if {[dict exists $entry capacitors]} {
+        dict for {name capacitor} [dict get $entry capacitors] {
+            lappend lines [format "X%s %s %s sky130_fd_pr__cap_mim_m3_1 w=%s l=%s mf=1" $name \
+                [dict get $capacitor top] [dict get $capacitor bottom] \
+                [format_number [dict get $capacitor w]] [format_number [dict get $capacitor l]]]
+        }
+    }
     lappend lines ".ends $cell"
     return [join $lines \n]\n
 }

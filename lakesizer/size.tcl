@@ -14,6 +14,8 @@ namespace eval lakesizer::size {
 #   budget  {net VDD current 5}, the most current in uA that the devices
 #           with their source on that net may draw together
 #   nets    NAME {d D g G s S b B} for every device, in netlist order
+#   capacitors  NAME {value C top NET bottom NET}, square cap_mim_m3_1 of
+#           capacitance C in F at the kit's nominal corner, optional
 # and every role holds:
 #   device, l      device type and length in um
 #   gm_id          1/V, the inversion level of one unit
@@ -36,7 +38,7 @@ proc lakesizer::size::positive {value} {
 proc lakesizer::size::validate_cell {cell entry where} {
     set at "$where: cell $cell"
     foreach key [dict keys $entry] {
-        if {$key ni {ports ibias budget roles nets}} {
+        if {$key ni {ports ibias budget roles nets capacitors}} {
             error "$at: key $key is unknown"
         }
     }
@@ -65,6 +67,25 @@ proc lakesizer::size::validate_cell {cell entry where} {
         }
     }
     check_nets $entry $at
+    if {[dict exists $entry capacitors]} {
+        set capacitors [dict get $entry capacitors]
+        if {![lakesizer::spec::is_dict $capacitors] || [dict size $capacitors] == 0} {
+            error "$at: key capacitors must be a dict of capacitors"
+        }
+        dict for {name capacitor} $capacitors {
+            if {![lakesizer::spec::is_dict $capacitor]} {
+                error "$at capacitor $name is not a dict"
+            }
+            foreach key {value top bottom} {
+                if {![dict exists $capacitor $key]} {
+                    error "$at capacitor $name has no key $key"
+                }
+            }
+            if {![positive [dict get $capacitor value]]} {
+                error "$at capacitor $name: key value is '[dict get $capacitor value]', not a positive number"
+            }
+        }
+    }
 }
 
 proc lakesizer::size::net_name {name} {
@@ -365,7 +386,25 @@ proc lakesizer::size::cell {spec cell table} {
         dict set device role $role
         dict set devices $name $device
     }
-    return [dict create $cell [dict create ports [dict get $entry ports] devices $devices]]
+    set sized [dict create ports [dict get $entry ports] devices $devices]
+    if {[dict exists $entry capacitors]} {
+        set kit [lakesizer::equations::mim_parameters]
+        dict for {name capacitor} [dict get $entry capacitors] {
+            set side [format %.2f [lakesizer::equations::mim_side [dict get $kit nom] [dict get $capacitor value]]]
+            dict set sized capacitors $name [dict create model cap_mim_m3_1 w $side l $side \
+                top [dict get $capacitor top] bottom [dict get $capacitor bottom]]
+        }
+    }
+    if {[dict exists $sized capacitors]} {
+        set nets [concat {*}[lmap {name device} $devices {
+            lmap key {d g s b} {dict get $device $key}
+        }]]
+        if {[catch {lakesizer::sizes::check_capacitors $cell [dict get $sized capacitors] $nets \
+                [dict keys $devices]} message]} {
+            error "cell $cell: $message"
+        }
+    }
+    return [dict create $cell $sized]
 }
 
 # Every sized cell of the spec, from the tables folder's tt table
@@ -396,7 +435,15 @@ proc lakesizer::size::write {sizes path} {
         dict for {name device} [dict get $entry devices] {
             lappend lines [format "        %-4s \{%s\}" $name $device]
         }
-        lappend lines "    \}" "\}"
+        lappend lines "    \}"
+        if {[dict exists $entry capacitors]} {
+            lappend lines "    capacitors \{"
+            dict for {name capacitor} [dict get $entry capacitors] {
+                lappend lines [format "        %-4s \{%s\}" $name $capacitor]
+            }
+            lappend lines "    \}"
+        }
+        lappend lines "\}"
     }
     return [lakesizer::files::write_text $path [join $lines \n]\n]
 }

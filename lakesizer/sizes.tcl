@@ -29,12 +29,13 @@ proc lakesizer::sizes::load {path} {
     }
     foreach {cell cell_line entry entry_line} $cells {
         foreach {key key_line value value_line} [element_lines $entry $entry_line] {
-            if {$key ne "devices"} {
+            if {$key ni {devices capacitors}} {
                 continue
             }
             lassign [twice [element_lines $value $value_line]] name first second
             if {$name ne ""} {
-                error "sizes file $path names device $name of $cell twice, on lines $first and $second"
+                set kind [expr {$key eq "devices" ? "device" : "capacitor"}]
+                error "sizes file $path names $kind $name of $cell twice, on lines $first and $second"
             }
         }
     }
@@ -83,6 +84,61 @@ proc lakesizer::sizes::twice {elements} {
         dict set seen $key $line
     }
     return {}
+}
+
+# Capacitors of a sized cell: square cap_mim_m3_1 of side w = l on the 10 nm
+# grid within the generator's 2 to 30 um, each plate on a net of the
+# transistors. Returns the plate nets.
+proc lakesizer::sizes::check_capacitors {cell capacitors nets devices} {
+    if {![lakesizer::spec::is_dict $capacitors] || [dict size $capacitors] == 0} {
+        error "capacitors of $cell are garbled"
+    }
+    set twice [lakesizer::spec::repeated $capacitors]
+    if {$twice ne ""} {
+        error "capacitors of $cell name $twice twice"
+    }
+    set plates {}
+    dict for {name capacitor} $capacitors {
+        if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
+            error "capacitor name $name of $cell is not letters and digits"
+        }
+        if {$name in $devices} {
+            error "capacitor $name of $cell has the name of a device"
+        }
+        if {![lakesizer::spec::is_dict $capacitor]} {
+            error "capacitor $name of $cell is garbled"
+        }
+        foreach key {model w l top bottom} {
+            if {![dict exists $capacitor $key]} {
+                error "capacitor $name of $cell has no $key"
+            }
+        }
+        if {[dict get $capacitor model] ne "cap_mim_m3_1"} {
+            error "capacitor $name of $cell has model [dict get $capacitor model], not cap_mim_m3_1"
+        }
+        foreach key {w l} {
+            set value [lakesizer::files::number [dict get $capacitor $key] "key $key of capacitor $name of $cell" \
+                2.0 30.0]
+            set nm [expr {$value * 1000.0}]
+            if {abs($nm - round($nm)) > 0.01 || round($nm) % 10 != 0} {
+                error "capacitor $name of $cell has $key $value, not on the 0.01 um grid"
+            }
+        }
+        if {[dict get $capacitor w] != [dict get $capacitor l]} {
+            error "capacitor $name of $cell is not square"
+        }
+        foreach key {top bottom} {
+            set net [dict get $capacitor $key]
+            if {$net ni $nets} {
+                error "capacitor $name of $cell has its $key plate on $net, a net of no device"
+            }
+            lappend plates $net
+        }
+        if {[dict get $capacitor top] eq [dict get $capacitor bottom]} {
+            error "capacitor $name of $cell has both plates on [dict get $capacitor top]"
+        }
+    }
+    return $plates
 }
 
 # One check of a sized cell for every writer of it: keys, names given twice,
@@ -191,6 +247,9 @@ proc lakesizer::sizes::check_cell {sizes cell} {
             }
             lappend nets [dict get $device $key]
         }
+    }
+    if {[dict exists $entry capacitors]} {
+        lappend nets {*}[check_capacitors $cell [dict get $entry capacitors] $nets [dict keys $devices]]
     }
     foreach port [dict get $entry ports] {
         if {$port ni $nets} {

@@ -267,4 +267,63 @@ test layout-taps-3 {every diffusion strip of a row of long units lies within 15 
     list [llength $taps] [expr {$far < 15000}]
 } -result {4 1}
 
+# CAPACITORS
+# In testinverter A and Y span both rows and have metal1 trunks, while VSS
+# and VDD stay on one track each with a metal2 label.
+
+testConstraint kit [expr {![catch {lakesizer::kit::library}]}]
+
+set cap_sizes [lakesizer::sizes::load [case_path cap_sizes.tcl]]
+set cap_plan [lakesizer::layout::plan $cap_sizes testinverter]
+
+test layout-cap-1 {the capacitor and a metal3 and a metal4 stack lie above the rows} -body {
+    set rows [lindex [dict get [lakesizer::layout::plan [without $cap_sizes testinverter capacitors] testinverter] bbox] 3]
+    lassign [lindex [dict get $cap_plan capacitors] 0] name side x y
+    set stacks [lmap stack [dict get $cap_plan stacks] {
+        list [lindex $stack 2] [expr {[lindex $stack 1] > $rows}]
+    }]
+    list [llength [dict get $cap_plan capacitors]] $name $side \
+        [expr {$y - [lakesizer::layout::nm $side] / 2 > $rows}] $stacks
+} -result {1 CC 9.85 1 {{metal3 1} {metal4 1}}}
+
+test layout-cap-2 {the metal3 stack stands on the bottom net's trunk and the metal4 stack on the top net's} -body {
+    set centres [lmap net {Y A} {
+        lassign [dict get $cap_plan labels $net] layer x0 y0 x1 y1
+        list $layer [expr {($x0 + $x1) / 2}]
+    }]
+    set stacks [lmap stack [dict get $cap_plan stacks] {list metal1 [lindex $stack 0]}]
+    expr {$stacks eq $centres}
+} -result 1
+
+test layout-cap-3 {the script places the capacitor and both stacks in a CAPACITORS section} -body {
+    set text [lakesizer::layout::script $cap_plan cap_sizes.tcl]
+    set number {-?[0-9]+(?:\.[0-9]+)?}
+    list [regexp -all -line {^# CAPACITORS$} $text] \
+        [regexp -all -line "^capacitor CC 9\\.85 $number $number\$" $text] \
+        [regexp -all -line "^stack $number $number metal3\$" $text] \
+        [regexp -all -line "^stack $number $number metal4\$" $text] \
+        [expr {[string first "# CAPACITORS" $text] < [string first "# FLAT CELL AND PORTS" $text]}]
+} -result {1 1 1 1 1}
+
+test layout-cap-4 {a cell without capacitors has no CAPACITORS section} -body {
+    string first "# CAPACITORS" $script
+} -result -1
+
+test layout-cap-5 {a capacitor on a net without a metal1 trunk is refused naming the net} -body {
+    failure {lakesizer::layout::plan [with $cap_sizes {testinverter capacitors CC top} VSS] testinverter}
+} -result {capacitor CC of testinverter: net VSS has no metal1 trunk to reach}
+
+test layout-cap-6 {Magic writes the GDS of a cell with a capacitor} -constraints {magic kit} -setup {
+    set folder [scratch_folder layout_cap_run]
+    set here [pwd]
+    cd $folder
+} -body {
+    lakesizer::layout::write $cap_sizes testinverter testinverter.tcl cap_sizes.tcl
+    lakesizer::layout::run testinverter.tcl
+    list [file exists build/layout/testinverter.gds] [expr {[file size build/layout/testinverter.gds] > 0}]
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -result {1 1}
+
 cleanupTests

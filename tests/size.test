@@ -301,4 +301,59 @@ test size-repair-8 {an id_w so small that the width overflows to Inf stops namin
     dict get [lakesizer::size::cell $base testcomparator $table] testcomparator devices
 } -returnCodes error -match glob -result {cell testcomparator role tail (MPT): w of pfet_01v8_lvt from 1 uA at ID/W *e-321 A/um is 'Inf', not a finite number}
 
+# CAPACITORS
+testConstraint kit [expr {![catch {lakesizer::kit::library}]}]
+
+# size-repair-8 leaves a doctored table in table, so the case table is read again
+set cap_table [lakesizer::tables::load [case_path size_table.tsv]]
+
+proc with_capacitor {capacitor} {
+    set spec $::base
+    dict set spec cells testcomparator capacitors [list CC $capacitor]
+    return $spec
+}
+
+test size-cap-1 {spec load refuses a capacitor without a value} -body {
+    lakesizer::spec::validate [with_capacitor {top OUT bottom VSS}] test
+} -returnCodes error -result {test: cell testcomparator capacitor CC has no key value}
+
+test size-cap-2 {spec load refuses a capacitor of 0 F} -body {
+    lakesizer::spec::validate [with_capacitor {value 0 top OUT bottom VSS}] test
+} -returnCodes error -result {test: cell testcomparator capacitor CC: key value is '0', not a positive number}
+
+test size-cap-3 {spec load refuses a capacitor of NaN F} -body {
+    lakesizer::spec::validate [with_capacitor {value NaN top OUT bottom VSS}] test
+} -returnCodes error -result {test: cell testcomparator capacitor CC: key value is 'NaN', not a positive number}
+
+test size-cap-4 {spec load accepts a capacitor of 200 fF} -body {
+    set checked [lakesizer::spec::validate [with_capacitor {value 200e-15 top OUT bottom VSS}] test]
+    dict get $checked cells testcomparator capacitors
+} -result {CC {value 200e-15 top OUT bottom VSS}}
+
+test size-cap-5 {200 fF gives a square of 9.85 um at the kit's nominal corner} -constraints kit -body {
+    set spec [with_capacitor {value 200e-15 top OUT bottom VSS}]
+    dict get [lakesizer::size::cell $spec testcomparator $cap_table] testcomparator capacitors
+} -result {CC {model cap_mim_m3_1 w 9.85 l 9.85 top OUT bottom VSS}}
+
+test size-cap-6 {written sizes with a capacitor load back with it} -setup {
+    set folder [scratch_folder size_cap]
+} -body {
+    set loaded [lakesizer::sizes::load [case_path cap_sizes.tcl]]
+    set again [lakesizer::sizes::load [lakesizer::size::write $loaded [file join $folder sizes.tcl]]]
+    list [dict get $again testinverter capacitors CC] [dict exists $again testmirror capacitors] \
+        [expr {[dict get $again testinverter devices MN1] eq [dict get $loaded testinverter devices MN1]}]
+} -cleanup {
+    file delete -force $folder
+} -result {{model cap_mim_m3_1 w 9.85 l 9.85 top A bottom Y} 0 1}
+
+# 5 pF needs a side of 49.85 um, which sizing writes and sizes load refuses.
+test size-cap-7 {a capacitor side past 30 um stops sizing} -constraints kit -body {
+    lakesizer::size::cell [with_capacitor {value 5e-12 top OUT bottom VSS}] testcomparator $cap_table
+} -returnCodes error -match glob -result {*capacitor CC*49.85*}
+
+# Sizing writes plates on nets that no device has, and sizes load refuses them.
+test size-cap-8 {a plate on a net of no device stops sizing} -constraints kit -body {
+    lakesizer::size::cell [with_capacitor {value 200e-15 top A bottom B}] testcomparator $cap_table
+} -returnCodes error -match glob -result {*capacitor CC*top plate on A*}
+
 cleanupTests

@@ -261,4 +261,112 @@ test sizes-repair-7.netlist {netlist refuses a width of NaN naming the key and w
     {lakesizer: sizes file */sizes.tcl: key w of device MF1 of testmirror is 'NaN', not a finite number} \
     sizes.tcl]
 
+# CAPACITORS
+set cap_sizes [lakesizer::sizes::load [case_path cap_sizes.tcl]]
+
+# Check of testinverter with keys of its capacitor CC set or, given -unset, removed
+proc capacitor_changed {args} {
+    set sizes $::cap_sizes
+    foreach {key value} $args {
+        if {$value eq "-unset"} {
+            dict unset sizes testinverter capacitors CC $key
+        } else {
+            dict set sizes testinverter capacitors CC $key $value
+        }
+    }
+    lakesizer::sizes::check_cell $sizes testinverter
+    return ok
+}
+
+test sizes-cap-1 {a cell with one capacitor loads and keeps it} -body {
+    set loaded [lakesizer::sizes::load [case_path cap_sizes.tcl]]
+    list [dict keys [dict get $loaded testinverter capacitors]] [dict get $loaded testinverter capacitors CC] \
+        [dict exists $loaded testmirror capacitors]
+} -result {CC {model cap_mim_m3_1 w 9.85 l 9.85 top A bottom Y} 0}
+
+test sizes-cap-2 {a capacitor without one of its keys is refused naming the key} -body {
+    set results {}
+    foreach key {model w l top bottom} {
+        catch {capacitor_changed $key -unset} message
+        lappend results $message
+    }
+    join $results \n
+} -result [join {
+    {capacitor CC of testinverter has no model}
+    {capacitor CC of testinverter has no w}
+    {capacitor CC of testinverter has no l}
+    {capacitor CC of testinverter has no top}
+    {capacitor CC of testinverter has no bottom}
+} \n]
+
+test sizes-cap-3 {a capacitor of another model is refused} -body {
+    capacitor_changed model cap_mim_m4_2
+} -returnCodes error -result {capacitor CC of testinverter has model cap_mim_m4_2, not cap_mim_m3_1}
+
+test sizes-cap-4 {sides of 1.99 and 30.01 um are refused, 2.0 and 30.0 um pass} -body {
+    set results {}
+    foreach side {1.99 2.0 30.0 30.01} {
+        catch {capacitor_changed w $side l $side} message
+        lappend results $message
+    }
+    join $results \n
+} -result [join {
+    {key w of capacitor CC of testinverter is 1.99, below the range 2.0 to 30.0}
+    ok
+    ok
+    {key w of capacitor CC of testinverter is 30.01, above the range 2.0 to 30.0}
+} \n]
+
+test sizes-cap-5 {a side off the 10 nm grid is refused} -body {
+    capacitor_changed w 9.855 l 9.855
+} -returnCodes error -result {capacitor CC of testinverter has w 9.855, not on the 0.01 um grid}
+
+test sizes-cap-6 {a capacitor whose w is not its l is refused} -body {
+    capacitor_changed l 9.86
+} -returnCodes error -result {capacitor CC of testinverter is not square}
+
+test sizes-cap-7 {a plate on a net of no device is refused naming the plate and the net} -body {
+    capacitor_changed bottom B
+} -returnCodes error -result {capacitor CC of testinverter has its bottom plate on B, a net of no device}
+
+test sizes-cap-8 {both plates on one net are refused} -body {
+    capacitor_changed top Y
+} -returnCodes error -result {capacitor CC of testinverter has both plates on Y}
+
+test sizes-cap-9 {a garbled capacitors value and a garbled capacitor are refused} -body {
+    set results {}
+    foreach value [list "CC \{model" {CC {model cap_mim_m3_1 w}}] {
+        set garbled $cap_sizes
+        dict set garbled testinverter capacitors $value
+        catch {lakesizer::sizes::check_cell $garbled testinverter} message
+        lappend results $message
+    }
+    set results
+} -result {{capacitors of testinverter are garbled} {capacitor CC of testinverter is garbled}}
+
+test sizes-cap-10 {sizes load names the capacitor and key of a NaN w} -setup {
+    set folder [scratch_folder sizes_cap_nan]
+} -body {
+    set changed $cap_sizes
+    dict set changed testinverter capacitors CC w NaN
+    lakesizer::sizes::load [lakesizer::size::write $changed [file join $folder sizes.tcl]]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob \
+    -result {sizes file */sizes.tcl: key w of capacitor CC of testinverter is 'NaN', not a finite number}
+
+# Sizes load looks for names given twice only among the devices, so a
+# second CC replaces the first without a word.
+test sizes-cap-11 {a capacitor named twice fails naming the cell, the capacitor and both lines} -setup {
+    set folder [scratch_folder sizes_cap_twice]
+} -body {
+    set line "        CC   {model cap_mim_m3_1 w 9.85 l 9.85 top A bottom Y}"
+    set text [lakesizer::files::read_text [case_path cap_sizes.tcl] case]
+    set text [string map [list $line "$line\n        CC   {model cap_mim_m3_1 w 2 l 2 top A bottom Y}"] $text]
+    lakesizer::sizes::load [lakesizer::files::write_text [file join $folder sizes.tcl] $text]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob \
+    -result {sizes file */sizes.tcl names capacitor CC of testinverter twice, on lines 8 and 9}
+
 cleanupTests

@@ -2,7 +2,7 @@
 
 lake-sizer sizes SKY130 low-threshold analog cells for a supply of 1.0 to 1.2 V. A design starts as a spec dict (`designs/NAME/spec.tcl`). The tool sweeps the kit's devices in ngspice to build its own gm/ID, gm/gds and ID/W tables, sizes each device role by gm/ID from those tables, and writes SPICE netlists and Magic Tcl layout scripts. It predicts the comparator's bias points and figures from the same tables and holds every prediction against an ngspice measurement. Magic turns the scripts into layouts, and `signoff` checks them and measures every row of the specification on the extracted netlists.
 
-The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, has a native nMOS input pair into a pMOS mirror. It is built, DRC and LVS clean, and meets every comparator row after extraction (offset, delay, current, SENSE charge, power-up and area, see `reports/capsensor_comparator.md`). The capacitor pair, `capsensor_capacitors`, holds C1 and C2 in a common-centroid MIM array with dummies, the trim beside C2, the reset switch and a p-tap guard ring, and meets its project rows after extraction (see `reports/capsensor_capacitors.md`). The rows that a landed sign-off run has met are listed in `signoff/met`, and `make test` fails when one of them is missed. The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
+The first proof block is the capacitance-to-time sensor of Design of Integrated On-Chip Impedance Sensors (section 4.1). Its comparator, `capsensor_comparator`, has a native nMOS input pair into a pMOS mirror. It is built, DRC and LVS clean, and meets every comparator row after extraction (offset, delay, current, SENSE charge, power-up and area, see `reports/capsensor_comparator.md`). The capacitor pair, `capsensor_capacitors`, holds C1 and C2 in a common-centroid MIM array with dummies, the trim beside C2, the reset switch and a p-tap guard ring, and meets its project rows after extraction (see `reports/capsensor_capacitors.md`). The ramp buffer, `capsensor_buffer`, has a native nMOS pair folded into pMOS cascodes and holds its slope at the crossing within 1 % at every corner and in every mismatch sample (see `reports/capsensor_buffer.md`). The rows that a landed sign-off run has met are listed in `signoff/met`, and `make test` fails when one of them is missed. The rest of the sensor and the integrate-and-fire cell of A Low-power Low-noise IC for Electrochemical Impedance Spectroscopy of Biosensors (section 5.6) are listed in `signoff/pending`, so the sign-off run ends `SIGNOFF OPEN` for now.
 
 ## Setup
 
@@ -37,7 +37,7 @@ On this machine (8 cores), in clean clones of commit 88b59e4, `make` took 11 min
 |---|---|
 | `make tables` | `build/tables/SECTION_27.tsv` for every transistor section of the kit's library (tt, sf, ff, ss, fs, ll, hh, hl and lh), and `ff_85.tsv`, `ss_-40.tsv` and `ss_85.tsv` for the crossings, one ngspice process a table, JOBS side by side. Sizing reads tt, and the headroom check tt, ss, ff and the crossings. |
 | `make pelgrom` | `build/tables/pelgrom_tt.tsv`, 200 mismatch samples a device and length, the native included |
-| `make sizes` | `build/capsensor/sizes.tcl`. It is not written when the pair share of the offset predicted from the Pelgrom table is below 0.85. |
+| `make sizes` | `build/capsensor/sizes.tcl`, the comparator and the ramp buffer with its compensation capacitor. It is not written when the pair share of the comparator's offset predicted from the Pelgrom table is below 0.85. |
 | `make headroom` | `build/capsensor/headroom.tsv`, the saturation margin of every device of the comparator at the six binding corners and the four crossings, at the trip point and with SENSE at 0 V, from node voltages solved on the tables. At SENSE = 0 V the tail and MN2 are in their decided state and are named, not gated. It fails when a gated margin is below zero, and the netlists and layouts are not written until it passes. Beside it, `build/capsensor/comparator_state.tsv` gives TAIL, the tail current and the capacitance of the mirror node A at both states of every corner. |
 | `make state` | `build/capsensor/comparator_state_op.tsv`, the same three figures and the saturation of MNT and MN2 from an ngspice `.op` of the schematic at every corner |
 | `make views` | rewrites the committed `cells/` and `layout/` from fresh sizes and trim, built in `build/views/` first so that a failure leaves them as they were, and the W/4 and C2-halved fault patches made from them |
@@ -89,7 +89,7 @@ Every sign-off run empties `build/signoff/NAME/` first and then keeps there its 
 | `designs/` | spec dicts |
 | `cells/` | generated SPICE netlists (committed) |
 | `layout/` | generated Magic Tcl scripts (committed) |
-| `benches/` | ngspice decks that `signoff` runs (offset, overdrive, comparator supply, SENSE charge, power-up, capacitors, reset) |
+| `benches/` | ngspice decks that `signoff` runs (offset, overdrive, comparator supply, SENSE charge, power-up, capacitors, reset, ramp and ramp step, the last two with `benches/ramp_post.py`) |
 | `signoff/` | sign-off configurations, the locked specification and the pending list |
 | `tests/` | tcltest suite, `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `doc/`, `reports/` | design review table, reports |

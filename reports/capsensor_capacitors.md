@@ -69,7 +69,7 @@ The switch is one nfet_01v8_lvt, sized on the ss table at 27 C from ID/W at VGS 
 | step at release (charge injection) | -0.47 to -0.61 mV | reset bench |
 | off leakage at ff 85 C, drain at VTEST | 9.95 pA from the ff 85 C table at 0.3 V; 12.6 pA at ff 1.0 V 85 C from ngspice | `lakesizer capacitors`, reset bench |
 
-The reset bench drives RAMP from a source that falls at 2.5 V/us from the moment RST rises, as the buffer's slew does, and releases SENSE after 1 us. SENSE settles well inside 0.1 mV of VSS at every corner, the cap-high crossing ss 1.2 V -40 C included, because the switch's time constant is a quarter of the rule's. The charge that the switch injects as RST falls leaves SENSE about half a millivolt below VSS. That moves both pulses of a sample alike and so cancels in the step to first order. The leakage moves SENSE by about 1.3 mV over a 100 us ramp at ff 85 C, again alike in both pulses.
+The reset bench drove RAMP from a source that falls at 2.5 V/us from the moment RST rises, as the buffer's slew does, and released SENSE after 1 us; the figures above are from that bench in the run of commit 233f629. Since the buffer landed, the bench drives RAMP through the extracted buffer (see `reports/capsensor_buffer.md`). SENSE settles well inside 0.1 mV of VSS at every corner, the cap-high crossing ss 1.2 V -40 C included, because the switch's time constant is a quarter of the rule's. The charge that the switch injects as RST falls leaves SENSE about half a millivolt below VSS. That moves both pulses of a sample alike and so cancels in the step to first order. The leakage moves SENSE by about 1.3 mV over a 100 us ramp at ff 85 C, again alike in both pulses.
 
 ## Layout checks
 
@@ -82,7 +82,7 @@ Both pass on the cell. `tests/layout_check.test` runs them on synthetic layouts 
 
 ## Sign-off
 
-Figures of the sign-off run of `make test` on this commit (RUNNAME), extracted netlist:
+Figures of the sign-off run of `.ci/run` on a clean clone of commit 233f629, extracted netlist:
 
 | row | figure | limit | corners |
 |---|---|---|---|

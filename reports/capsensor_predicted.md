@@ -133,18 +133,18 @@ The delay is that of benches/overdrive.sp at ss 1.0 V, where INP steps from VDD/
 
 | figure | corner | predicted | unit | tolerance | source |
 |---|---|---|---|---|---|
-| offset_sigma | tt_1v0 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| offset_sigma | tt_1v2 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| offset_sigma | ss_1v0 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| offset_sigma | ss_1v2 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| offset_sigma | ff_1v0 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| offset_sigma | ff_1v2 | 2.128 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| pair_share | tt_1v0 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| pair_share | tt_1v2 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| pair_share | ss_1v0 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| pair_share | ss_1v2 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| pair_share | ff_1v0 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
-| pair_share | ff_1v2 | 0.9424 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | tt_1v0 | 2.350 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | tt_1v2 | 2.350 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | ss_1v0 | 2.350 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | ss_1v2 | 2.350 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | ff_1v0 | 2.350 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| offset_sigma | ff_1v2 | 2.350 | mV | ratio 1.3 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | tt_1v0 | 0.9413 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | tt_1v2 | 0.9413 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | ss_1v0 | 0.9413 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | ss_1v2 | 0.9413 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | ff_1v0 | 0.9413 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
+| pair_share | ff_1v2 | 0.9413 | 1 | abs 0.1 | tt Pelgrom table, pair and mirror load referred by gm/ID, same at every corner |
 | delay | ss_1v0 | 75.4 | ns | ratio 2 | table ss_27: A settling through MP1 at fixed gm/ID, X and Y slewing, slower edge first; fall 75.4 = A 52.2 + X 18.6 + Y 4.6 ns; rise 27.8 = A 16.8 + X 6.5 + Y 4.4 ns |
 | current | tt_1v2 | 3.5 | uA | ratio 1.15 | sum of the spec's VDD branch currents, IBIAS not counted |
 | sense_charge | tt_1v0 | 26.63 | fF | ratio 1.6 | schematic transient of lakesizer sense, comparator_ff |

@@ -22,7 +22,7 @@ CONFIGS := signoff/capsensor.toml
 # (make JOBS=2 to share the machine). Nested makes of the faults inherit it.
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit tables pelgrom sizes headroom state sense split equations views fresh gds signoff check-sense check-met check-trim check-capacitors check-layout pending benchmark clean
+.PHONY: all test unit tables pelgrom sizes headroom state sense split equations views fresh gds signoff check-sense check-met check-trim check-capacitors check-layout check-buffer pending benchmark clean
 .DELETE_ON_ERROR:
 
 all: tables equations sense split state signoff
@@ -192,6 +192,13 @@ check-trim: signoff build/capsensor/sense_charge.tsv
 		-extracted build/signoff/capsensor/spec/values.csv -out build/capsensor/equations.tsv \
 		-trim-out build/capsensor/trim_extracted.tsv
 
+# The ramp buffer's operating point at RAMP_IN = 0.52 VDD, its headroom at
+# 0.1, 0.52 and 0.9 VDD and its slew and fall, predicted from the tables and
+# held against ngspice on the schematic
+check-buffer: $(SIZES) $(TABLES) $(CROSSING_TABLES) $(SPEC) lakesizer/buffer.tcl
+	$(LAKESIZER) buffer -spec $(SPEC) -sizes $(SIZES) -tables build/tables -jobs $(JOBS) \
+		-out build/capsensor/buffer_op.tsv
+
 # Own layout checks of the capacitor pair: common centroid and guard ring
 check-layout: build/layout/capsensor_capacitors.gds
 	$(PYTHON_EXE) lakesizer/layout_check.py centroid --gds $< --cell capsensor_capacitors \
@@ -216,7 +223,7 @@ unit:
 	$(TCLSH) tests/all.tcl
 
 test: pending unit tables sense split state equations signoff check-layout check-met check-sense check-trim \
-		check-capacitors check-predicted
+		check-capacitors check-buffer check-predicted
 	@$(MAKE) --no-print-directory pending
 
 benchmark:

@@ -484,7 +484,11 @@ Review of the ramp buffer and reset timing
        operating point cannot match an ``.op`` there.
      - low
      - The buffer's operating point is compared at RAMP_IN near 0.52 VDD.
-     - The buffer is built (``reports/capsensor_buffer.md``), but its
-       predicted operating point, headroom and slew are not built yet
-       (``lakesizer:stage:buffer_prediction``).
+     - ``make check-buffer`` holds the operating point predicted from the
+       tables at RAMP_IN = 0.52 VDD against an ngspice ``.op`` at the ten
+       corners, checks the headroom at 0.1, 0.52 and 0.9 VDD (gated at the
+       crossing), and holds the predicted slew and fall against a
+       transient. The pMOS thresholds, which the narrow units put off the
+       10 um tables, are listed under ``lakesizer:buffer:``. Tests in
+       ``tests/buffer.test``.
 

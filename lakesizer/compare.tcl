@@ -179,8 +179,11 @@ proc lakesizer::compare::worst {results} {
 
 # Rows of signoff/pending named lakesizer:predict:FIGURE or
 # lakesizer:predict:FIGURE:ITEM, as a dict of key and reason
-proc lakesizer::compare::pending_rows {path} {
+proc lakesizer::compare::pending_rows {path {prefix ""}} {
     variable pending_prefix
+    if {$prefix eq ""} {
+        set prefix $pending_prefix
+    }
     set text [lakesizer::files::read_text $path "pending list"]
     set rows [dict create]
     foreach line [split $text \n] {
@@ -189,17 +192,27 @@ proc lakesizer::compare::pending_rows {path} {
             continue
         }
         regexp {^(\S+)\s*(.*)$} $line -> key reason
-        if {[string match $pending_prefix* $key]} {
+        if {[string match $prefix* $key]} {
             dict set rows $key $reason
         }
     }
     return $rows
 }
 
-proc lakesizer::compare::listed {pending figure item} {
+proc lakesizer::compare::listed {pending figure item {prefix ""}} {
     variable pending_prefix
-    foreach key [list $pending_prefix$figure:$item $pending_prefix$figure] {
+    if {$prefix eq ""} {
+        set prefix $pending_prefix
+    }
+    foreach key [list $prefix$figure:$item $prefix$figure] {
         if {[dict exists $pending $key]} {
+            return $key
+        }
+    }
+
+    # An item of a row may be a pattern, such as MP* for every pMOS unit
+    foreach key [lsort [dict keys $pending]] {
+        if {[string match {*[*?]*} $key] && [string match $key $prefix$figure:$item]} {
             return $key
         }
     }

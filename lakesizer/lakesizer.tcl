@@ -5,7 +5,7 @@ namespace eval lakesizer {
     variable root [file dirname $home]
 }
 
-foreach part {files kit ngspice spec corners tables mismatch size sizes netlist layout capacitors sense split state equations agree headroom predict compare met} {
+foreach part {files kit ngspice spec corners tables mismatch size sizes netlist layout capacitors sense split state equations agree headroom predict compare met buffer} {
     source [file join $::lakesizer::home $part.tcl]
 }
 unset part

@@ -44,12 +44,15 @@ proc lakesizer::predict::tolerances {spec where} {
 
 # INPUTS
 
-# Table of every binding corner, each file loaded once
-proc lakesizer::predict::corner_tables {folder} {
+# Table of every binding corner, or of the corners given, each file loaded once
+proc lakesizer::predict::corner_tables {folder {corners ""}} {
     variable binding
+    if {$corners eq ""} {
+        set corners $binding
+    }
     set loaded [dict create]
     set found [dict create]
-    foreach corner $binding {
+    foreach corner $corners {
         set path [lakesizer::headroom::table_path $folder [dict get $lakesizer::sense::corners $corner]]
         if {![dict exists $loaded $path]} {
             if {[catch {lakesizer::tables::load $path} table]} {

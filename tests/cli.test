@@ -249,13 +249,13 @@ test cli-repair-1.4 {without -jobs, sense runs no more ngspice processes at a ti
 } -result {18 1}
 
 test cli-repair-1.3 {every stage that runs ngspice side by side takes -jobs} -body {
-    lmap command {sense split state compare} {
+    lmap command {sense split state compare buffer} {
         string match "*-jobs value*ngspice runs at a time*" [lindex [run_tool $command -h] 1]
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test cli-repair-1.5 {one JOBS of the Makefile reaches every stage that runs ngspice or signoff} -body {
-    set text [exec make -n -B -C $project JOBS=3 sense split state check-predicted signoff tables 2>@1]
+    set text [exec make -n -B -C $project JOBS=3 sense split state check-predicted check-buffer signoff tables 2>@1]
     set lines [split [string map [list \\\n " "] $text] \n]
     set found {}
     foreach {name pattern limit} {
@@ -263,6 +263,7 @@ test cli-repair-1.5 {one JOBS of the Makefile reaches every stage that runs ngsp
         split {lakesizer split } {-jobs 3 }
         state {lakesizer state } {-jobs 3 }
         compare {lakesizer compare } {-jobs 3 }
+        buffer {lakesizer buffer } {-jobs 3 }
         signoff_run {signoff run } {-j 3}
         signoff_sim {signoff sim } {-j 3}
         tables {make --no-print-directory } {-j3 }
@@ -272,7 +273,7 @@ test cli-repair-1.5 {one JOBS of the Makefile reaches every stage that runs ngsp
         lappend found $name [llength $matching] [expr {[llength $matching] == [llength $limited]}]
     }
     set found
-} -result {sense 1 1 split 1 1 state 1 1 compare 1 1 signoff_run 2 1 signoff_sim 1 1 tables 1 1}
+} -result {sense 1 1 split 1 1 state 1 1 compare 1 1 buffer 1 1 signoff_run 2 1 signoff_sim 1 1 tables 1 1}
 
 test cli-repair-2 {a benchmark count that is no whole number under the ceiling stops before any table} -body {
     set folder [scratch_folder cli_repair_points]

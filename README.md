@@ -19,7 +19,7 @@ Machines of the `chip` kind come with the tools and have the kit at `/opt/pdk`. 
 | command | what it does |
 |---|---|
 | `make` | main job: tables, Pelgrom coefficients, sizes, netlists, layouts, the divider equations, the SENSE charge, the offset split, the comparator's operating states, and `signoff run` on every configuration |
-| `make test` | every test: the tcltest suite, the main job, the own layout checks, the check of the rows once met, the trim from the extracted SENSE charge, the extracted fringe and wiring of the capacitor pair, the predicted-against-measured check, and the pending list printed before and after |
+| `make test` | every test: the tcltest suite, the main job, the own layout checks, the check of the rows once met, the trim from the extracted SENSE charge, the extracted fringe and wiring of the capacitor pair, the buffer's predicted operating point, the predicted-against-measured check, and the pending list printed before and after |
 
 On a fresh machine of the `chip` kind, `bash .ci/run` installs the Debian packages above and then runs `make test` with an empty HOME.
 
@@ -52,6 +52,7 @@ On this machine (8 cores), in clean clones of commit 88b59e4, `make` took 11 min
 | `make check-met` | `lakesizer met`: every row of `signoff/met` must pass in the sign-off run's `report.json` and must not stand in `signoff/pending` |
 | `make check-trim` | `lakesizer equations -extracted`: the trim sized again from the extracted SENSE charge of the sign-off run at the same binding combinations, written to `build/capsensor/trim_extracted.tsv`. It fails when no trim leaves a margin at both. |
 | `make check-layout` | the own layout checks of `capsensor_capacitors` in KLayout Python (`lakesizer/layout_check.py`): the centroids of C1 and C2 coincide and every active unit has a neighbour on each side, and the guard ring is closed, on VSS and around every device |
+| `make check-buffer` | `lakesizer buffer`: the ramp buffer's operating point at RAMP_IN = 0.52 VDD predicted from the tables against an ngspice `.op` at the ten corners, its headroom at 0.1, 0.52 and 0.9 VDD, and its slew and fall against a transient; misses fail unless `signoff/pending` lists them under `lakesizer:buffer:` |
 | `make check-capacitors` | `lakesizer capacitors-check`: the fringe a unit and the wiring on SENSE of the sign-off run at tt 1.0 V must be within 0.1 fF and 1 fF of FRINGE and WIRING, which sized the trim |
 | `make check-sense` | `lakesizer sense-check` after `make signoff`, which fails unless the extracted SENSE charge at tt 1.0 V lies within 0.8 to 1.6 times the schematic one of `make sense` |
 | `make unit` | the tcltest suite alone |

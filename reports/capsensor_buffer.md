@@ -32,7 +32,7 @@ The layout comes from the same generator as the comparator, with the capacitor p
 
 ## Figures after extraction
 
-The ramp bench (`benches/ramp.sp`, post-processing in `benches/ramp_post.py`) runs one sawtooth of 100 us and its 1 us reset on the extracted buffer, with the extracted capacitor pair as its load: C1 in series with C2 during the ramp, and all of C1 with SENSE held at 0 V by the reset switch during reset. Figures of `signoff sim` on the views of this commit:
+The ramp bench (`benches/ramp.sp`, post-processing in `benches/ramp_post.py`) runs one sawtooth of 100 us and its 1 us reset on the extracted buffer, with the extracted capacitor pair as its load: C1 in series with C2 during the ramp, and all of C1 with SENSE held at 0 V by the reset switch during reset. Figures of the sign-off run of `.ci/run` on a clean clone of commit 83bbbc3:
 
 | corner | slope error (%) | INL (% of VDD) | RAMP at release (mV) | settle (ns) | RAMP - RAMP_IN (mV) | current (uA) |
 |---|---|---|---|---|---|---|
@@ -82,8 +82,21 @@ The fall is set by the slew (tail over Cc) and by a slow approach to the low lev
 
 ## Reset through the buffer
 
-The reset bench now drives RAMP through the extracted buffer from a RAMP_IN that falls in 100 ns, so RAMP falls at the buffer's own slew. SENSE is within 0.1 mV of VSS when RST falls at every corner and crossing (row reset_release): -0.008 mV at ss 1.0 V and -0.021 mV at ss 1.2 V -40 C with cap-high in `signoff sim`.
+The reset bench now drives RAMP through the extracted buffer from a RAMP_IN that falls in 100 ns, so RAMP falls at the buffer's own slew. SENSE is within 0.1 mV of VSS when RST falls at every corner and crossing (row reset_release, commit 83bbbc3): -0.003 to -0.021 mV, the last at ss 1.2 V -40 C with cap-high.
 
-## Not built yet
+## Predicted against measured
 
-The buffer's operating point is not yet predicted from the tables and compared with an `.op` at RAMP_IN near 0.52 VDD, its headroom at 0.1 VDD, the crossing and 0.9 VDD is not yet checked by the tool, and its slew and fall time are not predicted figures (`lakesizer:stage:buffer_prediction`). The schematic study of the sizing gave every device saturated at the crossing with at least 100.8 mV of margin (MP2, ss 1.0 V -40 C, with the 0.5 uA tail).
+`make check-buffer` (`lakesizer buffer`) predicts the operating point from the tables at RAMP_IN = 0.52 VDD with the loop closed, at the ten sign-off corners: every device's current from its role, its VGS, signed threshold and VGS minus threshold, and the nodes VBP, VBC, TAIL, FA, FB, CA and CB solved in closed form. It holds them against an ngspice `.op` of the schematic with the spec's tolerances, checks the headroom (|VDS| less ngspice's VDSAT) at 0.1, 0.52 and 0.9 VDD, and predicts the slew as the tail current over CC and the fall to within 1 mV, against a short transient at ss 1.0 V and ss 1.2 V -40 C. Figures of `lakesizer buffer -jobs 4` on the sizes of commit 83bbbc3, which the next commit does not change:
+
+| figure | result |
+|---|---|
+| nodes | within 32 mV of the `.op` at every corner (VBC at ss_1v0_m40c_low the worst), tolerance 50 mV |
+| currents | within the ratio of 1.25 except the fold at ss_1v0_m40c_low (0.45 against 0.60 uA, listed) |
+| pMOS thresholds | 30 to 41 mV less negative in ngspice than in the table at every corner, listed: the units are 1.41 to 4.12 um wide against the table's 10 um |
+| headroom at 0.52 VDD | every device saturated at every corner, least margin 104 mV (MP2, ss_1v0_m40c_low) |
+| headroom at 0.1 VDD | the driver MN5 from -20 to +42 mV, printed and not gated |
+| headroom at 0.9 VDD | the pair out of saturation except at -40 C, printed and not gated |
+| slew | 3.00 V/us predicted, 2.85 and 2.82 V/us measured |
+| fall to 1 mV | 427 and 476 ns predicted, 616 and 712 ns measured (ratio 1.44 and 1.495, limit 1.5) |
+
+The predicted fall has no term for the slow approach once RAMP_IN is at 0 V, where the buffer leaves regulation, so it runs short of the measurement by nearly the limit. The misses are listed in `signoff/pending` under `lakesizer:buffer:`, and `make check-buffer` fails on any other miss or on a listed row that no longer misses.

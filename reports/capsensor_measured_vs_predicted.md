@@ -33,8 +33,8 @@ Every figure that `lakesizer predict` writes for capsensor_comparator is paired 
 | vds | abs 0.05 | difference +0.02921 V | ss_1v0 MP3 | pass |
 | vth | abs 0.03 | difference +0.0574 V | ff_1v0 MP4 | listed miss |
 | vov | abs 0.03 | difference -0.03368 V | ff_1v2 MP4 | listed miss |
-| offset_sigma | ratio 1.3 | ratio 1.130 | ss_1v0 capsensor_comparator | pass |
-| pair_share | abs 0.1 | difference +0.037 | ff_1v2 capsensor_comparator | pass |
+| offset_sigma | ratio 1.3 | ratio 1.023 | ss_1v0 capsensor_comparator | pass |
+| pair_share | abs 0.1 | difference +0.0381 | ff_1v2 capsensor_comparator | pass |
 | sense_charge | ratio 1.6 | ratio 1.344 | ss_1v2_85c_high capsensor_comparator | pass |
 | current | ratio 1.15 | ratio 0.918 | tt_1v2 capsensor_comparator | pass |
 | delay | ratio 2 | ratio 2.450 | ss_1v0 capsensor_comparator | listed miss |
@@ -99,8 +99,8 @@ Every figure that `lakesizer predict` writes for capsensor_comparator is paired 
 | vds | MP4 | -0.5000 V | -0.4997 V | 0.999 | abs 0.05 | pass | op tt_1v0 |
 | vth | MP4 | -0.4271 V | -0.3739 V | 0.876 | abs 0.03 | listed miss | op tt_1v0 |
 | vov | MP4 | -0.0411 V | -0.06726 V | 1.636 | abs 0.03 | pass | op tt_1v0 |
-| offset_sigma | capsensor_comparator | 2.128 mV | 2.386 mV | 1.121 | ratio 1.3 | pass | signoff |
-| pair_share | capsensor_comparator | 0.9424 | 0.9759 | 1.036 | abs 0.1 | pass | split |
+| offset_sigma | capsensor_comparator | 2.350 mV | 2.386 mV | 1.015 | ratio 1.3 | pass | signoff |
+| pair_share | capsensor_comparator | 0.9413 | 0.9759 | 1.037 | abs 0.1 | pass | split |
 | sense_charge | capsensor_comparator | 26.63 fF | 35.39 fF | 1.329 | ratio 1.6 | pass | signoff |
 
 ## tt_1v2
@@ -163,8 +163,8 @@ Every figure that `lakesizer predict` writes for capsensor_comparator is paired 
 | vds | MP4 | -0.6000 V | -0.5991 V | 0.998 | abs 0.05 | pass | op tt_1v2 |
 | vth | MP4 | -0.4272 V | -0.374 V | 0.876 | abs 0.03 | listed miss | op tt_1v2 |
 | vov | MP4 | -0.1607 V | -0.187 V | 1.164 | abs 0.03 | pass | op tt_1v2 |
-| offset_sigma | capsensor_comparator | 2.128 mV | 2.361 mV | 1.110 | ratio 1.3 | pass | signoff |
-| pair_share | capsensor_comparator | 0.9424 | 0.9779 | 1.038 | abs 0.1 | pass | split |
+| offset_sigma | capsensor_comparator | 2.350 mV | 2.361 mV | 1.005 | ratio 1.3 | pass | signoff |
+| pair_share | capsensor_comparator | 0.9413 | 0.9779 | 1.039 | abs 0.1 | pass | split |
 | current | capsensor_comparator | 3.5 uA | 3.212 uA | 0.918 | ratio 1.15 | pass | signoff |
 | sense_charge | capsensor_comparator | 25.91 fF | 34.58 fF | 1.335 | ratio 1.6 | pass | signoff |
 
@@ -228,8 +228,8 @@ Every figure that `lakesizer predict` writes for capsensor_comparator is paired 
 | vds | MP4 | -0.5000 V | -0.4999 V | 1.000 | abs 0.05 | pass | op ss_1v0 |
 | vth | MP4 | -0.5271 V | -0.4781 V | 0.907 | abs 0.03 | listed miss | op ss_1v0 |
 | vov | MP4 | 0.0352 V | 0.01543 V | 0.438 | abs 0.03 | pass | op ss_1v0 |
-| offset_sigma | capsensor_comparator | 2.128 mV | 2.404 mV | 1.130 | ratio 1.3 | pass | signoff |
-| pair_share | capsensor_comparator | 0.9424 | 0.9738 | 1.033 | abs 0.1 | pass | split |
+| offset_sigma | capsensor_comparator | 2.350 mV | 2.404 mV | 1.023 | ratio 1.3 | pass | signoff |
+| pair_share | capsensor_comparator | 0.9413 | 0.9738 | 1.035 | abs 0.1 | pass | split |
 | delay | capsensor_comparator | 75.4 ns | 184.7 ns | 2.450 | ratio 2 | listed miss | signoff |
 | delay | capsensor_comparator | 75.4 ns | 93.86 ns | 1.245 | ratio 2 | pass | schematic |
 | sense_charge | capsensor_comparator | 26.87 fF | 35.73 fF | 1.330 | ratio 1.6 | pass | signoff |
@@ -294,8 +294,8 @@ Every figure that `lakesizer predict` writes for capsensor_comparator is paired 
 | vds | MP4 | -0.6000 V | -0.5996 V | 0.999 | abs 0.05 | pass | op ss_1v2 |
 | vth | MP4 | -0.5272 V | -0.4782 V | 0.907 | abs 0.03 | listed miss | op ss_1v2 |
 | vov | MP4 | -0.0816 V | -0.1012 V | 1.240 | abs 0.03 | pass | op ss_1v2 |
-| offset_sigma | capsensor_comparator | 2.128 mV | 2.375 mV | 1.116 | ratio 1.3 | pass | signoff |
-| pair_share | capsensor_comparator | 0.9424 | 0.9764 | 1.036 | abs 0.1 | pass | split |
+| offset_sigma | capsensor_comparator | 2.350 mV | 2.375 mV | 1.011 | ratio 1.3 | pass | signoff |
+| pair_share | capsensor_comparator | 0.9413 | 0.9764 | 1.037 | abs 0.1 | pass | split |
 | sense_charge | capsensor_comparator | 25.90 fF | 34.64 fF | 1.337 | ratio 1.6 | pass | signoff |
 
 ## ff_1v0
@@ -358,8 +358,8 @@ Every figure that `lakesizer predict` writes for capsensor_comparator is paired 
 | vds | MP4 | -0.5000 V | -0.4994 V | 0.999 | abs 0.05 | pass | op ff_1v0 |
 | vth | MP4 | -0.3269 V | -0.2695 V | 0.824 | abs 0.03 | listed miss | op ff_1v0 |
 | vov | MP4 | -0.1203 V | -0.1536 V | 1.277 | abs 0.03 | listed miss | op ff_1v0 |
-| offset_sigma | capsensor_comparator | 2.128 mV | 2.371 mV | 1.114 | ratio 1.3 | pass | signoff |
-| pair_share | capsensor_comparator | 0.9424 | 0.9776 | 1.037 | abs 0.1 | pass | split |
+| offset_sigma | capsensor_comparator | 2.350 mV | 2.371 mV | 1.009 | ratio 1.3 | pass | signoff |
+| pair_share | capsensor_comparator | 0.9413 | 0.9776 | 1.039 | abs 0.1 | pass | split |
 | sense_charge | capsensor_comparator | 26.70 fF | 35.4 fF | 1.326 | ratio 1.6 | pass | signoff |
 
 ## ff_1v2
@@ -422,8 +422,8 @@ Every figure that `lakesizer predict` writes for capsensor_comparator is paired 
 | vds | MP4 | -0.6000 V | -0.5983 V | 0.997 | abs 0.05 | pass | op ff_1v2 |
 | vth | MP4 | -0.3270 V | -0.2696 V | 0.825 | abs 0.03 | listed miss | op ff_1v2 |
 | vov | MP4 | -0.2429 V | -0.2766 V | 1.139 | abs 0.03 | listed miss | op ff_1v2 |
-| offset_sigma | capsensor_comparator | 2.128 mV | 2.349 mV | 1.104 | ratio 1.3 | pass | signoff |
-| pair_share | capsensor_comparator | 0.9424 | 0.9794 | 1.039 | abs 0.1 | pass | split |
+| offset_sigma | capsensor_comparator | 2.350 mV | 2.349 mV | 1.000 | ratio 1.3 | pass | signoff |
+| pair_share | capsensor_comparator | 0.9413 | 0.9794 | 1.040 | abs 0.1 | pass | split |
 | sense_charge | capsensor_comparator | 26.09 fF | 34.71 fF | 1.331 | ratio 1.6 | pass | signoff |
 
 ## ff_1v0_85c

@@ -147,7 +147,7 @@ Second review
        (125 fF, cap-low) and 207 to 285 ns (62.5 fF) with the kit's own
        factors. The array is built of 62.5 fF units, eight for C1 and seven
        for C2, and the rows capacitor_unit and capacitor_c1 hold the
-       extracted unit and C1 against the kit's formula worked out by hand
+       extracted unit and C1 against the kit's formula evaluated at one corner
        (62.50 and 500.0 fF at the nominal MIM corner).
    * - S2
      - The integrate-and-fire node can start at 0 V with a negative input

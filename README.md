@@ -31,7 +31,7 @@ Every stage that runs ngspice or `signoff` takes at most `JOBS` cores, one a cor
 
 On the command line, `lakesizer sense`, `split`, `state` and `compare` take `-jobs N` with the same default. `tables`, `pelgrom` and `benchmark` run one ngspice process at a time, and `make tables` runs JOBS of them side by side.
 
-On this machine (8 cores), in clean clones of commit 88b59e4, `make` took 11 min 45 s (22 min 17 s of user time) and `.ci/run`, which runs `make test`, took 16 min 54 s (25 min 47 s of user time). Other sign-off runs shared the machine during part of the `.ci/run`. The planted faults take most of either run, because the threshold-sign fault rebuilds the tables and runs a sign-off of its own.
+On this machine (8 cores), `make` took 11 min 45 s (22 min 17 s of user time) in a clean clone of commit 88b59e4, before the capacitor pair and the buffer. `.ci/run`, which runs `make test`, took 35 min 32 s (52 min 34 s of user time) in a clean clone of commit 83bbbc3, 27 minutes of it in the planted faults, because the threshold-sign fault rebuilds the tables and runs the whole spec again (`lakesizer:check:ci_time`).
 
 | target | output |
 |---|---|

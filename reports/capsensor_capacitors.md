@@ -27,7 +27,7 @@ The trim sits under the spine below the C2 column, with its bottom plate bridged
 
 `make equations` sizes the trim from the SENSE charge of `make sense` at 18 points and from what extraction adds to the pair. The capacitors bench on the extracted cell (tt 1.0 V) gives:
 
-| figure | extracted | kit's formula by hand | note |
+| figure | extracted | kit's formula | note |
 |---|---|---|---|
 | one unit of the model | 62.50 fF | 2 fF/um2 x (5.44 + 0.15)2 um2 = 62.50 fF | the bench's own instance, row capacitor_unit |
 | C1 | 533.46 fF | 8 x 62.50 = 500.0 fF | row capacitor_c1 |

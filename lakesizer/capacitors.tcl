@@ -165,6 +165,46 @@ proc lakesizer::capacitors::plan {given} {
         array_box $array_box settings $settings
 }
 
+# DESIGN
+
+# Plan of the pair from the tables folder and the trim table. The switch is
+# sized on the ss table with C1, C2 and the trim at cap-high, and its leakage
+# read from the ff 85 C one. Returns the plan, the lines to print and the
+# source named in the views.
+proc lakesizer::capacitors::design {folder trim_path} {
+    variable defaults
+    set switch [dict get $defaults switch]
+    set leakage [dict get $defaults leakage]
+    set sizing [file join $folder [dict get $switch process]_27.tsv]
+    set hot [file join $folder [dict get $leakage process]_[dict get $leakage temp].tsv]
+    set pair $lakesizer::equations::pair
+    set kit [lakesizer::equations::mim_parameters]
+    set high [dict get $kit high]
+    set side [format %.2f [lakesizer::equations::mim_side [dict get $kit nom] [dict get $pair unit]]]
+    set units [expr {[dict get $pair n1] + [dict get $pair n2]}]
+    set trim [trim_side $trim_path]
+    set load [expr {$units * [lakesizer::equations::mim_capacitance $high $side]}]
+    if {$trim > 0} {
+        set load [expr {$load + [lakesizer::equations::mim_capacitance $high $trim]}]
+    }
+
+    set size [switch_size [lakesizer::tables::load $sizing] $switch $load]
+    set off [switch_leakage [lakesizer::tables::load $hot] $size [dict get $leakage vds]]
+    set plan [plan [dict merge $pair [dict create side $side trim $trim switch_size $size]]]
+
+    set lines {}
+    lappend lines [format "capacitor pair: %d units of %.2f um (%g fF), %d in C1 and %d in C2, trim %s" \
+        $units $side [expr {[dict get $pair unit] * 1e15}] [dict get $pair n1] [dict get $pair n2] \
+        [expr {$trim > 0 ? "[format %.2f $trim] um" : "none"}]]
+    lappend lines [format "reset switch: %s w %s l %s, %.1f kohm at %s %.1f V, tau %.2f ns with %.1f fF\
+        (cap-high), limit %g ns" [dict get $size device] [dict get $size w] [dict get $size l] \
+        [expr {[dict get $size resistance] / 1e3}] [dict get $switch process] [dict get $switch vdd] \
+        [expr {[dict get $size tau] * 1e9}] [expr {$load * 1e15}] [expr {[dict get $switch tau] * 1e9}]]
+    lappend lines [format "off leakage at %s %s C and VDS %g V: %.2f pA" [dict get $leakage process] \
+        [dict get $leakage temp] [dict get $leakage vds] [expr {$off * 1e12}]]
+    dict create plan $plan lines $lines source "$sizing and $trim_path"
+}
+
 # NETLIST
 
 proc lakesizer::capacitors::netlist {plan source} {

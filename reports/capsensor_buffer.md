@@ -69,6 +69,8 @@ The offset shifts both pulses of a sample alike, and RAMP's low level at release
 | ss_1v0_m40c_low | 0.2 / 4.9 / 8.8 / 11.5 / 12.4 | 3 at 0.7 VDD, 1 at 0.9 VDD |
 | ff_1v2 | 0.02 / 1.1 / 2.8 / 3.9 / 0 | 0 |
 
+The overshoot does not show the loop's gain margin, which is small. Some mismatch samples oscillate at ss 1.2 V -40 C with cap-high, and the AC loop break is not built (`signoff/pending`).
+
 ## Attempts
 
 | attempt | tail / Cc | settle at ss 1.2 V -40 C cap-high | worst overshoot | outcome |
@@ -78,7 +80,7 @@ The offset shifts both pulses of a sample alike, and RAMP's low level at release
 | 3 | 0.6 uA / 240 fF | unsettled | 7.9 % | settle row missed |
 | 4 | 0.6 uA / 220 fF | unsettled: 1.24 mV above its low level at release | 9.9 % | settle row missed |
 
-The fall is set by the slew (tail over Cc) and by a slow approach to the low level once the buffer leaves regulation near 0 V; the wider tail shortens both. A larger Cc damps the small-step response but brings the slow corner's fall past RST. Attempt 2 holds the slope at every corner and in every sample, settles 139 ns before RST falls at the slowest crossing, and keeps the overshoot at a phase margin of about 50 degrees.
+The fall is set by the slew (tail over Cc) and by a slow approach to the low level once the buffer leaves regulation near 0 V; the wider tail shortens both. A larger Cc damps the small-step response but brings the slow corner's fall past RST. Attempt 2 holds the slope at every corner and in every sample, settles 139 ns before RST falls at the slowest crossing, and keeps the overshoot at 12.4 % or less.
 
 ## Reset through the buffer
 
